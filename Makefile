@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------
+#  Makefile           build, test and sign-off of miltile
+# ----------------------------------------------------------------------
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+
+# The kit's rc opens a listening port, so batch runs clear it.
+XSCHEMRC ?= xschem/xschemrc
+XSCHEM := xschem --pipe --rcfile $(XSCHEMRC) \
+          --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
+
+LIBRARY := $(wildcard miltile/*.py)
+CELLS   := cdac6_array
+GDS     := $(CELLS:%=build/gds/%.gds)
+NETDIR  ?= build/netlist
+NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
+
+.PHONY: all gds netlist map test signoff clean
+.DELETE_ON_ERROR:
+
+all: gds netlist
+
+# ----------------------------------------------------------------------
+#  Python environment
+# ----------------------------------------------------------------------
+# The venv sees the system packages, so the machine's klayout and numpy
+# serve where they are new enough and pip fetches only what is missing.
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------
+#  Layouts
+# ----------------------------------------------------------------------
+gds: $(GDS)
+
+build/gds/cdac6_array.gds: blocks/cdac6/layout.py blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
+	$(PY) blocks/cdac6/layout.py --out build/gds
+
+map: $(STAMP)
+	$(PY) blocks/cdac6/layout.py --map --out build/gds
+
+# ----------------------------------------------------------------------
+#  Schematic netlists
+# ----------------------------------------------------------------------
+netlist: $(NETLIST)
+
+# xschem exits 0 with "IS MISSING" lines when a symbol is not found.
+$(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	mkdir -p $(NETDIR) "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) -n -s -q -x -o $(NETDIR) -N $*.spice $< </dev/null
+	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------
+#  Tests and sign-off
+# ----------------------------------------------------------------------
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/cdac6.toml
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,335 @@
+.. ----------------------------------------------------------------------
+..  design_review.rst    review findings and the checks that cover them
+.. ----------------------------------------------------------------------
+
+===========================
+miltile design review table
+===========================
+
+The review table holds every fault that the design review and the second
+review found in the plan of ``cdac6`` and ``strongarm``. Each row gives
+the failing case, its severity, the fix taken into the plan and the test
+or sign-off run of this repository that covers it. A row that no test
+covers yet names the part of the order of work (the architecture,
+Section 10) that will cover it.
+
+
+1. Sources of the findings
+==========================
+
+Rows R1 to R10 and M1 to M7 come from the design review of the first
+plan. Its numbers were obtained by hand calculation, by short ngspice runs
+on the kit's models with lumped stand-ins and by a quick run of the
+behavioural model. They were not obtained from the project's netlists.
+
+Rows S1 to S3 come from the second review, which read the plan and
+simulated nothing. Its cases are cited as second review, case 1 to case 3.
+
+The severity of rows R1 to M7 is the one given by the design review.
+The second-review cases are rated serious here, because each of them can
+fail a binding row.
+
+
+2. Findings of the design review
+================================
+
+The findings of the design review and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A common-source pair cell used for the NMOS latch pair joins the two
+       drains of the input pair. The input then has no effect on the
+       decision, and the offset bench finds nothing.
+     - serious
+     - The pair cell draws one common source or two separate sources. The
+       NMOS latch pair uses separate sources (the architecture, Section 4).
+     - Not covered yet. The comparator pair and mirror cells and the
+       StrongARM schematic and benches will add a netlist test that the
+       latch sources are two nets, and the offset and decision benches.
+   * - R2
+     - A study model with two independent arrays lands about 3 dB above
+       the published SFDR means, and 9 of the 16 rows fall outside their
+       windows.
+     - serious
+     - One array at σu is the main model. The two-array result is a side
+       result with its own label (the architecture, Section 6).
+     - Not covered yet. The behavioural study will carry a test that one
+       array at σu = 0.2 % lands in the Table I window, and it prints the
+       16 stretch rows.
+   * - R3
+     - Bit 0 and the terminating unit are single units, and the centre of
+       the 8 by 8 core is a grid corner. A centroid limit of a tenth of a
+       pitch therefore rejects every map, and the dummy-ring fault has no
+       passing baseline.
+     - serious
+     - Groups of one unit must lie in the central 2 by 2. Bit 0 and the
+       terminating unit take one diagonal and bit 1 the other (the
+       architecture, Sections 3.5 and 7).
+     - Map tests in ``tests/test_map.py``:
+
+       - ``test_centroids_and_single_units`` (committed map passes)
+       - ``test_single_unit_outside_central_square_fails``
+       - ``test_two_unit_group_shifted_one_pitch_fails``
+       - ``test_centroid_just_past_a_tenth_fails``
+       - ``test_centroid_inside_a_tenth_passes``
+       - ``test_committed_map_is_the_generator_output``
+
+       The rule deck ``miltile.matching`` will read the same rules back
+       from the GDS with the linearity and matching work.
+   * - R4
+     - A conversion ends with every plate at VREFP and the next VIN is 0.
+       When SAMPLE rises, TOP falls to about -0.53 V (2.6 V in the reverse
+       case, 2.8 V at ff), which forward-biases and overstresses the top
+       switch.
+     - serious
+     - D returns to mid-code before SAMPLE_TOP and SAMPLE (the
+       architecture, Section 3.2). New binding row ``top_range``.
+     - Not covered yet. The range bench (settling, tracking, range and
+       noise benches) with two sampling events, row ``top_range`` at every
+       corner.
+   * - R5
+     - At ss, -40 °C and 1.62 V a regular 1 µm top switch to VCM is about
+       380 kΩ and a VIN gate at mid-rail about 360 kΩ. With the whole
+       array the tracking time constant is 74 ns even at 20 µm, and a
+       full-scale input step needs 770 ns. The previous residue stays on
+       TOP.
+     - serious
+     - Switches sized at ss_cold with lvt devices (L ≥ 0.5 µm) or a
+       bootstrapped gate, for 24 ns or less. Corner ss_cold added to the
+       lock. New binding row ``tracking`` (the architecture, Sections 2
+       and 3.4).
+     - Not covered yet. The switch slices and top switch sized at
+       ss_cold, then the tracking figure of the settling bench at every
+       corner, ss_cold included.
+   * - R6
+     - Timed from the clock edge to an output crossing VDD/2, the decision
+       reads 0.33 ns at zero input, because both outputs cross during the
+       common-mode discharge. A wrong decision reads the same. At
+       +VDD/32768 the losing output may not cross at all, and its failed
+       measure voids the run.
+     - serious
+     - Decision time ends when the output difference exceeds 0.8·VDD with
+       the sign of the input, worst of both polarities. A wrong sign
+       prints no figure (the architecture, Section 5).
+     - Not covered yet. The StrongARM benches will run the decision bench
+       at both polarities and a zero-input case that must not give a
+       figure in time.
+   * - R7
+     - No release can be cut. The comparator's binding rows must hold
+       after extraction, and the plan had no comparator layout.
+     - serious
+     - The comparator layout is part of the first release (the
+       architecture, Sections 1 and 10).
+     - Not covered yet. The ``strongarm`` sign-off run, once the
+       comparator layout is built.
+   * - R8
+     - The noise figure was the rms about VCM, which contains the top
+       switch's charge-injection pedestal (1.5 to 4 mV, 30 to 70 times the
+       limit). No event count was set, and the noise of the VIN gates (2 to
+       40 % of the sampled charge noise) was left out.
+     - serious
+     - Standard deviation about the mean over at least 60 events. trnoise
+       in series with the top switch and every VIN gate, NT at most a
+       fifth of the gate's RC. Hand values per corner (the architecture,
+       Sections 3.3 and 5).
+     - Not covered yet. The noise bench at every corner, compared once
+       with the kT/C hand value of that corner, and 250 events at the hot,
+       low-capacitance crossing outside CI.
+   * - R9
+     - A 64-step transient of the linearity bench takes about 260 s. Three
+       corners and 40 samples cost about 3 hours of CPU, far beyond the CI
+       budget, and one operating point a unit for AC costs more.
+     - serious
+     - Weights by AC on a deck built from the extracted capacitors, with
+       the kit's MIM subcircuits kept for mismatch. One full-netlist
+       transient at tt is the second method (the architecture, Section 5).
+     - Not covered yet. The linearity bench with the Monte Carlo, with its
+       run time recorded in the datasheet and its weights compared once
+       with the full-netlist transient.
+   * - R10
+     - An input pair of 16 µm by 0.3 µm with no added integration
+       capacitance gives 200 to 300 µV of input noise, 4 to 6 times the
+       50 µV stretch row.
+     - serious
+     - The row needs gm·T near 4.4e-12. It is expected to stay unmet until
+       the integration nodes are loaded, and is then listed as a miss with
+       its best figure (the architecture, Section 4).
+     - Not covered yet. The comparator noise bench (StrongARM schematic
+       and benches), with the figure printed and the miss listed.
+   * - M1
+     - With 63 identical slices and 64 identical units, LVS matches
+       wherever D[i] is wired. A wrong map passes LVS, the DNL figure and
+       the rule deck.
+     - minor
+     - Every bottom plate is a labelled port ``B[i]`` of the array cell,
+       and the rule deck compares their positions with the committed map.
+     - Partly covered. The plates are met3 ports ``B[0]`` to ``B[63]`` of
+       ``cdac6_array``, and LVS in ``signoff run signoff/cdac6.toml``
+       matches 100 devices and 66 ports (TOP, VSS, ``B[0..63]``).
+       ``tests/test_array.py::test_labels_follow_the_map`` reads the
+       labels back from the built GDS and compares their places with the
+       committed map. The comparison inside ``miltile.matching`` comes
+       with the linearity work.
+   * - M2
+     - A unit-dropped fault that removes only capm leaves via3 as a plain
+       met3 to met4 via, which shorts TOP to that bottom plate.
+     - minor
+     - The fault removes capm and via3 and keeps the met3 plate. The
+       expected result is a DNL near -1 LSB6 at code 32.
+     - Not covered yet. The ``msb_unit_dropped`` fault, planted with the
+       linearity and parasitic benches.
+   * - M3
+     - A full step of all plates in the parasitic bench drives TOP to
+       2.6 V or -0.8 V, where the switch clamps it, and the ratio reads
+       26 % instead of 5 %. The measured ratio is 1 + Cp/C, and a static
+       VSUB counts the terminating unit as parasitic.
+     - minor
+     - Steps of 10 mV with all D high and VSUB stepped, printing
+       (ratio - 1) × 100.
+     - Not covered yet. The parasitic bench (linearity and parasitic
+       benches with the Monte Carlo).
+   * - M4
+     - Dummy top plates can be tied upward only through met4, which the
+       plan kept for TOP, and a closed VSS ring on met4 shuts TOP in.
+     - minor
+     - TOP leaves the array on met5 through one via4 on the north stub of
+       an edge unit. Dummy top plates are joined on met4 around the ring
+       and shorted to their met3 bottom plates, all on VSS.
+     - DRC (the kit's KLayout deck and Magic's full rules) and LVS of
+       ``cdac6_array`` pass in ``signoff run signoff/cdac6.toml``.
+   * - M5
+     - An ``.op`` of the StrongARM with the clock high settles in the
+       latched state, and noise sources sized there are wrong.
+     - minor
+     - ``.noise`` with the input pair biased at the integration midpoint.
+     - Not covered yet. The comparator noise bench (StrongARM schematic
+       and benches).
+   * - M6
+     - xschem started from the repository root ignores
+       ``xschem/xschemrc``, writes "IS MISSING" for every symbol and still
+       exits with 0.
+     - minor
+     - xschem runs with ``--rcfile xschem/xschemrc``, and the build fails
+       on "IS MISSING".
+     - The Makefile fails the netlist target on "IS MISSING".
+       ``tests/test_netlist.py`` runs that target with a broken rcfile and
+       expects a failure.
+   * - M7
+     - With the default reltol of 1e-3, TOP converges only to within
+       0.8 mV, far coarser than VDD/32768.
+     - minor
+     - ``reltol=1e-5`` in the settling bench, with the extra time points
+       counted in the CI budget.
+     - Not covered yet. The settling bench (settling, tracking, range and
+       noise benches).
+
+
+3. Cases of the second review
+=============================
+
+The cases of the second review, the rules adopted for them and their
+status are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 24 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+     - Status
+   * - S1
+     - Second review, case 1 (the architecture, Sections 3.2, 3.4 and 5).
+       At VIN = 0 TOP sits at VDD at mid-code. The SAR loop then clears
+       bit 5 (32 units fall) and sets bit 4 (16 units rise), and
+       break-before-make acts only inside a slice. A unit settles in about 0.1 ns
+       (2 kΩ, 53 fF). If the rising units lead by a few tenths of a
+       nanosecond, the array passes through code 48 and TOP reaches about
+       1.25 VDD (2.25 V). An off PMOS of the top switch then has 0.45 V of
+       gate drive, and 1 µA for 0.2 ns already shifts the held value by
+       59 µV for the rest of the conversion. Row ``top_range`` covers only
+       sampling, and the settling bench compares TOP with its own final
+       value. Both pass.
+     - serious
+     - Within one SAR step, the units going to VREFN leave VREFP before
+       any unit leaves VREFN for VREFP. The driving logic and the slices
+       guarantee this, and the slice gives its rising path the longer
+       break-before-make delay. The range bench adds the 32-to-16 step at
+       VIN = 0 and compares the final TOP with the charge-sharing value.
+     - Not covered yet. The switch slices and top switch, and the range
+       bench (settling, tracking, range and noise benches).
+     - Not built yet. The rule is stated, and the case stands on the
+       pending list under ``cdac6:spec:top_range``.
+   * - S2
+     - Second review, case 2 (the architecture, Section 3.2, step 2). No
+       minimum delay is set from SAMPLE_TOP to SAMPLE. A last sample of
+       VIN = 0 leaves TOP at VDD after step 1, and the new VIN is VDD.
+       With an ordinary 1 ns non-overlap, TOP is still near VDD when the
+       plates add a further VDD/2, and it heads for 1.5 VDD (2.7 V).
+       Staying within 100 mV needs about 2.2 time constants, which is
+       53 ns at the planned 24 ns.
+     - serious
+     - SAMPLE is asserted no earlier than ln((VDD/2)/0.1 V) tracking time
+       constants after SAMPLE_TOP at the slowest corner (2.2 at 1.8 V,
+       53 ns for a 24 ns constant). The exact delay is fixed once the top
+       switch is sized at ss_cold, and the range bench runs with that
+       delay at every corner.
+     - Not covered yet. The top switch sized at ss_cold, and the range
+       bench (settling, tracking, range and noise benches).
+     - Not built yet. The rule is stated, and the case stands on the
+       pending list under ``cdac6:spec:top_range``.
+   * - S3
+     - Second review, case 3 (the architecture, Sections 2, 4 and 5). The
+       decision bench needs a systematic offset below 55 µV, while the
+       offset row allows 1 mV. At 0.3 mV one of the inputs ±VDD/32768
+       resolves with the wrong sign. The bench then prints no figure and
+       ``decision_time`` fails however fast the latch is, and the
+       zero-input check fails as well. Unequal drain wiring of 0.1 fF on
+       20 fF integration nodes at 0.1 V overdrive gives about 0.25 mV, so
+       the case appears only after layout.
+     - serious
+     - The decision bench first finds the offset by bisection on the same
+       netlist and corner. It then applies ±VDD/32768 about that offset
+       and centres the zero-input case there as well. The ±1 mV offset
+       row and the 5 ns limit are kept.
+     - Not covered yet. The comparator benches (StrongARM schematic and
+       benches).
+     - Not built yet. The rule is stated, and the case stands on the
+       pending list under ``strongarm:*``.
+
+
+4. Open rows by part of the work
+================================
+
+The parts of the order of work that will close the open rows are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Part of the work
+     - Rows it covers
+   * - Switch slices and top switch sized at ss_cold
+     - R5, S1, S2
+   * - Linearity and parasitic benches with the Monte Carlo, and the
+       matching rule deck
+     - R3 (rule deck), R9, M1 (rule deck), M2, M3
+   * - Settling, tracking, range and noise benches
+     - R4, R5, R8, M7, S1, S2
+   * - Comparator pair and mirror cells, StrongARM schematic and benches
+     - R1, R6, R10, M5, S3
+   * - Comparator layout
+     - R7
+   * - Behavioural study
+     - R2

@@ -1,0 +1,49 @@
+# miltile
+
+miltile is a Python library that draws SKY130 layout primitives for precision mixed-signal blocks with `klayout.db`. It draws unit-capacitor arrays of `sky130_fd_pr__cap_mim_m3_1` with dummy rings and common-centroid maps, and it will draw matched transistor groups (interdigitated pairs and mirrors), guard rings and via stacks. Every rule value the library draws with is read from the kit's own KLayout deck and Magic tech file under `$PDK_ROOT`, and the stricter of the two is used.
+
+The first release proves the library on two blocks. `cdac6` is the 6-bit unit-element main CDAC of a 14-bit capacitor-resistor SAR ADC for image-sensor columns. `strongarm` is a StrongARM comparator drawn in xschem from the library's pair and mirror cells.
+
+## 1. Getting started
+
+On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KLayout, Magic, netgen, ngspice and `signoff` on the PATH), two commands are needed.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run signoff/cdac6.toml` and prints `signoff/pending` |
+| `make test` | runs the library tests with pytest |
+
+`make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
+
+## 2. Sign-off
+
+The project needs the `signoff` command that is installed on the machine. It runs the kit's DRC in KLayout and Magic, extracts each layout with Magic, runs LVS in netgen and simulates the benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
+
+The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` includes them.
+
+## 3. Blocks
+
+The state of each cell is listed below. Figures come from the sign-off run of 2026-12-23 (`signoff run signoff/cdac6.toml`, signoff 1.6c) on the sources of the commit that added them.
+
+| Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
+|---|---|---|---|---|---|
+| `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring | pass | pass, 100 devices and 66 ports | 13 330 | 430.3 |
+| `cdac6` | switch slices, top switch and block layout not drawn yet | | | | |
+| `strongarm` | not started | | | | |
+
+The datasheet of `cdac6` is `doc/cdac6.rst`. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+
+## 4. Packages
+
+Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, and ngspice. CACE is not used yet and comes with the datasheet runs.
+
+## 5. Repository
+
+| Path | Contents |
+|---|---|
+| `miltile/` | the library: kit values, unit capacitor, array, maps |
+| `blocks/cdac6/` | block generator and the committed map |
+| `xschem/` | schematics, symbols and the project `xschemrc` |
+| `signoff/` | sign-off configuration, limit copies, `pending` |
+| `tests/` | pytest files, `cases/` for own inputs, `fixtures/` for files from elsewhere |
+| `doc/` | datasheets and the design review table |
