@@ -56,7 +56,9 @@ _KLAYOUT_RULE = re.compile(
     r'output\(\s*"([\w.]+)"\s*,\s*"[^"]*:\s*([0-9]*\.?[0-9]+)\s*um[²2]?\s*"\s*\)')
 _KLAYOUT_GRID = re.compile(r"ongrid\(\s*([0-9.]+)\s*\)")
 _MAGIC_RULE = re.compile(
-    r'^\s*(width|spacing|surround|overhang|extend)\s+(.*?)"[^"]*\(([a-z0-9]+\.[\w.]+)\)\s*"?\s*$')
+    r'^\s*(width|spacing|surround|overhang|extend|edge4way)\s+(.*?)"[^"]*\(([a-z0-9/]+\.[\w.]+)\)\s*"?\s*$')
+_MAGIC_CIF_LAYER = re.compile(r"^\s*(?:layer|templayer)\s+(\w+)\s+(\S+)")
+_MAGIC_GROW = re.compile(r"^\s*grow\s+(\d+)\s*$")
 
 
 def parse_klayout_rules(text):
@@ -77,9 +79,25 @@ def parse_magic_rules(text):
         if not numbers:
             continue
         value = int(numbers[0]) / 1000.0
-        name = found.group(3)
+        name = found.group(3).replace("diff/tap.", "difftap.")
         rules[name] = max(value, rules.get(name, 0.0))
     return rules
+
+
+def parse_magic_grows(text):
+    """First grow of each GDS output layer of Magic's first cifoutput style."""
+    grows = {}
+    section = text.split("\ncifoutput", 1)[-1].split("\nend", 1)[0] if "\ncifoutput" in text else ""
+    layer = None
+    for line in section.splitlines():
+        found = _MAGIC_CIF_LAYER.match(line)
+        if found:
+            layer = (found.group(1), found.group(2))
+            continue
+        grown = _MAGIC_GROW.match(line)
+        if layer and grown and layer not in grows:
+            grows[layer] = int(grown.group(1)) / 1000.0
+    return grows
 
 
 def parse_grid(text):
@@ -99,6 +117,7 @@ class Tech:
     klayout_rules: dict
     magic_rules: dict
     grid: float
+    magic_grows: dict = field(default_factory=dict)
     dbu: float = 0.001
     sources: dict = field(default_factory=dict)
 
@@ -118,6 +137,13 @@ class Tech:
             raise MiltileError(f"rule {name} is not in the {self.kit} decks")
         return max(values)
 
+    def grow(self, layer, device_type):
+        """Magic's own enclosure when it writes a GDS layer around a type."""
+        for (name, types), value in self.magic_grows.items():
+            if name == layer and device_type in types.split(","):
+                return value
+        raise MiltileError(f"Magic writes no {layer} around {device_type} in the {self.kit} tech file")
+
     def snap(self, value):
         steps = round(value / self.grid)
         return round(steps * self.grid, 6)
@@ -133,12 +159,14 @@ def load(kit="sky130A", pdk_root=None):
     deck = root / "libs.tech" / "klayout" / "drc" / f"{kit}_mr.drc"
     magic = root / "libs.tech" / "magic" / f"{kit}.tech"
     deck_text = _read(deck)
+    magic_text = _read(magic)
     tech = Tech(
         kit=kit,
         layers=parse_layers(_read(lyp)),
         klayout_rules=parse_klayout_rules(deck_text),
-        magic_rules=parse_magic_rules(_read(magic)),
+        magic_rules=parse_magic_rules(magic_text),
         grid=parse_grid(deck_text),
+        magic_grows=parse_magic_grows(magic_text),
         sources={"layers": lyp, "klayout": deck, "magic": magic},
     )
     if not tech.klayout_rules:
