@@ -12,7 +12,7 @@ XSCHEM := xschem --pipe --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
 LIBRARY := $(wildcard miltile/*.py)
-CELLS   := cdac6_array
+CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETDIR  ?= build/netlist
 NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
@@ -37,8 +37,8 @@ $(STAMP): pyproject.toml
 # ----------------------------------------------------------------------
 gds: $(GDS)
 
-build/gds/cdac6_array.gds: blocks/cdac6/layout.py blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
-	$(PY) blocks/cdac6/layout.py --out build/gds
+build/gds/%.gds: blocks/cdac6/layout.py blocks/cdac6/switches.py blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
+	$(PY) blocks/cdac6/layout.py --out build/gds $*
 
 map: $(STAMP)
 	$(PY) blocks/cdac6/layout.py --map --out build/gds

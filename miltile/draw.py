@@ -36,6 +36,11 @@ class Canvas:
     def centred_box(self, cell, name, x, y, width, height, purpose="drawing"):
         return self.box(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2, purpose)
 
+    def centred_box_um(self, cell, name, x, y, width, height, purpose="drawing"):
+        """centred_box that returns the box in micrometres."""
+        self.centred_box(cell, name, x, y, width, height, purpose)
+        return (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
     def pin(self, cell, name, text, x, y, size):
         self.centred_box(cell, name, x, y, size, size, purpose="pin")
         cell.shapes(self.index(name, "pin")).insert(kdb.Text(text, kdb.Trans(self.to_dbu(x), self.to_dbu(y))))

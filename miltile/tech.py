@@ -56,7 +56,7 @@ _KLAYOUT_RULE = re.compile(
     r'output\(\s*"([\w.]+)"\s*,\s*"[^"]*:\s*([0-9]*\.?[0-9]+)\s*um[²2]?\s*"\s*\)')
 _KLAYOUT_GRID = re.compile(r"ongrid\(\s*([0-9.]+)\s*\)")
 _MAGIC_RULE = re.compile(
-    r'^\s*(width|spacing|surround|overhang|extend|edge4way)\s+(.*?)"[^"]*\(([a-z0-9/]+\.[\w.]+)\)\s*"?\s*$')
+    r'^\s*(width|spacing|surround|overhang|extend|edge4way)\s+(.*?)"[^"]*\(([a-z0-9/]+\.[\w.]+(?:\s*\+\s*[a-z0-9/]+\.[\w.]+)*)\)\s*"?\s*$')
 _MAGIC_CIF_LAYER = re.compile(r"^\s*(?:layer|templayer)\s+(\w+)\s+(\S+)")
 _MAGIC_GROW = re.compile(r"^\s*grow\s+(\d+)\s*$")
 
@@ -79,7 +79,7 @@ def parse_magic_rules(text):
         if not numbers:
             continue
         value = int(numbers[0]) / 1000.0
-        name = found.group(3).replace("diff/tap.", "difftap.")
+        name = re.sub(r"\s+", "", found.group(3)).replace("diff/tap.", "difftap.")
         rules[name] = max(value, rules.get(name, 0.0))
     return rules
 

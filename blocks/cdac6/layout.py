@@ -8,6 +8,9 @@ from pathlib import Path
 from miltile import array, capacitor, maps, tech as kit_tech
 from miltile.draw import Canvas
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import switches  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 MAP = HERE / "map.csv"
 
@@ -30,24 +33,42 @@ def build_map(path=MAP):
     return units
 
 
-def build_array(out_dir):
-    technology = kit_tech.load(KIT)
+def build_array(technology):
     canvas = Canvas(technology)
     geometry = capacitor.unit_geometry(technology, UNIT_W, UNIT_L)
     plan = array.plan_array(technology, geometry, ROWS, COLUMNS, PITCH, RING)
     array.draw_array(canvas, "cdac6_array", geometry, plan, maps.read_csv(MAP))
-    out_dir.mkdir(parents=True, exist_ok=True)
-    canvas.write(out_dir / "cdac6_array.gds")
+    return canvas
+
+
+def build_switch(technology, draw):
+    canvas = Canvas(technology)
+    draw(canvas)
+    return canvas
+
+
+CELLS = {
+    "cdac6_array":      build_array,
+    "cdac6_slice":      lambda technology: build_switch(technology, switches.draw_slice),
+    "cdac6_slice_term": lambda technology: build_switch(technology, switches.draw_slice_term),
+    "cdac6_topswitch":  lambda technology: build_switch(technology, switches.draw_topswitch),
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the cdac6 layouts.")
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     parser.add_argument("--map", action="store_true", help="rewrite the committed map first")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
     if args.map:
         build_map()
-    build_array(args.out)
+    technology = kit_tech.load(KIT)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+        CELLS[name](technology).write(args.out / f"{name}.gds")
     return 0
 
 

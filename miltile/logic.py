@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+#  logic.py           static CMOS gates as pairs of strips
+# ----------------------------------------------------------------------
+from dataclasses import dataclass
+
+from .mos import Strip
+from .tech import MiltileError
+
+N_KIND = "nfet_01v8"
+P_KIND = "pfet_01v8"
+
+
+@dataclass(frozen=True)
+class Sizes:
+    n_w: float = 0.42
+    p_w: float = 0.84
+    l: float = 0.15
+    region: float = 0.8
+
+
+def _series(gates, top, bottom):
+    """Regions of a series stack from bottom (supply side) to top (output)."""
+    return [bottom] + [None] * (len(gates) - 1) + [top]
+
+
+def _parallel(gates, output, supply):
+    return [supply if i % 2 == 0 else output for i in range(len(gates) + 1)]
+
+
+def gate(function, inputs, output, sizes=Sizes(), vdd="VDD", vss="VSS"):
+    """P and N strips of INV, NAND or NOR; the first region of each is a supply."""
+    if not inputs:
+        raise MiltileError("a gate needs at least one input")
+    if function == "inv":
+        if len(inputs) != 1:
+            raise MiltileError("an inverter has one input")
+        p_regions = [vdd, output]
+        n_regions = [vss, output]
+    elif function == "nand":
+        p_regions = _parallel(inputs, output, vdd)
+        n_regions = _series(inputs, output, vss)
+    elif function == "nor":
+        p_regions = _series(inputs, output, vdd)
+        n_regions = _parallel(inputs, output, vss)
+    else:
+        raise MiltileError(f"unknown gate function {function!r}")
+    p = Strip(P_KIND, sizes.p_w, sizes.l, list(inputs), p_regions, sizes.region)
+    n = Strip(N_KIND, sizes.n_w, sizes.l, list(inputs), n_regions, sizes.region)
+    return p, n

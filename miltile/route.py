@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------
+#  route.py           pin stubs on met2 and channel tracks on met3
+# ----------------------------------------------------------------------
+import math
+from collections import defaultdict
+from dataclasses import dataclass
+
+from .tech import MiltileError
+from .via import via_stack
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    x: float
+    y: float
+    layer: str = "li1"
+
+
+def track_width(tech):
+    width = max(tech.rule("m3.1"), tech.rule("via2.1a_a") + 2 * tech.rule("m3.4"))
+    return math.ceil(width / (2 * tech.grid) - 1e-9) * 2 * tech.grid
+
+
+def track_pitch(tech):
+    return round(track_width(tech) + tech.rule("m3.2"), 6)
+
+
+def gap(first, second):
+    """Euclidean distance between two boxes, 0 when they touch or overlap."""
+    dx = max(0.0, second[0] - first[2], first[0] - second[2])
+    dy = max(0.0, second[1] - first[3], first[1] - second[3])
+    return math.hypot(dx, dy)
+
+
+def check_spacing(shapes, space, layer):
+    """Raise when boxes of different nets on one layer come closer than space."""
+    items = [(net, box) for net, boxes in shapes.items() for box in boxes]
+    for i, (net_a, box_a) in enumerate(items):
+        for net_b, box_b in items[i + 1:]:
+            if net_a != net_b and gap(box_a, box_b) < space - 1e-9:
+                raise MiltileError(f"{layer} of {net_a} at {tuple(round(v, 3) for v in box_a)} is closer than "
+                                   f"{space} um to {net_b} at {tuple(round(v, 3) for v in box_b)}")
+
+
+def stub_clearance(tech):
+    """Centre distance at which two met2 stubs with via pads never clash."""
+    pad = tech.rule("via2.1a_a") + 2 * tech.rule("via2.5")
+    return pad + tech.rule("m2.2")
+
+
+def stack_order(tech, pins, channel_bottom, preferred):
+    """Track order, bottom first, so that no stub from above meets one from below.
+
+    A stub from a pin above the channel runs down to its track and one from
+    below runs up, so where two such pins of different nets nearly share an
+    x, the lower pin's net must take the lower track.
+    """
+    nets = list(dict.fromkeys(preferred + sorted({pin.net for pin in pins} - set(preferred))))
+    below = defaultdict(set)
+    clearance = stub_clearance(tech)
+    upper = [pin for pin in pins if pin.y > channel_bottom]
+    lower = [pin for pin in pins if pin.y <= channel_bottom]
+    for top in upper:
+        for bottom in lower:
+            if top.net != bottom.net and abs(top.x - bottom.x) < clearance:
+                below[top.net].add(bottom.net)
+
+    placed, order = set(), []
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in placed and below[net] <= placed]
+        if not ready:
+            stuck = [net for net in nets if net not in placed]
+            raise MiltileError(f"no track order keeps the stubs of {', '.join(stuck)} apart")
+        order.append(ready[0])
+        placed.add(ready[0])
+    return order
+
+
+def _land(canvas, cell, x, y):
+    """via2 onto a track; the track itself is the met3 enclosure."""
+    tech = canvas.tech
+    cut = tech.rule("via2.1a_a")
+    canvas.centred_box(cell, "via2", x, y, cut, cut)
+    wide = cut + 2 * tech.rule("via2.5")
+    narrow = cut + 2 * tech.rule("via2.4")
+    return canvas.centred_box_um(cell, "met2", x, y, narrow, wide)
+
+
+@dataclass
+class Channel:
+    tracks: dict
+    ports: dict
+
+
+def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=None, obstacles=None):
+    """Connect pins of one net by met2 stubs to a met3 track each.
+
+    Tracks are stacked upward from channel_bottom. Nets in ports get a
+    track that reaches port_x and a met3 pin label there. obstacles maps
+    a layer to {net: [boxes]} already drawn, for the spacing check.
+    """
+    tech = canvas.tech
+    ports = set(ports or ())
+    by_net = defaultdict(list)
+    for pin in pins:
+        by_net[pin.net].append(pin)
+    for net, members in by_net.items():
+        if len(members) < 2 and net not in ports:
+            raise MiltileError(f"net {net} has a single pin and is not a port")
+    missing = ports - set(by_net)
+    if missing:
+        raise MiltileError(f"ports without pins: {', '.join(sorted(missing))}")
+
+    nets = stack_order(tech, pins, channel_bottom, list(order or []))
+    width = track_width(tech)
+    pitch = track_pitch(tech)
+    tracks = {net: round(channel_bottom + width / 2 + index * pitch, 6) for index, net in enumerate(nets)}
+    tracks = {net: tech.snap(y) for net, y in tracks.items()}
+
+    shapes = {"met1": defaultdict(list), "met2": defaultdict(list), "met3": defaultdict(list)}
+    for layer, by_layer in (obstacles or {}).items():
+        for net, boxes in by_layer.items():
+            shapes[layer][net].extend(boxes)
+
+    stub = tech.rule("m2.1")
+    landed = defaultdict(list)
+    reach = tech.rule("via2.1a_a") + tech.rule("via2.2")
+    pad_h = tech.rule("via2.1a_a") + 2 * tech.rule("via2.5")
+    for pin in pins:
+        pads = via_stack(canvas, cell, pin.x, pin.y, pin.layer, "met2")
+        for layer in ("met1", "met2"):
+            if layer in pads:
+                shapes[layer][pin.net].append(pads[layer])
+        track_y = tracks[pin.net]
+        # A stub close to a landing of its own net is bridged to it, so that
+        # no two via2 cuts merge.
+        near = [x for x in landed[pin.net] if abs(x - pin.x) < reach]
+        if near:
+            bridge = (min(near[0], pin.x) - stub / 2, track_y - pad_h / 2,
+                      max(near[0], pin.x) + stub / 2, track_y + pad_h / 2)
+            canvas.box(cell, "met2", *bridge)
+            shapes["met2"][pin.net].append(bridge)
+        else:
+            landed[pin.net].append(pin.x)
+            shapes["met2"][pin.net].append(_land(canvas, cell, pin.x, track_y))
+        low, high = sorted((pin.y, track_y))
+        box = (pin.x - stub / 2, low, pin.x + stub / 2, high)
+        canvas.box(cell, "met2", *box)
+        shapes["met2"][pin.net].append(box)
+
+    for net, members in by_net.items():
+        xs = [pin.x for pin in members]
+        if net in ports:
+            if port_x is None:
+                raise MiltileError("ports need port_x")
+            xs.append(port_x)
+        y = tracks[net]
+        box = (min(xs) - width / 2, y - width / 2, max(xs) + width / 2, y + width / 2)
+        canvas.box(cell, "met3", *box)
+        shapes["met3"][net].append(box)
+        if net in ports:
+            canvas.pin(cell, "met3", net, port_x, y, width)
+
+    check_spacing(shapes["met1"], tech.rule("m1.2"), "met1")
+    check_spacing(shapes["met2"], tech.rule("m2.2"), "met2")
+    check_spacing(shapes["met3"], tech.rule("m3.2"), "met3")
+    top = channel_bottom + len(nets) * pitch - tech.rule("m3.2")
+    return Channel(tracks, {net: (port_x, tracks[net]) for net in ports}), top

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------
+#  test_route.py      channel router order and spacing check
+# ----------------------------------------------------------------------
+import pytest
+
+from miltile import route
+from miltile.draw import Canvas
+from miltile.tech import MiltileError
+
+
+def test_spacing_just_under_the_rule_fails():
+    with pytest.raises(MiltileError, match="A .* is closer than 0.14 um to B"):
+        route.check_spacing({"A": [(0, 0, 1, 1)], "B": [(1.139, 0, 2, 1)]}, 0.14, "met2")
+
+
+def test_spacing_at_the_rule_passes():
+    route.check_spacing({"A": [(0, 0, 1, 1)], "B": [(1.14, 0, 2, 1)]}, 0.14, "met2")
+
+
+def test_spacing_is_euclidean_at_corners():
+    route.check_spacing({"A": [(0, 0, 1, 1)], "B": [(1.1, 1.1, 2, 2)]}, 0.14, "met2")
+    with pytest.raises(MiltileError):
+        route.check_spacing({"A": [(0, 0, 1, 1)], "B": [(1.09, 1.09, 2, 2)]}, 0.14, "met2")
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_same_net_may_touch_in_either_order(first, second):
+    shapes = {first: [(0, 0, 1, 1), (1.05, 0, 2, 1)], second: [(5, 5, 6, 6)]}
+    route.check_spacing(shapes, 0.14, "met2")
+
+
+def test_lower_pin_takes_the_lower_track(tech):
+    # P pin of net UP over N pin of net DOWN at nearly the same x
+    pins = [route.Pin("UP", 1.0, 10.0), route.Pin("UP", 5.0, 10.0),
+            route.Pin("DOWN", 1.1, 0.0), route.Pin("DOWN", 5.0 + 3, 0.0)]
+    assert route.stack_order(tech, pins, 2.0, ["UP", "DOWN"]) == ["DOWN", "UP"]
+
+
+def test_crossed_pins_have_no_order(tech):
+    pins = [route.Pin("A", 1.0, 10.0), route.Pin("B", 1.1, 0.0),
+            route.Pin("B", 3.0, 10.0), route.Pin("A", 3.1, 0.0)]
+    with pytest.raises(MiltileError, match="no track order"):
+        route.stack_order(tech, pins, 2.0, [])
+
+
+def test_single_pin_net_fails(tech):
+    canvas = Canvas(tech)
+    with pytest.raises(MiltileError, match="single pin"):
+        route.route(canvas, canvas.cell("c"), [route.Pin("A", 0.0, 0.0)], 1.0)
+
+
+def test_port_without_pin_fails(tech):
+    canvas = Canvas(tech)
+    pins = [route.Pin("A", 0.0, 0.0), route.Pin("A", 2.0, 0.0)]
+    with pytest.raises(MiltileError, match="ports without pins: B"):
+        route.route(canvas, canvas.cell("c"), pins, 1.0, ports=["B"], port_x=-1.0)

@@ -1,0 +1,476 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+*  cdac6_slice.sch       bottom-plate switch slice of one unit
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=B}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VIN}
+C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VREFP}
+C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VREFN}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=D}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=SAMPLE}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
+T {VIN gate and reference switches} -100 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MVINP
+W=1
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l9 lab=TGP}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l10 lab=VIN}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 lab=B}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MVINN
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l13 lab=TGN}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l14 lab=B}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l15 lab=VIN}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MREFP
+W=2
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l17 lab=PG}
+C {devices/lab_pin.sym} 260 -330 0 1 {name=l18 lab=VREFP}
+C {devices/lab_pin.sym} 260 -270 0 1 {name=l19 lab=B}
+C {devices/lab_pin.sym} 260 -300 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -180 0 0 {name=MREFN
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l21 lab=NG}
+C {devices/lab_pin.sym} 260 -210 0 1 {name=l22 lab=B}
+C {devices/lab_pin.sym} 260 -150 0 1 {name=l23 lab=VREFN}
+C {devices/lab_pin.sym} 260 -180 0 1 {name=l24 lab=VSS}
+T {Break-before-make sequencing} -400 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MEN_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 80 0 0 {name=l25 lab=SAMPLE}
+C {devices/lab_pin.sym} -360 50 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} -360 110 0 1 {name=l27 lab=EN_P1}
+C {devices/lab_pin.sym} -360 80 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -260 80 0 0 {name=MEN_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 80 0 0 {name=l29 lab=TGN}
+C {devices/lab_pin.sym} -240 50 0 1 {name=l30 lab=EN_P1}
+C {devices/lab_pin.sym} -240 110 0 1 {name=l31 lab=EN}
+C {devices/lab_pin.sym} -240 80 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=MEN_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 200 0 0 {name=l33 lab=SAMPLE}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l34 lab=EN}
+C {devices/lab_pin.sym} -360 230 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} -360 200 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MEN_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 200 0 0 {name=l37 lab=TGN}
+C {devices/lab_pin.sym} -240 170 0 1 {name=l38 lab=EN}
+C {devices/lab_pin.sym} -240 230 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} -240 200 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -60 80 0 0 {name=MENB_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 80 0 0 {name=l41 lab=EN}
+C {devices/lab_pin.sym} -40 50 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} -40 110 0 1 {name=l43 lab=ENB}
+C {devices/lab_pin.sym} -40 80 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -60 200 0 0 {name=MENB_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 200 0 0 {name=l45 lab=EN}
+C {devices/lab_pin.sym} -40 170 0 1 {name=l46 lab=ENB}
+C {devices/lab_pin.sym} -40 230 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} -40 200 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 140 80 0 0 {name=MPG_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 80 0 0 {name=l49 lab=D}
+C {devices/lab_pin.sym} 160 50 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 160 110 0 1 {name=l51 lab=PG}
+C {devices/lab_pin.sym} 160 80 0 1 {name=l52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 260 80 0 0 {name=MPG_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=EN}
+C {devices/lab_pin.sym} 280 50 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 280 110 0 1 {name=l55 lab=PG}
+C {devices/lab_pin.sym} 280 80 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 380 80 0 0 {name=MPG_P3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 80 0 0 {name=l57 lab=NGBD}
+C {devices/lab_pin.sym} 400 50 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 400 110 0 1 {name=l59 lab=PG}
+C {devices/lab_pin.sym} 400 80 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=MPG_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 200 0 0 {name=l61 lab=D}
+C {devices/lab_pin.sym} 160 170 0 1 {name=l62 lab=PG_N1}
+C {devices/lab_pin.sym} 160 230 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 160 200 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MPG_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=EN}
+C {devices/lab_pin.sym} 280 170 0 1 {name=l66 lab=PG_N2}
+C {devices/lab_pin.sym} 280 230 0 1 {name=l67 lab=PG_N1}
+C {devices/lab_pin.sym} 280 200 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 380 200 0 0 {name=MPG_N3
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 200 0 0 {name=l69 lab=NGBD}
+C {devices/lab_pin.sym} 400 170 0 1 {name=l70 lab=PG}
+C {devices/lab_pin.sym} 400 230 0 1 {name=l71 lab=PG_N2}
+C {devices/lab_pin.sym} 400 200 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 580 80 0 0 {name=MPGB_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 80 0 0 {name=l73 lab=PG}
+C {devices/lab_pin.sym} 600 50 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 600 110 0 1 {name=l75 lab=PGB}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 0 {name=MPGB_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l77 lab=PG}
+C {devices/lab_pin.sym} 600 170 0 1 {name=l78 lab=PGB}
+C {devices/lab_pin.sym} 600 230 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 600 200 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MNG_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 80 0 0 {name=l81 lab=D}
+C {devices/lab_pin.sym} 800 50 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 800 110 0 1 {name=l83 lab=NG_P1}
+C {devices/lab_pin.sym} 800 80 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=MNG_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l85 lab=ENB}
+C {devices/lab_pin.sym} 920 50 0 1 {name=l86 lab=NG_P1}
+C {devices/lab_pin.sym} 920 110 0 1 {name=l87 lab=NG_P2}
+C {devices/lab_pin.sym} 920 80 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 80 0 0 {name=MNG_P3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 80 0 0 {name=l89 lab=PGB}
+C {devices/lab_pin.sym} 1040 50 0 1 {name=l90 lab=NG_P2}
+C {devices/lab_pin.sym} 1040 110 0 1 {name=l91 lab=NG}
+C {devices/lab_pin.sym} 1040 80 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNG_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 200 0 0 {name=l93 lab=D}
+C {devices/lab_pin.sym} 800 170 0 1 {name=l94 lab=NG}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 800 200 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNG_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l97 lab=ENB}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l98 lab=NG}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=MNG_N3
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l101 lab=PGB}
+C {devices/lab_pin.sym} 1040 170 0 1 {name=l102 lab=NG}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -380 420 0 0 {name=MNGB_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 420 0 0 {name=l105 lab=NG}
+C {devices/lab_pin.sym} -360 390 0 1 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} -360 450 0 1 {name=l107 lab=NGB}
+C {devices/lab_pin.sym} -360 420 0 1 {name=l108 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -380 540 0 0 {name=MNGB_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 540 0 0 {name=l109 lab=NG}
+C {devices/lab_pin.sym} -360 510 0 1 {name=l110 lab=NGB}
+C {devices/lab_pin.sym} -360 570 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} -360 540 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -180 420 0 0 {name=MNGBB_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 420 0 0 {name=l113 lab=NGB}
+C {devices/lab_pin.sym} -160 390 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} -160 450 0 1 {name=l115 lab=NGBB}
+C {devices/lab_pin.sym} -160 420 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -180 540 0 0 {name=MNGBB_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 540 0 0 {name=l117 lab=NGB}
+C {devices/lab_pin.sym} -160 510 0 1 {name=l118 lab=NGBB}
+C {devices/lab_pin.sym} -160 570 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} -160 540 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 20 420 0 0 {name=MNGBD_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 420 0 0 {name=l121 lab=NGBB}
+C {devices/lab_pin.sym} 40 390 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 40 450 0 1 {name=l123 lab=NGBD}
+C {devices/lab_pin.sym} 40 420 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 20 540 0 0 {name=MNGBD_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 540 0 0 {name=l125 lab=NGBB}
+C {devices/lab_pin.sym} 40 510 0 1 {name=l126 lab=NGBD}
+C {devices/lab_pin.sym} 40 570 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 40 540 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 220 420 0 0 {name=MTGP_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l129 lab=SAMPLE}
+C {devices/lab_pin.sym} 240 390 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 240 450 0 1 {name=l131 lab=TGP}
+C {devices/lab_pin.sym} 240 420 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 340 420 0 0 {name=MTGP_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l133 lab=PG}
+C {devices/lab_pin.sym} 360 390 0 1 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 360 450 0 1 {name=l135 lab=TGP}
+C {devices/lab_pin.sym} 360 420 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 460 420 0 0 {name=MTGP_P3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 420 0 0 {name=l137 lab=NGBD}
+C {devices/lab_pin.sym} 480 390 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 480 450 0 1 {name=l139 lab=TGP}
+C {devices/lab_pin.sym} 480 420 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 220 540 0 0 {name=MTGP_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 540 0 0 {name=l141 lab=SAMPLE}
+C {devices/lab_pin.sym} 240 510 0 1 {name=l142 lab=TGP_N1}
+C {devices/lab_pin.sym} 240 570 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 240 540 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 340 540 0 0 {name=MTGP_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 540 0 0 {name=l145 lab=PG}
+C {devices/lab_pin.sym} 360 510 0 1 {name=l146 lab=TGP_N2}
+C {devices/lab_pin.sym} 360 570 0 1 {name=l147 lab=TGP_N1}
+C {devices/lab_pin.sym} 360 540 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 460 540 0 0 {name=MTGP_N3
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 540 0 0 {name=l149 lab=NGBD}
+C {devices/lab_pin.sym} 480 510 0 1 {name=l150 lab=TGP}
+C {devices/lab_pin.sym} 480 570 0 1 {name=l151 lab=TGP_N2}
+C {devices/lab_pin.sym} 480 540 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 660 420 0 0 {name=MTGN_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 420 0 0 {name=l153 lab=TGP}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 680 450 0 1 {name=l155 lab=TGN}
+C {devices/lab_pin.sym} 680 420 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 660 540 0 0 {name=MTGN_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 540 0 0 {name=l157 lab=TGP}
+C {devices/lab_pin.sym} 680 510 0 1 {name=l158 lab=TGN}
+C {devices/lab_pin.sym} 680 570 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 680 540 0 1 {name=l160 lab=VSS}
