@@ -16,6 +16,7 @@ class Sizes:
     p_w: float = 0.84
     l: float = 0.15
     region: float = 0.8
+    fingers: int = 1
 
 
 def _series(gates, top, bottom):
@@ -31,11 +32,14 @@ def gate(function, inputs, output, sizes=Sizes(), vdd="VDD", vss="VSS"):
     """P and N strips of INV, NAND or NOR; the first region of each is a supply."""
     if not inputs:
         raise MiltileError("a gate needs at least one input")
+    if sizes.fingers != 1 and function != "inv":
+        raise MiltileError("only an inverter is drawn with fingers")
     if function == "inv":
         if len(inputs) != 1:
             raise MiltileError("an inverter has one input")
-        p_regions = [vdd, output]
-        n_regions = [vss, output]
+        inputs = list(inputs) * sizes.fingers
+        p_regions = _parallel(inputs, output, vdd)
+        n_regions = _parallel(inputs, output, vss)
     elif function == "nand":
         p_regions = _parallel(inputs, output, vdd)
         n_regions = _series(inputs, output, vss)

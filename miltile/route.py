@@ -49,13 +49,14 @@ def stub_clearance(tech):
     return pad + tech.rule("m2.2")
 
 
-def stack_order(tech, pins, channel_bottom, preferred):
-    """Track order, bottom first, so that no stub from above meets one from below.
+def plan_tracks(tech, pins, channel_bottom, preferred=(), ports=(), port_x=None):
+    """Track index of every net, nets sharing a track where they do not overlap.
 
     A stub from a pin above the channel runs down to its track and one from
     below runs up, so where two such pins of different nets nearly share an
-    x, the lower pin's net must take the lower track.
+    x, the lower pin's net must take a lower track.
     """
+    preferred = list(preferred)
     nets = list(dict.fromkeys(preferred + sorted({pin.net for pin in pins} - set(preferred))))
     below = defaultdict(set)
     clearance = stub_clearance(tech)
@@ -66,15 +67,30 @@ def stack_order(tech, pins, channel_bottom, preferred):
             if top.net != bottom.net and abs(top.x - bottom.x) < clearance:
                 below[top.net].add(bottom.net)
 
-    placed, order = set(), []
-    while len(order) < len(nets):
+    # extents along the channel, ports reaching the port edge
+    half = track_width(tech) / 2 + tech.rule("m3.2") / 2
+    spans = {}
+    for net in nets:
+        xs = [pin.x for pin in pins if pin.net == net]
+        if net in ports and port_x is not None:
+            xs.append(port_x)
+        spans[net] = (min(xs) - half, max(xs) + half)
+
+    placed, tracks, used = set(), {}, defaultdict(list)
+    while len(placed) < len(nets):
         ready = [net for net in nets if net not in placed and below[net] <= placed]
         if not ready:
             stuck = [net for net in nets if net not in placed]
             raise MiltileError(f"no track order keeps the stubs of {', '.join(stuck)} apart")
-        order.append(ready[0])
-        placed.add(ready[0])
-    return order
+        net = ready[0]
+        track = max((tracks[other] + 1 for other in below[net]), default=0)
+        low, high = spans[net]
+        while any(low < other_high and other_low < high for other_low, other_high in used[track]):
+            track += 1
+        tracks[net] = track
+        used[track].append(spans[net])
+        placed.add(net)
+    return tracks
 
 
 def _land(canvas, cell, x, y):
@@ -112,11 +128,10 @@ def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=Non
     if missing:
         raise MiltileError(f"ports without pins: {', '.join(sorted(missing))}")
 
-    nets = stack_order(tech, pins, channel_bottom, list(order or []))
     width = track_width(tech)
     pitch = track_pitch(tech)
-    tracks = {net: round(channel_bottom + width / 2 + index * pitch, 6) for index, net in enumerate(nets)}
-    tracks = {net: tech.snap(y) for net, y in tracks.items()}
+    indices = plan_tracks(tech, pins, channel_bottom, order or (), ports, port_x)
+    tracks = {net: tech.snap(channel_bottom + width / 2 + index * pitch) for net, index in indices.items()}
 
     shapes = {"met1": defaultdict(list), "met2": defaultdict(list), "met3": defaultdict(list)}
     for layer, by_layer in (obstacles or {}).items():
@@ -165,5 +180,5 @@ def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=Non
     check_spacing(shapes["met1"], tech.rule("m1.2"), "met1")
     check_spacing(shapes["met2"], tech.rule("m2.2"), "met2")
     check_spacing(shapes["met3"], tech.rule("m3.2"), "met3")
-    top = channel_bottom + len(nets) * pitch - tech.rule("m3.2")
+    top = channel_bottom + (max(indices.values()) + 1) * pitch - tech.rule("m3.2")
     return Channel(tracks, {net: (port_x, tracks[net]) for net in ports}), top

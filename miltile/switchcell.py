@@ -4,6 +4,7 @@
 from dataclasses import dataclass, field
 
 from . import guard, mos, route
+from .tech import MiltileError
 
 
 @dataclass
@@ -89,11 +90,14 @@ def build(canvas, name, pairs, ports, vdd="VDD", vss="VSS", order=None):
     pins = [route.Pin(net, x, y) for net, x, y in n_pins if net not in (vdd, vss)]
     channel_bottom = tech.snap_up(n_ring.outer[3] + tech.rule("m3.2"))
 
-    # P row placed after the channel height is known
-    p_nets = set()
-    for strip in filter(None, p_strips):
-        p_nets.update(net for net in strip.gates + strip.regions if net not in (None, vdd, vss))
-    count = len(p_nets | {pin.net for pin in pins})
+    # P row placed after the channel height is known: a first pass on a
+    # scratch canvas gives the P pins' x, which is all the track plan needs.
+    scratch = type(canvas)(tech)
+    probe_places, probe = _place_row(scratch, scratch.cell("probe"), p_strips, lefts, 0.0, "below")
+    planned = pins + [route.Pin(net, x, channel_bottom + 2.0) for net, x, _ in probe if net not in (vdd, vss)]
+    probe_ring = guard.guard_ring(scratch, scratch.cell("probe"), _extent(probe_places), "ntap", spacing=margin)
+    left = min(n_ring.outer[0], probe_ring.outer[0])
+    count = max(route.plan_tracks(tech, planned, channel_bottom, order or (), ports, left).values()) + 1
     channel_top = channel_bottom + count * route.track_pitch(tech)
     ring_width = guard.minimum_width(tech) * tech.dbu
     lowest = min(_probe_low(tech, strip) for strip in p_strips if strip)
@@ -106,7 +110,8 @@ def build(canvas, name, pairs, ports, vdd="VDD", vss="VSS", order=None):
     pins += [route.Pin(net, x, y) for net, x, y in p_pins if net not in (vdd, vss)]
 
     # route and label
-    left = min(n_ring.outer[0], p_ring.outer[0])
+    if abs(left - min(n_ring.outer[0], p_ring.outer[0])) > 1e-6:
+        raise MiltileError("port edge moved between the track plan and the rings")
     obstacles = {"met1": {vss: _ring_sides(n_ring), vdd: _ring_sides(p_ring)}}
     channel, _ = route.route(canvas, cell, pins, channel_bottom, ports=ports, port_x=left,
                              order=order, obstacles=obstacles)

@@ -18,8 +18,8 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
 T {VIN gate and reference switches} -100 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MVINP
-W=1
-L=0.35
+W=2
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 lab=B}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MVINN
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MREFP
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 600 170 0 1 {name=l78 lab=PGB}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 600 200 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MNG_P1
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 800 50 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 800 110 0 1 {name=l83 lab=NG_P1}
 C {devices/lab_pin.sym} 800 80 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=MNG_P2
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 920 50 0 1 {name=l86 lab=NG_P1}
 C {devices/lab_pin.sym} 920 110 0 1 {name=l87 lab=NG_P2}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 80 0 0 {name=MNG_P3
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1

@@ -16,8 +16,8 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 T {VIN and VSUB gates} -100 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MVINP
-W=1
-L=0.35
+W=2
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l9 lab=B}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l10 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MVINN
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 20 -210 0 1 {name=l12 lab=B}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l13 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l14 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=MSUBP
-W=1
-L=0.35
+W=2
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 260 -270 0 1 {name=l17 lab=B}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l18 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -180 0 0 {name=MSUBN
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt

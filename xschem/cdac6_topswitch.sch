@@ -15,9 +15,9 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 T {Top-plate switch to VCM} -100 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MSW
-W=16
+W=32
 L=0.5
-nf=8
+nf=16
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} -360 170 0 1 {name=l15 lab=GATEB}
 C {devices/lab_pin.sym} -360 230 0 1 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} -360 200 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -180 80 0 0 {name=MDRV2_P
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -64,9 +64,9 @@ C {devices/lab_pin.sym} -160 50 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -160 110 0 1 {name=l20 lab=GATE}
 C {devices/lab_pin.sym} -160 80 0 1 {name=l21 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -180 200 0 0 {name=MDRV2_N
-W=1
+W=2
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -5,7 +5,7 @@
 * Written by benches/cdac6/make_decks.py, which is the file to edit.
 
 .option reltol=1e-5
-.param worst=0.55
+.param worst=0.56
 .csparam vdd_c={vdd}
 
 * Supplies and references
@@ -15,7 +15,7 @@ VREFN VREFN 0  0
 VSUB  VSUB  0  0
 VCM   VCM   0  {vdd/2}
 
-* Mid-code, then sampling throughout
+* Mid-code, then sampling to the end
 VD5 D5 0 {vdd}
 VD0 D0 0 0
 VD1 D1 0 0
@@ -25,8 +25,8 @@ VD4 D4 0 0
 VSAMPLE_TOP SAMPLE_TOP 0 PWL(0 0 5n 0 5.1n {vdd})
 VSAMPLE SAMPLE 0 PWL(0 0 10n 0 10.1n {vdd})
 
-* Full-scale steps with 1 ns edges, then a 10 mV step near the
-* input level where the VIN gates conduct least
+* Full-scale steps with 1 ns edges, then a 10 mV step at the input
+* level where the VIN gates conduct least at ss_cold
 VIN VIN 0 PWL(0 0 400n 0 401n {vdd} 800n {vdd} 801n 0 1200n 0 1201n {worst*vdd} 1600n {worst*vdd} 1601n {worst*vdd+10m})
 
 * Block
@@ -101,18 +101,23 @@ Xtop TOP VCM SAMPLE_TOP VDD 0 cdac6_topswitch
 set num_threads=1
 tran 0.1n 2000n 0 0.5n
 
-let vdd = vdd_c
-let tol = vdd / 32768
+let supply = vdd_c
+let tol = supply / 32768
+let index = vector(length(time))
 
-* Rising step
+* Full-scale steps
 let top_rise = 0
 foreach node TOP
-  let error = abs(v($node) - vdd/2)
-  meas tran outside find error at=800n
-  if outside > tol
-    let entered = 800n
-  else
-    meas tran entered when error=$&tol fall=last from=400n to=800n
+  let signal = abs(v($node) - supply / 2)
+  let above = (signal gt (tol)) * (time ge 400n) * (time le 799n)
+  let entered = 400n
+  if vecmax(above) > 0.5
+    let last = vecmax(index * above)
+    if time[last + 1] > 799n
+      let entered = 799n
+    else
+      let entered = time[last] + (time[last + 1] - time[last]) * (signal[last] - (tol)) / (signal[last] - signal[last + 1])
+    end
   end
   if entered - 400n > top_rise
     let top_rise = entered - 400n
@@ -120,27 +125,33 @@ foreach node TOP
 end
 let plates_rise = 0
 foreach node B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 B32 B33 B34 B35 B36 B37 B38 B39 B40 B41 B42 B43 B44 B45 B46 B47 B48 B49 B50 B51 B52 B53 B54 B55 B56 B57 B58 B59 B60 B61 B62 B63
-  let error = abs(v($node) - vdd)
-  meas tran outside find error at=800n
-  if outside > tol
-    let entered = 800n
-  else
-    meas tran entered when error=$&tol fall=last from=400n to=800n
+  let signal = abs(v($node) - supply)
+  let above = (signal gt (tol)) * (time ge 400n) * (time le 799n)
+  let entered = 400n
+  if vecmax(above) > 0.5
+    let last = vecmax(index * above)
+    if time[last + 1] > 799n
+      let entered = 799n
+    else
+      let entered = time[last] + (time[last + 1] - time[last]) * (signal[last] - (tol)) / (signal[last] - signal[last + 1])
+    end
   end
   if entered - 400n > plates_rise
     let plates_rise = entered - 400n
   end
 end
-
-* Falling step
 let top_fall = 0
 foreach node TOP
-  let error = abs(v($node) - vdd/2)
-  meas tran outside find error at=1200n
-  if outside > tol
-    let entered = 1200n
-  else
-    meas tran entered when error=$&tol fall=last from=800n to=1200n
+  let signal = abs(v($node) - supply / 2)
+  let above = (signal gt (tol)) * (time ge 800n) * (time le 1199n)
+  let entered = 800n
+  if vecmax(above) > 0.5
+    let last = vecmax(index * above)
+    if time[last + 1] > 1199n
+      let entered = 1199n
+    else
+      let entered = time[last] + (time[last + 1] - time[last]) * (signal[last] - (tol)) / (signal[last] - signal[last + 1])
+    end
   end
   if entered - 800n > top_fall
     let top_fall = entered - 800n
@@ -148,35 +159,21 @@ foreach node TOP
 end
 let plates_fall = 0
 foreach node B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 B32 B33 B34 B35 B36 B37 B38 B39 B40 B41 B42 B43 B44 B45 B46 B47 B48 B49 B50 B51 B52 B53 B54 B55 B56 B57 B58 B59 B60 B61 B62 B63
-  let error = abs(v($node) - 0)
-  meas tran outside find error at=1200n
-  if outside > tol
-    let entered = 1200n
-  else
-    meas tran entered when error=$&tol fall=last from=800n to=1200n
+  let signal = abs(v($node) - 0)
+  let above = (signal gt (tol)) * (time ge 800n) * (time le 1199n)
+  let entered = 800n
+  if vecmax(above) > 0.5
+    let last = vecmax(index * above)
+    if time[last + 1] > 1199n
+      let entered = 1199n
+    else
+      let entered = time[last] + (time[last + 1] - time[last]) * (signal[last] - (tol)) / (signal[last] - signal[last + 1])
+    end
   end
   if entered - 800n > plates_fall
     let plates_fall = entered - 800n
   end
 end
-
-* Time constants of the top plate
-let error = abs(v(TOP) - vdd/2)
-meas tran tail_high when error=1m fall=last from=400n to=800n
-meas tran tail_low when error=0.1m fall=last from=400n to=800n
-let tau_rise = (tail_low - tail_high) / ln(1m / 0.1m)
-let error = abs(v(TOP) - vdd/2)
-meas tran tail_high when error=1m fall=last from=800n to=1200n
-meas tran tail_low when error=0.1m fall=last from=800n to=1200n
-let tau_fall = (tail_low - tail_high) / ln(1m / 0.1m)
-let error = abs(v(TOP) - vdd/2)
-meas tran tail_high when error=0.5m fall=last from=1600n to=2000n
-meas tran tail_low when error=0.05m fall=last from=1600n to=2000n
-let tau_small = (tail_low - tail_high) / ln(0.5m / 0.05m)
-meas tran top_max max v(top) from=400n to=800n
-meas tran top_min min v(top) from=800n to=1200n
-
-* Figures
 let track_rise = top_rise
 if plates_rise > track_rise
   let track_rise = plates_rise
@@ -189,29 +186,119 @@ let track = track_rise
 if track_fall > track
   let track = track_fall
 end
+
+* Time constants of the top plate
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (1m)) * (time ge 400n) * (time le 799n)
+let tail_high = 400n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 799n
+    let tail_high = 799n
+  else
+    let tail_high = time[last] + (time[last + 1] - time[last]) * (signal[last] - (1m)) / (signal[last] - signal[last + 1])
+  end
+end
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (0.1m)) * (time ge 400n) * (time le 799n)
+let tail_low = 400n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 799n
+    let tail_low = 799n
+  else
+    let tail_low = time[last] + (time[last + 1] - time[last]) * (signal[last] - (0.1m)) / (signal[last] - signal[last + 1])
+  end
+end
+let tau_rise = (tail_low - tail_high) / ln(1m / 0.1m)
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (1m)) * (time ge 800n) * (time le 1199n)
+let tail_high = 800n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 1199n
+    let tail_high = 1199n
+  else
+    let tail_high = time[last] + (time[last + 1] - time[last]) * (signal[last] - (1m)) / (signal[last] - signal[last + 1])
+  end
+end
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (0.1m)) * (time ge 800n) * (time le 1199n)
+let tail_low = 800n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 1199n
+    let tail_low = 1199n
+  else
+    let tail_low = time[last] + (time[last + 1] - time[last]) * (signal[last] - (0.1m)) / (signal[last] - signal[last + 1])
+  end
+end
+let tau_fall = (tail_low - tail_high) / ln(1m / 0.1m)
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (0.5m)) * (time ge 1600n) * (time le 1999n)
+let tail_high = 1600n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 1999n
+    let tail_high = 1999n
+  else
+    let tail_high = time[last] + (time[last + 1] - time[last]) * (signal[last] - (0.5m)) / (signal[last] - signal[last + 1])
+  end
+end
+let signal = abs(v(TOP) - supply / 2)
+let above = (signal gt (0.05m)) * (time ge 1600n) * (time le 1999n)
+let tail_low = 1600n
+if vecmax(above) > 0.5
+  let last = vecmax(index * above)
+  if time[last + 1] > 1999n
+    let tail_low = 1999n
+  else
+    let tail_low = time[last] + (time[last + 1] - time[last]) * (signal[last] - (0.05m)) / (signal[last] - signal[last + 1])
+  end
+end
+let tau_small = (tail_low - tail_high) / ln(0.5m / 0.05m)
+
+* Top-plate excursions
+let inside = (time ge 400n) * (time le 1200n)
+let top_peak = vecmax(v(top) * inside)
+let top_dip = vecmin(v(top) * inside + 10 * (1 - inside))
+
+* Figures
+unlet value
 let value = (track) * 1e9
-echo "switch_track.track_ns = $&value"
+echo "track_ns = $&value"
+unlet value
 let value = (track_rise) * 1e9
-echo "switch_track.track_rise_ns = $&value"
+echo "track_rise_ns = $&value"
+unlet value
 let value = (track_fall) * 1e9
-echo "switch_track.track_fall_ns = $&value"
+echo "track_fall_ns = $&value"
+unlet value
 let value = (top_rise) * 1e9
-echo "switch_track.top_rise_ns = $&value"
+echo "top_rise_ns = $&value"
+unlet value
 let value = (top_fall) * 1e9
-echo "switch_track.top_fall_ns = $&value"
+echo "top_fall_ns = $&value"
+unlet value
 let value = (plates_rise) * 1e9
-echo "switch_track.plates_rise_ns = $&value"
+echo "plates_rise_ns = $&value"
+unlet value
 let value = (plates_fall) * 1e9
-echo "switch_track.plates_fall_ns = $&value"
-let value = (tau_rise) * 1e9
-echo "switch_track.tau_top_rise_ns = $&value"
-let value = (tau_fall) * 1e9
-echo "switch_track.tau_top_fall_ns = $&value"
+echo "plates_fall_ns = $&value"
+unlet value
 let value = (tau_small) * 1e9
-echo "switch_track.tau_top_ns = $&value"
-let value = (top_max) * 1
-echo "switch_track.top_peak_v = $&value"
-let value = (top_min) * 1
-echo "switch_track.top_dip_v = $&value"
+echo "tau_top_ns = $&value"
+unlet value
+let value = (tau_rise) * 1e9
+echo "tau_top_rise_ns = $&value"
+unlet value
+let value = (tau_fall) * 1e9
+echo "tau_top_fall_ns = $&value"
+unlet value
+let value = (top_peak) * 1
+echo "top_peak_v = $&value"
+unlet value
+let value = (top_dip) * 1
+echo "top_dip_v = $&value"
 .endc
 .end

@@ -8,12 +8,13 @@ from miltile.mos import Strip
 #  Device sizes (W per finger, L, fingers), as in the schematics
 # ----------------------------------------------------------------------
 LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
-TG_N         = ("nfet_01v8_lvt", 1.0, 0.15, 1)
-TG_P         = ("pfet_01v8_lvt", 1.0, 0.35, 1)
-REF_P        = ("pfet_01v8",     2.0, 0.15, 1)
+NOR3_NG      = logic.Sizes(n_w=0.42, p_w=1.68, l=0.15, region=0.9)
+TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
+TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
+REF_P        = ("pfet_01v8",     2.0, 0.18, 1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
-TOP_N        = ("nfet_01v8_lvt", 2.0, 0.5,  8)
-DRIVER       = logic.Sizes(n_w=1.0,  p_w=2.0,  l=0.15, region=0.9)
+TOP_N        = ("nfet_01v8_lvt", 2.0, 0.5,  16)
+DRIVER       = logic.Sizes(n_w=1.0,  p_w=2.0,  l=0.15, region=0.9, fingers=2)
 REGION       = 0.9
 
 
@@ -36,7 +37,7 @@ SLICE_GATES = [
     ("nor",  ["SAMPLE", "TGN"],        "EN"),
     ("inv",  ["EN"],                   "ENB"),
     ("nand", ["D", "EN", "NGBD"],      "PG"),
-    ("nor",  ["D", "ENB", "PGB"],      "NG"),
+    ("nor",  ["D", "ENB", "PGB"],      "NG", NOR3_NG),
     ("inv",  ["PG"],                   "PGB"),
     ("inv",  ["NG"],                   "NGB1"),
     ("inv",  ["NGB1"],                 "NGB2"),

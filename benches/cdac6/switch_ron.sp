@@ -1,0 +1,132 @@
+* cdac6 switches: on-resistance
+* ----------------------------------------------------------------------
+*  switch_ron.sp       on-resistance of every switch
+* ----------------------------------------------------------------------
+* Written by benches/cdac6/make_decks.py, which is the file to edit.
+
+.option reltol=1e-6
+.param worst=0.56
+.csparam vdd_c={vdd}
+
+* Supplies and references
+VDD   VDD   0  {vdd}
+VREFP VREFP 0  {vdd}
+VREFN VREFN 0  0
+VSUB  VSUB  0  0
+VCM   VCM   0  {vdd/2}
+VIN   VIN   0  {worst*vdd}
+VMID  VMID  0  {vdd/2}
+
+* Top switch at VCM, 1 mV either side, and a copy in saturation
+XtopA TOPA VCM VDD VDD 0 cdac6_topswitch
+VTOPA TOPA VCM 1m
+XtopB TOPB VCM VDD VDD 0 cdac6_topswitch
+VTOPB TOPB VCM -1m
+XtopS TOPS VCM VDD VDD 0 cdac6_topswitch
+VTOPS TOPS 0 {vdd}
+
+* VIN gates of both slices, VSUB gate, reference switches
+Xvin BVIN VIN VREFP VREFN 0 VDD VDD 0 cdac6_slice
+VBVIN BVIN VIN 1m
+Xterm BTERM VIN VSUB VDD VDD 0 cdac6_slice_term
+VBTERM BTERM VIN 1m
+Xsub BSUB VMID VIN 0 VDD 0 cdac6_slice_term
+VBSUB BSUB VIN 1m
+Xrefp BREFP VMID VREFP VREFN VDD 0 VDD 0 cdac6_slice
+VBREFP BREFP VREFP -1m
+Xrefn BREFN VMID VREFP VREFN 0 0 VDD 0 cdac6_slice
+VBREFN BREFN VREFN 1m
+
+* Array capacitance at this corner
+Xarray TOPC 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac6_array
+VTOPC TOPC 0 0 ac 1
+
+.control
+set num_threads=1
+let supply = vdd_c
+
+* Top switch, two-point and square law. With the square law the
+* saturation gm of the copy is beta times the overdrive, so its
+* inverse is the on-resistance at zero drain voltage.
+op
+let r_top = 2m / (i(vtopb) - i(vtopa))
+let vth = @m.xtops.xmsw.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xtops.xmsw.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm = @m.xtops.xmsw.msky130_fd_pr__nfet_01v8_lvt[gm]
+let r_hand = 1 / gm
+let r_hand_id = (supply / 2 - vth) / (2 * id)
+let r_refp = 1m / abs(i(vbrefp))
+let r_refn = 1m / abs(i(vbrefn))
+let r_vin_worst = 1m / abs(i(vbvin))
+
+* Gates across the input range
+dc VIN 0 $&supply 2m
+let r_vin = 1m / abs(i(vbvin))
+let r_term = 1m / abs(i(vbterm))
+let r_sub = 1m / abs(i(vbsub))
+let r_vin_max = vecmax(r_vin)
+let at_vin_max = vecmax(v(vin) * (r_vin ge r_vin_max))
+let r_term_max = vecmax(r_term)
+let r_sub_max = vecmax(r_sub)
+let at_sub_max = vecmax(v(vin) * (r_sub ge r_sub_max))
+
+* Array and single-pole estimates
+ac lin 1 1meg 1meg
+let c_array = abs(imag(i(vtopc))) / (2 * pi * 1meg)
+let tau_hand = (op1.r_top + op1.r_vin_worst / 64) * c_array
+let tau_plate_hand = dc1.r_vin_max * c_array / 64
+
+* Figures
+unlet value
+let value = (op1.r_top) * 1
+echo "r_top_ohm = $&value"
+unlet value
+let value = (op1.r_hand) * 1
+echo "r_top_hand_ohm = $&value"
+unlet value
+let value = (op1.r_hand / op1.r_top) * 1
+echo "hand_ratio = $&value"
+unlet value
+let value = (op1.r_hand_id) * 1
+echo "r_top_hand_id_ohm = $&value"
+unlet value
+let value = (op1.vth) * 1
+echo "top_vth_v = $&value"
+unlet value
+let value = (op1.id) * 1e6
+echo "top_id_sat_ua = $&value"
+unlet value
+let value = (op1.r_vin_worst) * 1
+echo "r_vin_worst_ohm = $&value"
+unlet value
+let value = (dc1.r_vin_max) * 1
+echo "r_vin_max_ohm = $&value"
+unlet value
+let value = (dc1.at_vin_max) * 1
+echo "r_vin_max_at_v = $&value"
+unlet value
+let value = (dc1.r_term_max) * 1
+echo "r_term_max_ohm = $&value"
+unlet value
+let value = (dc1.r_sub_max) * 1
+echo "r_sub_max_ohm = $&value"
+unlet value
+let value = (dc1.at_sub_max) * 1
+echo "r_sub_max_at_v = $&value"
+unlet value
+let value = (op1.r_refp) * 1
+echo "r_refp_ohm = $&value"
+unlet value
+let value = (op1.r_refn) * 1
+echo "r_refn_ohm = $&value"
+unlet value
+let value = (c_array) * 1e12
+echo "c_array_pf = $&value"
+unlet value
+let value = (tau_hand) * 1e9
+echo "tau_top_hand_ns = $&value"
+unlet value
+let value = (tau_plate_hand) * 1e9
+echo "tau_plate_hand_ns = $&value"
+.endc
+.end
