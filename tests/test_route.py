@@ -33,14 +33,29 @@ def test_lower_pin_takes_the_lower_track(tech):
     # P pin of net UP over N pin of net DOWN at nearly the same x
     pins = [route.Pin("UP", 1.0, 10.0), route.Pin("UP", 5.0, 10.0),
             route.Pin("DOWN", 1.1, 0.0), route.Pin("DOWN", 5.0 + 3, 0.0)]
-    assert route.stack_order(tech, pins, 2.0, ["UP", "DOWN"]) == ["DOWN", "UP"]
+    tracks = route.plan_tracks(tech, pins, 2.0, ["UP", "DOWN"])
+    assert tracks["DOWN"] < tracks["UP"]
 
 
 def test_crossed_pins_have_no_order(tech):
     pins = [route.Pin("A", 1.0, 10.0), route.Pin("B", 1.1, 0.0),
             route.Pin("B", 3.0, 10.0), route.Pin("A", 3.1, 0.0)]
     with pytest.raises(MiltileError, match="no track order"):
-        route.stack_order(tech, pins, 2.0, [])
+        route.plan_tracks(tech, pins, 2.0, [])
+
+
+def test_apart_nets_share_a_track_and_overlapping_ones_do_not(tech):
+    pins = [route.Pin("A", 0.0, 0.0), route.Pin("A", 2.0, 0.0),
+            route.Pin("B", 4.0, 0.0), route.Pin("B", 6.0, 0.0),
+            route.Pin("C", 1.0, 0.0), route.Pin("C", 5.0, 0.0)]
+    tracks = route.plan_tracks(tech, pins, 2.0, ["A", "B", "C"])
+    assert tracks["A"] == tracks["B"] != tracks["C"]
+
+
+def test_port_reaches_the_edge_and_blocks_its_track(tech):
+    pins = [route.Pin("P", 4.0, 0.0), route.Pin("Q", 1.0, 0.0), route.Pin("Q", 2.0, 0.0)]
+    assert route.plan_tracks(tech, pins, 2.0, ["P", "Q"], ports=["P"], port_x=0.0) == {"P": 0, "Q": 1}
+    assert route.plan_tracks(tech, pins, 2.0, ["P", "Q"]) == {"P": 0, "Q": 0}
 
 
 def test_single_pin_net_fails(tech):
