@@ -12,9 +12,11 @@ capacitor-resistor SAR ADC with bottom-plate sampling. Bits 5 to 0 use 32,
 takes the resistor sub-DAC output. Every unit has its own bottom-plate net,
 so the SAR logic can give any unit to any bit.
 
-The unit capacitor array ``cdac6_array`` is drawn and signed off. The
-switch slices, the top switch and the block layout are not drawn yet, and
-every binding row of the block stands open in ``signoff/pending``.
+The unit capacitor array ``cdac6_array``, the bottom-plate slices
+``cdac6_slice`` and ``cdac6_slice_term`` and the top switch
+``cdac6_topswitch`` are drawn and signed off as cells. The block layout
+is not drawn yet, and every binding row of the block stands open in
+``signoff/pending``.
 
 Figures marked *run A* come from the sign-off run of 2026-12-23
 (``signoff run signoff/cdac6.toml``, signoff 1.6c) on the sources of the
@@ -222,8 +224,726 @@ is the same for every active unit. TOP to the other nets is 97.7 fF, or
 2.9 % of the array capacitance, against the specification's 15 %.
 
 
-5. Run time
+5. Switches
 ===========
 
-The array is drawn in 0.4 s, and its drc, lvs and pex items take about
-5 s in run A.
+Every active unit has its own bottom-plate slice ``cdac6_slice``, the
+terminating unit has ``cdac6_slice_term``, and ``cdac6_topswitch``
+connects TOP to VCM. The switches were sized at ss_cold on the schematic
+netlists. The figures of this section are schematic-level and will be
+repeated on the extracted block.
+
+
+5.1 Circuits
+------------
+
+The ports of the three cells are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cell
+     - Ports
+   * - ``cdac6_slice``
+     - B VIN VREFP VREFN D SAMPLE VDD VSS
+   * - ``cdac6_slice_term``
+     - B VIN VSUB SAMPLE VDD VSS
+   * - ``cdac6_topswitch``
+     - TOP VCM SAMPLE_TOP VDD VSS
+
+In ``cdac6_slice`` the plate B is connected to VIN by a transmission gate
+of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``, to VREFP by a ``pfet_01v8``
+with the active-low gate PG, and to VREFN by an ``nfet_01v8`` with the
+gate NG. Static CMOS gates in the slice order the switches as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Net
+     - Function
+   * - EN
+     - NOR2(SAMPLE, TGN)
+   * - ENB
+     - INV(EN)
+   * - PG
+     - NAND3(D, EN, NGBD)
+   * - NG
+     - NOR3(D, ENB, PGB)
+   * - PGB
+     - INV(PG)
+   * - NGBD
+     - NG through three inverters (NGB, NGBB, NGBD)
+   * - TGP
+     - NAND3(SAMPLE, PG, NGBD), gate of the VIN PMOS
+   * - TGN
+     - INV(TGP), gate of the VIN NMOS
+
+A reference device is enabled only when the other one is off, the VIN
+gate closes only when both references are off, and the references wait
+for the VIN gate to open. In a SAR step a unit moving from VREFP to VREFN
+turns its NMOS on three gate delays after D, and a unit moving up turns
+its PMOS on after five. The falling units therefore switch first, so TOP
+moves down before it moves up within a step, and the residue bounds that
+dip by ground. Rising units leading could push TOP above VDD.
+
+``cdac6_slice_term`` has two lvt transmission gates, VIN to B and VSUB to
+B. The VIN gate is driven by VN and VP and the VSUB gate by SUBN and
+SUBP, with SB = INV(SAMPLE), VN = NOR2(SB, SUBN), VP = INV(VN), SUBN =
+NOR2(SAMPLE, VN) and SUBP = INV(SUBN).
+
+``cdac6_topswitch`` is one ``nfet_01v8_lvt`` from TOP to VCM, driven from
+SAMPLE_TOP by two inverters. It has no PMOS, because TOP is driven above
+VDD when the input steps during sampling and a PMOS drain would then
+forward-bias into its n-well.
+
+Every NMOS body is on VSS and every PMOS body on VDD. The topology is the
+planned one.
+
+
+5.2 Devices
+-----------
+
+The device sizes are listed below. W is the total width of a device, so
+each of its nf fingers is W/nf wide. Logic devices not listed separately
+are nfet_01v8 of 0.42 µm and pfet_01v8 of 0.84 µm, both at L = 0.15 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 17 9 9 6 23
+
+   * - Cell
+     - Device
+     - Type
+     - W (µm)
+     - L (µm)
+     - nf
+     - Function
+   * - slice
+     - MVINN
+     - nfet_01v8_lvt
+     - 1
+     - 0.5
+     - 1
+     - VIN gate, NMOS
+   * - slice
+     - MVINP
+     - pfet_01v8_lvt
+     - 2
+     - 0.75
+     - 1
+     - VIN gate, PMOS
+   * - slice
+     - MREFP
+     - pfet_01v8
+     - 2
+     - 0.18
+     - 1
+     - VREFP switch
+   * - slice
+     - MREFN
+     - nfet_01v8
+     - 1
+     - 0.15
+     - 1
+     - VREFN switch
+   * - slice
+     - MNG_P1 to MNG_P3
+     - pfet_01v8
+     - 1.68
+     - 0.15
+     - 1
+     - pull-up of the NOR3 that drives NG
+   * - slice_term
+     - MVINN, MSUBN
+     - nfet_01v8_lvt
+     - 1
+     - 0.5
+     - 1
+     - VIN and VSUB gates, NMOS
+   * - slice_term
+     - MVINP, MSUBP
+     - pfet_01v8_lvt
+     - 2
+     - 0.75
+     - 1
+     - VIN and VSUB gates, PMOS
+   * - topswitch
+     - MSW
+     - nfet_01v8_lvt
+     - 32
+     - 0.5
+     - 16
+     - TOP to VCM
+   * - topswitch
+     - MDRV1_N, MDRV1_P
+     - nfet_01v8, pfet_01v8
+     - 0.42, 0.84
+     - 0.15
+     - 1
+     - first driver inverter
+   * - topswitch
+     - MDRV2_N
+     - nfet_01v8
+     - 2
+     - 0.15
+     - 2
+     - second driver inverter
+   * - topswitch
+     - MDRV2_P
+     - pfet_01v8
+     - 4
+     - 0.15
+     - 2
+     - second driver inverter
+
+The sizes depart from the starting point (a top switch of 8 fingers, VIN
+gates of 1 µm at L = 0.15 µm and 0.35 µm, a VREFP switch at L = 0.15 µm
+and minimum logic) in four places:
+
+- The top switch has 16 fingers of 2 µm in place of 8. A full-scale input
+  step kicks TOP about 0.7 V above VDD, and the switch pulls it back with
+  its saturation current at a gate drive of only VDD - VCM. Tracking is
+  therefore limited by slewing rather than by the time constant, and the
+  tracking bench gave 114 ns at ss_cold with 8 fingers. More fingers
+  would shorten it further but would raise the hold leakage of TOP
+  (Section 5.5).
+- The VIN and VSUB gates use L = 0.5 µm for the NMOS and a 2 µm by
+  0.75 µm PMOS. At ss and 125 °C a ``pfet_01v8_lvt`` of L = 0.35 µm leaks
+  28 nA per µm of width with no gate drive, and in the tracking bench the
+  open VSUB gate held the terminating plate 194 µV below VIN, so the
+  tracking row would have failed at ss. The new PMOS leaks 3 nA. The lvt
+  NMOS conducts better at L = 0.5 µm than at 0.15 µm at ss_cold. The
+  largest gate resistance at ss_cold rose from 28.4 kΩ to 37.5 kΩ.
+- The VREFP switch uses L = 0.18 µm. At ss and 125 °C a ``pfet_01v8``
+  leaks 5.4 nA per µm at L = 0.15 µm and 0.31 nA per µm at 0.18 µm, and
+  that current flows into the plates held at VREFN.
+- The NOR3 that drives NG has 1.68 µm pull-up devices. With minimum
+  devices the falling unit's NMOS and the rising unit's PMOS turned on
+  within 10 ps of each other at ss_cold and 13 ps at ff.
+
+The figures that led to these changes come from earlier runs of the same
+testbenches on the starting sizes and from operating points of single
+devices on the kit models. The committed decks do not repeat them.
+
+
+5.3 Testbenches
+---------------
+
+The testbenches are plain ngspice decks in ``benches/cdac6``, written by
+``benches/cdac6/make_decks.py``. Where a deck holds the whole block, it
+instantiates ``cdac6_array``, 63 slices, the terminating slice and the top
+switch by name. Every source is ideal, with VREFP = VDD, VREFN = VSUB =
+0 and VCM = VDD/2. Settling is measured with reltol = 1e-5 to a band of
+VDD/32768 around the ideal final value. The decks are listed in
+``signoff/cdac6.toml`` and run by ``signoff sim`` at the sign-off
+corners. No specification row reads them, so ``signoff run`` leaves them
+out. The five decks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Deck
+     - Load
+     - Method
+   * - switch_track
+     - whole block
+     - D at mid-code and sampling throughout. VIN steps from 0 to VDD and
+       back with 1 ns edges, then by 10 mV at 0.56 VDD, the level where
+       the VIN gates conduct least at ss_cold. The figure is the time
+       until TOP and every plate stay within the band. The time constant
+       of TOP is read from the fall of its error from 0.5 mV to 0.05 mV.
+   * - switch_order
+     - whole block
+     - One sampling event, then SAR steps that move 32 units down and 16
+       up, and back. The switch instants of units 31 and 15 and of the
+       terminating slice are read at half the gate swing, and again where
+       each device crosses its threshold, measured from the lower (NMOS)
+       or higher (PMOS) of its own terminals.
+   * - switch_unit
+     - array, TOP held at VCM
+     - One slice and the terminating slice. Time constants of each switch
+       into its plate, and the plate errors with VIN at the far rail.
+   * - switch_ron
+     - single cells
+     - Two-point on-resistance of every switch at 1 mV, largest VIN and
+       VSUB gate resistance over the input range, square-law hand value
+       of the top switch and single-pole estimates.
+   * - switch_leak
+     - whole block
+     - TOP forced to VCM and VCM ± VDD/4 with the top switch open.
+       Current, TOP capacitance by AC and droop in 1 µs. A released top
+       switch on its own array copy gives the free droop as a second
+       method.
+
+The runs behind the figures are listed below. Each ran on one thread per
+corner with three corners at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 76 16
+
+   * - Run
+     - Command, date
+     - Wall time
+   * - S1
+     - ``signoff sim signoff/cdac6.toml switch_track --corner
+       tt,ss,ss_cold,ff -j 3 --schematic``, 2026-12-23
+     - 4 min 51 s
+   * - S2
+     - ``signoff sim signoff/cdac6.toml switch_order --corner
+       tt,ss,ss_cold,ff -j 3 --schematic``, 2026-12-23
+     - 3 min 1 s
+   * - S3
+     - ``signoff sim signoff/cdac6.toml switch_unit --corner
+       tt,ss,ss_cold,ff -j 3 --schematic``, 2026-12-23
+     - 3 s
+   * - S4
+     - ``signoff sim signoff/cdac6.toml switch_ron --corner
+       tt,ss,ss_cold,ff -j 3 --schematic``, 2026-12-23
+     - 19 s
+   * - S5
+     - ``signoff sim signoff/cdac6.toml switch_leak --corner
+       tt,ss,ss_cold,ff -j 3 --schematic``, 2026-12-23
+     - 1 min 8 s
+   * - S6
+     - ``signoff sim signoff/cdac6.toml switch_unit --corner ff --at
+       temp=125 --schematic``, 2026-12-23
+     - 2 s
+   * - S7
+     - ``signoff sim signoff/cdac6.toml switch_leak --corner ff --at
+       temp=125 --schematic``, 2026-12-23
+     - 28 s
+
+
+5.4 Tracking, settling and on-resistance
+----------------------------------------
+
+The sizing figures are listed below. The tracking time constant at
+ss_cold is 4.40 ns against the target of 24 ns, and the full-scale input
+step settles in 57.8 ns against the specification's 100 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 8
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Run
+   * - Full-scale tracking, TOP and every plate (ns)
+     - 19.2
+     - 41.4
+     - 57.8
+     - 9.2
+     - S1
+   * - Falling input step alone (ns)
+     - 9.7
+     - 20.2
+     - 17.7
+     - 5.1
+     - S1
+   * - Highest TOP during the rising step (V)
+     - 2.42
+     - 2.27
+     - 2.34
+     - 2.44
+     - S1
+   * - Tracking time constant of TOP, at 0.56 VDD (ns)
+     - 1.37
+     - 2.94
+     - 4.40
+     - 0.61
+     - S1
+   * - Single-pole estimate (R_top + R_VIN / 64) C_array (ns)
+     - 1.33
+     - 2.86
+     - 4.24
+     - 0.61
+     - S4
+   * - Top switch at VCM, two-point (Ω)
+     - 262
+     - 505
+     - 494
+     - 142
+     - S4
+   * - Top switch, square-law hand value (Ω)
+     - 245
+     - 424
+     - 431
+     - 146
+     - S4
+   * - Largest VIN gate resistance (kΩ)
+     - 9.61
+     - 15.1
+     - 37.5
+     - 5.68
+     - S4
+   * - Input level of that resistance (V)
+     - 1.12
+     - 0.97
+     - 0.91
+     - 1.28
+     - S4
+   * - Plate time constant through the VIN gate, at 0.56 VDD (ns)
+     - 0.53
+     - 1.02
+     - 2.56
+     - 0.23
+     - S3
+   * - Hand value, largest VIN gate resistance times C_array / 64 (ns)
+     - 0.51
+     - 0.93
+     - 2.30
+     - 0.26
+     - S4
+   * - VSUB gate time constant at VSUB = 0 (ns)
+     - 0.12
+     - 0.22
+     - 0.13
+     - 0.07
+     - S3
+   * - VREFP switch resistance (kΩ)
+     - 2.28
+     - 2.85
+     - 2.84
+     - 1.86
+     - S4
+   * - VREFN switch resistance (kΩ)
+     - 0.98
+     - 1.54
+     - 0.99
+     - 0.69
+     - S4
+   * - VREFP switch time constant into one unit (ns)
+     - 0.117
+     - 0.178
+     - 0.173
+     - 0.092
+     - S3
+   * - VREFN switch time constant into one unit (ns)
+     - 0.051
+     - 0.097
+     - 0.058
+     - 0.030
+     - S3
+   * - TOP time constant in the 32-down, 16-up step (ns)
+     - 0.112
+     - 0.157
+     - 0.157
+     - 0.075
+     - S2
+   * - TOP settled to VDD/32768 after either step (ns)
+     - 1.64
+     - 2.36
+     - 2.55
+     - 1.16
+     - S2
+   * - Array capacitance (pF)
+     - 3.39
+     - 3.93
+     - 3.93
+     - 2.91
+     - S4
+   * - Pedestal on TOP when the top switch opens (mV)
+     - -10.2
+     - -8.1
+     - -6.5
+     - -13.3
+     - S2
+
+The hand value of the top switch comes from the square law. In
+saturation the law gives gm = β Vov, and at zero drain voltage the
+on-resistance is 1/(β Vov), so 1/gm of a copy of the cell in saturation
+at the same gate drive and source level is the hand value. It lies
+within 16 % of the two-point value at every corner and is 0.87 of it at
+ss_cold. The form Vov/(2 Id) from the same operating point gives 283 Ω
+at ss_cold, because the overdrive there is only 87 mV. The single-pole
+estimate of the tracking time constant is within 4 % of the simulated
+one at ss_cold.
+
+
+5.5 Switch order and hold leakage
+---------------------------------
+
+The margins of the switch order are listed below, each the smaller of the
+two units or the two steps where both occur. A positive margin means that
+the events happen in the intended order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 10 6
+
+   * - Margin at half gate swing (ps)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Run
+   * - Sampling starts, reference off before VIN gate on
+     - 158
+     - 290
+     - 210
+     - 102
+     - S2
+   * - Sampling ends, VIN gate off before reference on
+     - 221
+     - 317
+     - 340
+     - 154
+     - S2
+   * - Terminating slice, VSUB gate off before VIN gate on
+     - 80
+     - 102
+     - 125
+     - 64
+     - S2
+   * - Terminating slice, VIN gate off before VSUB gate on
+     - 67
+     - 78
+     - 125
+     - 54
+     - S2
+   * - Falling unit, PMOS off before NMOS on
+     - 106
+     - 155
+     - 174
+     - 75
+     - S2
+   * - Rising unit, NMOS off before PMOS on
+     - 220
+     - 356
+     - 319
+     - 153
+     - S2
+   * - Falling unit's NMOS on before rising unit's PMOS on
+     - 101
+     - 225
+     - 103
+     - 54
+     - S2
+   * - Delay from D to NMOS on, falling unit
+     - 249
+     - 313
+     - 364
+     - 206
+     - S2
+   * - Delay from D to PMOS on, rising unit
+     - 351
+     - 539
+     - 467
+     - 261
+     - S2
+
+The same orderings measured at the device thresholds are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 10 6
+
+   * - Margin at device threshold (ps)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Run
+   * - Sampling starts, reference off before VIN gate on
+     - 79
+     - 125
+     - 192
+     - 48
+     - S2
+   * - Sampling ends, VIN gate off before reference on
+     - 233
+     - 335
+     - 410
+     - 163
+     - S2
+   * - Terminating slice, VSUB gate off before VIN gate on
+     - 61
+     - 79
+     - 146
+     - 43
+     - S2
+   * - Terminating slice, VIN gate off before VSUB gate on
+     - 41
+     - 47
+     - 138
+     - 29
+     - S2
+   * - Falling unit, PMOS off before NMOS on
+     - 83
+     - 124
+     - 192
+     - 51
+     - S2
+   * - Rising unit, NMOS off before PMOS on
+     - -73
+     - 305
+     - 342
+     - -63
+     - S2
+   * - Falling unit's NMOS on before rising unit's PMOS on
+     - 92
+     - 191
+     - 119
+     - 49
+     - S2
+
+Every ordering holds at half swing at every corner. At the thresholds
+one case is negative, and it comes from the plates rather than from the
+gates. When 32 units fall and 16 rise with TOP at VCM, TOP first drops by
+about half of VDD, and the plates of the rising units, which float
+between their NMOS turning off and their PMOS turning on, follow it to
+between -0.68 V and -0.85 V. Their NMOS then conducts again with the
+plate as source until the PMOS lifts the plate, so at tt and ff both
+devices of a rising unit conduct together for up to 73 ps. TOP itself
+dips to -0.20 V at worst (ss), because the floating plates do not load
+it. The charge on TOP is kept: after the two steps return to mid-code,
+TOP is within 4 µV of its value before them (run S2). The plates driven
+below ground forward-bias their n+ junctions for a short time, which the
+guard rings of the switch region must collect.
+
+The hold figures are listed below. The ff corner at 125 °C lies outside
+the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 9 12 16
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff, 125 °C
+     - Run
+   * - TOP leakage at VCM (pA)
+     - < 1
+     - 122.0
+     - < 1
+     - < 1
+     - 122.1
+     - S5, S7
+   * - TOP leakage at VCM - VDD/4 and VCM + VDD/4 (pA)
+     - < 1
+     - 121.5, 122.4
+     - < 1
+     - < 1
+     - 121.6, 122.6
+     - S5, S7
+   * - TOP droop in 1 µs at VCM (µV)
+     - 0.27
+     - 30.9
+     - 0.21
+     - 0.34
+     - 41.8
+     - S5, S7
+   * - TOP droop in 1 µs of a released switch (µV)
+     - 0.26
+     - 30.9
+     - 0.20
+     - 0.33
+     - 41.8
+     - S5, S7
+   * - TOP capacitance (pF)
+     - 3.41
+     - 3.94
+     - 3.94
+     - 2.92
+     - 2.93
+     - S5, S7
+   * - Plate error at VREFP with VIN = 0 (µV)
+     - -0.35
+     - -6.6
+     - -0.07
+     - -0.16
+     - -112
+     - S3, S6
+   * - Plate error at VREFN with VIN = VDD (µV)
+     - 0.09
+     - 3.9
+     - 0.00
+     - 0.01
+     - 67
+     - S3, S6
+   * - Terminating plate at VSUB = 0 with VIN = VDD (µV)
+     - 0.20
+     - 8.1
+     - 0.01
+     - 0.01
+     - 141
+     - S3, S6
+
+The hold leakage of TOP is the reverse current of the top switch's
+drain junctions on the TOP side, so it hardly depends on the TOP level.
+At 125 °C it is 122 pA with 16 fingers, and TOP droops by 31 µV in 1 µs
+at ss and 42 µV at ff. That is 0.63 and 0.69 of VDD/32768 of the corner
+in a microsecond, so the droop over a conversion is not negligible at
+125 °C. It scales with the number of fingers, while the tracking time
+falls with it. At the other corners the computed current is below
+1 pA, which is the floor set by the simulator's gmin of 1e-12 S, and the
+real leakage is lower. The plate errors come from the open gates of a
+slice leaking into its plate through the reference switch. They stay
+below 9 µV at ss and reach 141 µV at ff and 125 °C.
+
+
+5.6 Layout
+----------
+
+Each switch cell is drawn by ``miltile.switchcell`` from strips of
+``miltile.mos``. Every PMOS of the cell sits in one row inside an n-well
+closed by an n-tap ring, and every NMOS sits in one row inside a p-tap
+ring. The two rings are the only well and substrate ties of the cell, and
+they carry VDD and VSS on met1. Each gate has its own poly contact on the
+side facing the other row, and the supply regions are strapped to their
+ring on li1. Every other gate and region is a pin, taken up to met2 and
+joined on met3 tracks in the channel between the rings. Tracks are shared
+by nets that do not overlap, and a pin of the P row that nearly shares an
+x with a pin of the N row gets the higher track, so no two met2 stubs
+meet. The ports are met3 tracks that reach the left edge of the cell.
+
+The sign-off results of the switch cells are listed below. They come from
+run B, ``signoff run signoff/cdac6.toml`` (signoff 1.6c) of 2026-12-23 on
+the sources of the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 18 22
+
+   * - Cell
+     - drc
+     - lvs
+     - Area (µm²)
+     - Wiring capacitance (fF)
+   * - ``cdac6_slice``
+     - no violation
+     - 38 devices, 8 ports
+     - 630.2
+     - 111.1
+   * - ``cdac6_slice_term``
+     - no violation
+     - 18 devices, 6 ports
+     - 298.3
+     - 49.3
+   * - ``cdac6_topswitch``
+     - no violation
+     - 5 devices, 5 ports
+     - 364.6
+     - 37.2
+
+The 64 slices and the top switch take about 40 400 µm² before the block
+wiring, against 13 330 µm² for the array.
+
+
+6. Run time
+===========
+
+The array is drawn in 0.4 s and the three switch cells in 0.6 s. The
+drc, lvs and pex items of the four cells take about 5 s in run B. The
+sizing runs of Section 5.3 are not part of CI.

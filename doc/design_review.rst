@@ -106,9 +106,11 @@ The findings of the design review and their coverage are listed below.
        bootstrapped gate, for 24 ns or less. Corner ss_cold added to the
        lock. New binding row ``tracking`` (the architecture, Sections 2
        and 3.4).
-     - Not covered yet. The switch slices and top switch sized at
-       ss_cold, then the tracking figure of the settling bench at every
-       corner, ss_cold included.
+     - Covered at schematic level by the sizing runs S1 and S4 of the
+       ``cdac6`` datasheet, Section 5: the TOP tracking time constant is
+       4.40 ns at ss_cold against 24 ns, and a full-scale input step
+       settles on TOP and every plate in 57.8 ns. The same figure on the
+       extracted block comes with the settling bench (row ``tracking``).
    * - R6
      - Timed from the clock edge to an output crossing VDD/2, the decision
        reads 0.33 ns at zero input, because both outputs cross during the
@@ -266,10 +268,14 @@ status are listed below.
        guarantee this, and the slice gives its rising path the longer
        break-before-make delay. The range bench adds the 32-to-16 step at
        VIN = 0 and compares the final TOP with the charge-sharing value.
-     - Not covered yet. The switch slices and top switch, and the range
-       bench (settling, tracking, range and noise benches).
-     - Not built yet. The rule is stated, and the case stands on the
-       pending list under ``cdac6:spec:top_range``.
+     - Partly covered. The slice logic turns a falling unit's NMOS on
+       three gate delays after D and a rising unit's PMOS on after five,
+       and run S2 of the ``cdac6`` datasheet, Section 5.5, shows the
+       falling units first at every corner (54 ps at ff at least). The
+       range bench step comes with the settling, tracking, range and
+       noise benches.
+     - The rule is built into the slices. The range-bench case stands on
+       the pending list under ``cdac6:spec:top_range``.
    * - S2
      - Second review, case 2 (the architecture, Section 3.2, step 2). No
        minimum delay is set from SAMPLE_TOP to SAMPLE. A last sample of
@@ -308,7 +314,46 @@ status are listed below.
        pending list under ``strongarm:*``.
 
 
-4. Open rows by part of the work
+4. Findings during design
+=========================
+
+The faults found while the switches were sized are listed below. Both
+come from the sizing runs of the ``cdac6`` datasheet, Section 5, on the
+schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The hold leakage of TOP is the drain junction current of the top
+       switch, 122 pA at 125 °C, so TOP droops by 31 µV in 1 µs at ss
+       and 42 µV at ff and 125 °C. The architecture assumed a few tens of
+       pA and under 5 µV.
+     - serious
+     - None yet. The leakage scales with the switch width, which the
+       tracking row needs. A smaller drain area on TOP or a conversion
+       time budget is to be decided at architecture level.
+     - Runs S5 and S7. Still open.
+   * - D2
+     - In a step where 32 units fall and 16 rise, the plates of the
+       rising units float between their NMOS turning off and their PMOS
+       turning on, and TOP pulls them to -0.68 V to -0.85 V. Their NMOS
+       conducts again for up to 73 ps at tt and ff, and their n+
+       junctions are forward-biased for a short time. The charge on TOP
+       is kept within 4 µV.
+     - minor
+     - The p-tap ring of every slice collects the injected charge. The
+       effect is to be checked again on the extracted block.
+     - Run S2. The extracted check comes with the settling bench.
+
+
+5. Open rows by part of the work
 ================================
 
 The parts of the order of work that will close the open rows are listed
@@ -321,7 +366,8 @@ below.
    * - Part of the work
      - Rows it covers
    * - Switch slices and top switch sized at ss_cold
-     - R5, S1, S2
+     - R5 (covered at schematic level), S1 (logic part covered), S2, D1,
+       D2
    * - Linearity and parasitic benches with the Monte Carlo, and the
        matching rule deck
      - R3 (rule deck), R9, M1 (rule deck), M2, M3

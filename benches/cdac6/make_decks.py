@@ -98,8 +98,8 @@ def first_cross(result, signal, level, edge, start, stop):
 
 def value_at(result, signal, at):
     return [f"let signal = {signal}",
-            f"let sample = vecmin(index + length(time) * (time lt {at}))",
-            f"let {result} = signal[sample]"]
+            f"let position = vecmin(index + length(time) * (time lt {at}))",
+            f"let {result} = signal[position]"]
 
 
 def settle(result, nodes, final, start, stop):

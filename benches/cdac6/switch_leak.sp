@@ -124,11 +124,11 @@ option abstol=1e-12
 tran 1n 1200n 0 2n
 let index = vector(length(time))
 let signal = v(float)
-let sample = vecmin(index + length(time) * (time lt 100n))
-let free_start = signal[sample]
+let position = vecmin(index + length(time) * (time lt 100n))
+let free_start = signal[position]
 let signal = v(float)
-let sample = vecmin(index + length(time) * (time lt 1100n))
-let free_end = signal[sample]
+let position = vecmin(index + length(time) * (time lt 1100n))
+let free_end = signal[position]
 
 * Figures
 unlet value

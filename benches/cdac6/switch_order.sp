@@ -592,17 +592,17 @@ if vecmax(beyond) > 0.5
   let top_gate_low = time[first - 1] + (time[first] - time[first - 1]) * ((0.1 * supply) - signal[first - 1]) / (signal[first] - signal[first - 1])
 end
 let signal = v(top)
-let sample = vecmin(index + length(time) * (time lt 119n))
-let top_held = signal[sample]
+let position = vecmin(index + length(time) * (time lt 119n))
+let top_held = signal[position]
 let signal = v(top)
-let sample = vecmin(index + length(time) * (time lt 124n))
-let top_open = signal[sample]
+let position = vecmin(index + length(time) * (time lt 124n))
+let top_open = signal[position]
 let signal = v(top)
-let sample = vecmin(index + length(time) * (time lt 299n))
-let top_down = signal[sample]
+let position = vecmin(index + length(time) * (time lt 299n))
+let top_down = signal[position]
 let signal = v(top)
-let sample = vecmin(index + length(time) * (time lt 399n))
-let top_up = signal[sample]
+let position = vecmin(index + length(time) * (time lt 399n))
+let top_up = signal[position]
 let signal = abs(v(B31) - 0)
 let above = (signal gt (1m)) * (time ge 200n) * (time le 299n)
 let tail_high = 200n
@@ -719,8 +719,8 @@ if plate_low_2 < plate_low
   let plate_low = plate_low_2
 end
 let signal = v(top)
-let sample = vecmin(index + length(time) * (time lt 199n))
-let top_before = signal[sample]
+let position = vecmin(index + length(time) * (time lt 199n))
+let top_before = signal[position]
 
 * Figures
 let least = 1

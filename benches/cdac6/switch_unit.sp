@@ -210,14 +210,14 @@ end
 
 * Plate errors left by the leakage of the open gates
 let signal = v(B0)
-let sample = vecmin(index + length(time) * (time lt 399n))
-let plate_refp = signal[sample]
+let position = vecmin(index + length(time) * (time lt 399n))
+let plate_refp = signal[position]
 let signal = v(B0)
-let sample = vecmin(index + length(time) * (time lt 499n))
-let plate_refn = signal[sample]
+let position = vecmin(index + length(time) * (time lt 499n))
+let plate_refn = signal[position]
 let signal = v(B63)
-let sample = vecmin(index + length(time) * (time lt 499n))
-let plate_sub = signal[sample]
+let position = vecmin(index + length(time) * (time lt 499n))
+let plate_sub = signal[position]
 
 * Figures
 unlet value

@@ -1,6 +1,6 @@
 # miltile
 
-miltile is a Python library that draws SKY130 layout primitives for precision mixed-signal blocks with `klayout.db`. It draws unit-capacitor arrays of `sky130_fd_pr__cap_mim_m3_1` with dummy rings and common-centroid maps, and it will draw matched transistor groups (interdigitated pairs and mirrors), guard rings and via stacks. Every rule value the library draws with is read from the kit's own KLayout deck and Magic tech file under `$PDK_ROOT`, and the stricter of the two is used.
+miltile is a Python library that draws SKY130 layout primitives for precision mixed-signal blocks with `klayout.db`. It draws unit-capacitor arrays of `sky130_fd_pr__cap_mim_m3_1` with dummy rings and common-centroid maps, multi-finger `nfet_01v8` and `pfet_01v8` devices and their lvt variants, guard rings and via stacks, and it will draw matched transistor groups (interdigitated pairs and mirrors). Every rule value the library draws with is read from the kit's own KLayout deck and Magic tech file under `$PDK_ROOT`, and the stricter of the two is used.
 
 The first release proves the library on two blocks. `cdac6` is the 6-bit unit-element main CDAC of a 14-bit capacitor-resistor SAR ADC for image-sensor columns. `strongarm` is a StrongARM comparator drawn in xschem from the library's pair and mirror cells.
 
@@ -28,10 +28,13 @@ The state of each cell is listed below. Figures come from the sign-off run of 20
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
 | `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring | pass | pass, 100 devices and 66 ports | 13 330 | 430.3 |
-| `cdac6` | switch slices, top switch and block layout not drawn yet | | | | |
+| `cdac6_slice` | bottom-plate slice, sized at ss_cold | pass | pass, 38 devices and 8 ports | 630.2 | 111.1 |
+| `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 49.3 |
+| `cdac6_topswitch` | top-plate switch to VCM | pass | pass, 5 devices and 5 ports | 364.6 | 37.2 |
+| `cdac6` | block layout not drawn yet | | | | |
 | `strongarm` | not started | | | | |
 
-The datasheet of `cdac6` is `doc/cdac6.rst`. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 5. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
@@ -41,8 +44,9 @@ Every package that the requirements name is served here and used as named: `klay
 
 | Path | Contents |
 |---|---|
-| `miltile/` | the library: kit values, unit capacitor, array, maps |
-| `blocks/cdac6/` | block generator and the committed map |
+| `miltile/` | the library: kit values, unit capacitor, array, maps, MOS strips and devices, logic gates, guard rings, via stacks, channel router, switch cells |
+| `blocks/cdac6/` | block generators and the committed map |
+| `benches/cdac6/` | testbench decks and their generator |
 | `xschem/` | schematics, symbols and the project `xschemrc` |
 | `signoff/` | sign-off configuration, limit copies, `pending` |
 | `tests/` | pytest files, `cases/` for own inputs, `fixtures/` for files from elsewhere |
