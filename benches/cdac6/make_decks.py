@@ -56,8 +56,11 @@ def edges(start, changes, edge=0.1):
     return points
 
 
+OUT = HERE
+
+
 def write(name, lines):
-    (HERE / name).write_text("\n".join(lines) + "\n")
+    (OUT / name).write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------
@@ -519,6 +522,10 @@ def leak():
 
 
 if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) > 1:
+        OUT = Path(sys.argv[1])
     track()
     order()
     unit()
