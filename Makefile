@@ -12,12 +12,12 @@ XSCHEM := xschem --pipe --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
 LIBRARY := $(wildcard miltile/*.py)
-CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch
+CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch cdac6
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETDIR  ?= build/netlist
 NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all gds netlist map test signoff clean
+.PHONY: all gds netlist map views test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds netlist
@@ -37,11 +37,17 @@ $(STAMP): pyproject.toml
 # ----------------------------------------------------------------------
 gds: $(GDS)
 
-build/gds/%.gds: blocks/cdac6/layout.py blocks/cdac6/switches.py blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
+build/gds/%.gds: $(wildcard blocks/cdac6/*.py) blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
 	$(PY) blocks/cdac6/layout.py --out build/gds $*
 
 map: $(STAMP)
 	$(PY) blocks/cdac6/layout.py --map --out build/gds
+
+# The committed picture of the block is made from the built GDS.
+views: doc/cdac6_layout.png
+
+doc/cdac6_layout.png: build/gds/cdac6.gds blocks/cdac6/view.py
+	klayout -zz -r blocks/cdac6/view.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------
 #  Schematic netlists

@@ -13,14 +13,14 @@ takes the resistor sub-DAC output. Every unit has its own bottom-plate net,
 so the SAR logic can give any unit to any bit.
 
 The unit capacitor array ``cdac6_array``, the bottom-plate slices
-``cdac6_slice`` and ``cdac6_slice_term`` and the top switch
-``cdac6_topswitch`` are drawn and signed off as cells. The block layout
-is not drawn yet, and every binding row of the block stands open in
-``signoff/pending``.
+``cdac6_slice`` and ``cdac6_slice_term``, the top switch
+``cdac6_topswitch`` and the whole block ``cdac6`` are drawn and pass drc,
+lvs and pex. The row ``area`` is met. The other binding rows need the
+benches on the extracted block and stand open in ``signoff/pending``.
 
-Figures marked *run A* come from the sign-off run of 2026-12-23
+Figures marked *run C* come from the sign-off run of 2026-12-23
 (``signoff run signoff/cdac6.toml``, signoff 1.6c) on the sources of the
-commit that added this datasheet.
+commit that added the block layout.
 
 
 1. Unit capacitor
@@ -170,7 +170,8 @@ The map is shown below with row 7 at the top.
 4. Sign-off of the array
 ========================
 
-The results of run A on ``cdac6_array`` are listed below.
+The results of run C on ``cdac6_array`` are listed below. The array cell
+holds the bottom-plate routes of Section 6.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +185,12 @@ The results of run A on ``cdac6_array`` are listed below.
    * - lvs
      - 100 devices and 66 ports match the xschem netlist
    * - pex
-     - 430.3 fF of wiring capacitance
+     - 665.1 fF of wiring capacitance
    * - area
-     - 13 330 µm² (``cdac6_array.area_um2``)
+     - 13 714 µm² (``cdac6_array.area_um2``)
 
-The wiring capacitance of run A is split by net pair below. The split was
-summed from the coupling capacitors of the extracted netlist that run A
+The wiring capacitance of run C is split by net pair below. The split was
+summed from the coupling capacitors of the extracted netlist that run C
 wrote. It is an early look at the top-plate parasitic, and the row
 ``top_parasitic`` will be measured by its own bench on the whole block.
 
@@ -201,27 +202,29 @@ wrote. It is an early look at the top-plate parasitic, and the row
      - Capacitance (fF)
      - Note
    * - TOP to B[i], all units
-     - 168.0
-     - 2.62 fF a unit, the same for every unit within 0.004 fF
+     - 173.8
+     - 2.63 fF to 2.78 fF a unit
    * - TOP to substrate
-     - 93.8
+     - 92.6
      - met4 grid and met5 exit
    * - TOP to VSS
      - 3.9
      - dummy ring
    * - B[i] to substrate
-     - 64.2
-     - 1.00 fF a unit
+     - 186.8
+     - 1.94 fF to 4.57 fF a unit, with its route
    * - B[i] to B[j] and B[i] to VSS
-     - 8.0
+     - 116.8
      -
    * - VSS to substrate
-     - 92.5
+     - 91.2
      -
 
-The fringe from TOP to each bottom plate adds to that unit's weight and
-is the same for every active unit. TOP to the other nets is 97.7 fF, or
-2.9 % of the array capacitance, against the specification's 15 %.
+The fringe from TOP to each bottom plate adds to that unit's weight. It
+differs by 0.15 fF between units (0.27 % of a unit), mostly from the
+route crossings of the channels between plate rows. TOP to the other nets
+is 96.5 fF, or 2.8 % of the array capacitance, against the
+specification's 15 %.
 
 
 5. Switches
@@ -938,12 +941,90 @@ the sources of the commit that added this section.
      - 37.2
 
 The 64 slices and the top switch take about 40 400 µm² before the block
-wiring, against 13 330 µm² for the array.
+wiring, against 13 714 µm² for the array.
 
 
-6. Run time
+6. Block layout
+===============
+
+The block is the array between two banks of switch cells, as shown in the
+picture below. Each bank holds 3 columns of 11 positions. The upper bank
+holds the 31 data slices of the units that leave the array through its
+top edge, the terminating slice and the top switch, and the lower bank
+holds the other 32 data slices. A channel of 12.7 µm runs left of every
+column. It carries one met2 line for each bottom plate (B) and met4 lines
+for the data bits (D), VSUB, VCM, SAMPLE_TOP and the buses VIN, VREFP,
+VREFN and SAMPLE. Every port of a switch cell is a met3 stub that reaches
+its line in the channel. The buses join on met3 straps at the outer edge
+of each bank and run between the banks on met4 along the right edge. VSS
+and VDD run on met1 and met2 spines along the left edge, with a met1
+strap to every ring of the first column and from ring to ring across the
+channels.
+
+.. image:: cdac6_layout.png
+   :width: 40%
+
+The picture is made from ``build/gds/cdac6.gds`` by ``make views``
+(``blocks/cdac6/view.py``).
+
+Every bottom plate is taken from its tab by a via2 and a met2 jog to a
+met1 route under the plates of its column, which leaves the array through
+the nearer edge. The four routes of a column half lie 0.90 µm and 1.36 µm
+either side of the column centre, clear of the vertical met4 stub, so no
+route runs under TOP wiring outside the plates. Between the array and each
+bank the routes are joined to the B lines by met2 stubs and shared met3
+tracks. TOP leaves the array on its met5 strap, which runs straight up to
+the top switch. It crosses the upper transition channel, where it lies
+over the met3 tracks of a few bottom-plate routes.
+
+The ports of ``cdac6`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Port
+     - Layer
+     - Place
+   * - TOP
+     - met5
+     - strap between the array and the top switch
+   * - D[0] to D[62]
+     - met4
+     - outer edge of the bank that holds the slice
+   * - VIN, VREFP, VREFN, SAMPLE
+     - met4
+     - right edge, at the lower bank's straps
+   * - VSUB, VCM, SAMPLE_TOP
+     - met4
+     - outer edge of the upper bank
+   * - VDD, VSS
+     - met2, met1
+     - spines on the left edge
+
+The sign-off results of the block in run C are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout deck nor in Magic's full rules
+   * - lvs
+     - 2 517 devices and 73 ports match ``xschem/cdac6.sch``
+   * - pex
+     - 10 571 fF of wiring capacitance over all nets
+   * - area
+     - 80 796 µm² (``cdac6.area_um2``), against the specification's
+       100 000 µm²
+
+
+7. Run time
 ===========
 
-The array is drawn in 0.4 s and the three switch cells in 0.6 s. The
-drc, lvs and pex items of the four cells take about 5 s in run B. The
-sizing runs of Section 5.3 are not part of CI.
+The array is drawn in 0.4 s, the three switch cells in 0.6 s and the
+block in 0.6 s. The drc, lvs and pex items of the five cells take about
+35 s of CPU and 14 s of wall time on 8 cores in run C. The sizing runs of
+Section 5.3 are not part of CI.

@@ -123,3 +123,65 @@ def _top_exit(canvas, cell, plan):
     bottom = via_y - via / 2 - tech.rule("m5.3")
     canvas.box(cell, "met5", x - met5 / 2, bottom, x + met5 / 2, height)
     canvas.pin(cell, "met5", "TOP", x, height - met5 / 2, met5)
+
+
+# ----------------------------------------------------------------------
+#  Bottom-plate routes
+# ----------------------------------------------------------------------
+def track_offsets(tech, geometry, plan, count):
+    """x offsets from a column centre for met1 plate routes under the plates.
+
+    The routes stay under the plate, clear of the vertical met4 stub in the
+    channels, so no route runs under TOP wiring outside the plates.
+    """
+    x1, _, x2, _ = geometry.plate
+    pad = tech.rule("via.1a_a") + 2 * tech.rule("via.5a")
+    pitch = pad + tech.rule("m1.2")
+    clear = plan.strap / 2 + tech.rule("m1.2") + pad / 2
+    edge = x2 - pad / 2
+    offsets = []
+    offset = clear
+    while offset <= edge + 1e-9 and len(offsets) < count:
+        offsets += [tech.snap(-offset), tech.snap(offset)]
+        offset += pitch
+    if len(offsets) < count:
+        raise MiltileError(f"plates of {x2 - x1:.2f} um hold {len(offsets)} plate routes, {count} needed")
+    return sorted(offsets[:count])
+
+
+def draw_plate_routes(canvas, cell, geometry, plan, units):
+    """Route every bottom plate to the nearer edge of the array.
+
+    Units in the upper half leave through the top edge and the others
+    through the bottom edge. Returns {unit index: (x, y, "top"/"bottom")}
+    at the array boundary, on met1.
+    """
+    from .via import via_stack
+
+    tech = canvas.tech
+    _, height = plan.size
+    tab_x, tab_y = geometry.tab_centre
+    per_column = plan.rows // 2
+    offsets = track_offsets(tech, geometry, plan, per_column)
+    jog = tech.rule("via2.1a_a") + 2 * tech.rule("via2.5")
+    exits = {}
+    for column in range(plan.columns):
+        members = sorted((u for u in units if u.column == column), key=lambda u: u.row)
+        for half, group in (("bottom", members[:per_column]), ("top", members[per_column:])):
+            # the unit nearest the edge takes the outermost offset
+            ordered = group if half == "bottom" else list(reversed(group))
+            for unit, offset in zip(ordered, offsets):
+                x, y = plan.centre(unit.row, unit.column)
+                land_x, land_y = tech.snap(x + tab_x), tech.snap(y + tab_y)
+                track_x = tech.snap(x + offset)
+                via_stack(canvas, cell, land_x, land_y, "met2", "met3")
+                canvas.box(cell, "met2", min(land_x, track_x) - jog / 2, land_y - jog / 2,
+                           max(land_x, track_x) + jog / 2, land_y + jog / 2)
+                pads = via_stack(canvas, cell, track_x, land_y, "met1", "met2")
+                width = tech.rule("m1.1")
+                end = 0.0 if half == "bottom" else height
+                low, high = sorted((land_y, end))
+                canvas.box(cell, "met1", track_x - width / 2, low, track_x + width / 2, high)
+                del pads
+                exits[unit.index] = (track_x, end, half)
+    return exits

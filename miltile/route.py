@@ -143,10 +143,11 @@ def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=Non
     reach = tech.rule("via2.1a_a") + tech.rule("via2.2")
     pad_h = tech.rule("via2.1a_a") + 2 * tech.rule("via2.5")
     for pin in pins:
-        pads = via_stack(canvas, cell, pin.x, pin.y, pin.layer, "met2")
-        for layer in ("met1", "met2"):
-            if layer in pads:
-                shapes[layer][pin.net].append(pads[layer])
+        if pin.layer != "met2":
+            pads = via_stack(canvas, cell, pin.x, pin.y, pin.layer, "met2")
+            for layer in ("met1", "met2"):
+                if layer in pads:
+                    shapes[layer][pin.net].append(pads[layer])
         track_y = tracks[pin.net]
         # A stub close to a landing of its own net is bridged to it, so that
         # no two via2 cuts merge.

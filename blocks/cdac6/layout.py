@@ -9,6 +9,7 @@ from miltile import array, capacitor, maps, tech as kit_tech
 from miltile.draw import Canvas
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block  # noqa: E402
 import switches  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -37,7 +38,19 @@ def build_array(technology):
     canvas = Canvas(technology)
     geometry = capacitor.unit_geometry(technology, UNIT_W, UNIT_L)
     plan = array.plan_array(technology, geometry, ROWS, COLUMNS, PITCH, RING)
-    array.draw_array(canvas, "cdac6_array", geometry, plan, maps.read_csv(MAP))
+    units = maps.read_csv(MAP)
+    top = array.draw_array(canvas, "cdac6_array", geometry, plan, units)
+    array.draw_plate_routes(canvas, top, geometry, plan, units)
+    return canvas
+
+
+def build_block(technology):
+    canvas = Canvas(technology)
+    geometry = capacitor.unit_geometry(technology, UNIT_W, UNIT_L)
+    plan = array.plan_array(technology, geometry, ROWS, COLUMNS, PITCH, RING)
+    units = maps.read_csv(MAP)
+    cell = array.draw_array(canvas, "cdac6_array", geometry, plan, units)
+    block.draw(canvas, geometry, plan, units, cell)
     return canvas
 
 
@@ -52,6 +65,7 @@ CELLS = {
     "cdac6_slice":      lambda technology: build_switch(technology, switches.draw_slice),
     "cdac6_slice_term": lambda technology: build_switch(technology, switches.draw_slice_term),
     "cdac6_topswitch":  lambda technology: build_switch(technology, switches.draw_topswitch),
+    "cdac6":            build_block,
 }
 
 

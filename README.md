@@ -27,11 +27,11 @@ The state of each cell is listed below. Figures come from the sign-off run of 20
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring | pass | pass, 100 devices and 66 ports | 13 330 | 430.3 |
+| `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass, 100 devices and 66 ports | 13 714 | 665.1 |
 | `cdac6_slice` | bottom-plate slice, sized at ss_cold | pass | pass, 38 devices and 8 ports | 630.2 | 111.1 |
 | `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 49.3 |
 | `cdac6_topswitch` | top-plate switch to VCM | pass | pass, 5 devices and 5 ports | 364.6 | 37.2 |
-| `cdac6` | block layout not drawn yet | | | | |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; benches on the extracted block not built yet | pass | pass, 2 517 devices and 73 ports | 80 796 | 10 571 |
 | `strongarm` | not started | | | | |
 
 The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 5. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
