@@ -961,6 +961,11 @@ and VDD run on met1 and met2 spines along the left edge, with a met1
 strap to every ring of the first column and from ring to ring across the
 channels.
 
+The bus lines are 0.34 µm of met4. The longest path from the VREFP port
+to a slice is about 0.75 mm, or about 100 Ω at the kit's 47 mΩ per square
+(Magic's extraction table). In series with a step of the 32 bit-5 units
+(1.7 pF) it adds about 0.2 ns, against the 100 ns of the settling row.
+
 .. image:: cdac6_layout.png
    :width: 40%
 
