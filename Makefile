@@ -67,6 +67,14 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 test: $(STAMP)
 	$(PY) -m pytest -q
 
+.PHONY: check-matching
+check-matching: build/gds/cdac6_array.gds build/gds/cdac6_slice.gds build/gds/cdac6_slice_term.gds \
+                build/gds/cdac6_topswitch.gds
+	$(PY) -m miltile.matching array build/gds/cdac6_array.gds cdac6_array blocks/cdac6/map.csv
+	$(PY) -m miltile.matching rings build/gds/cdac6_slice.gds cdac6_slice 2
+	$(PY) -m miltile.matching rings build/gds/cdac6_slice_term.gds cdac6_slice_term 2
+	$(PY) -m miltile.matching rings build/gds/cdac6_topswitch.gds cdac6_topswitch 2
+
 signoff: all
 	signoff run signoff/cdac6.toml
 	@echo "---- signoff/pending ----"

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------
+#  test_matching.py   matching deck on clean and damaged GDS cases
+# ----------------------------------------------------------------------
+import re
+import subprocess
+import sys
+
+import pytest
+
+from miltile import maps, matching
+from miltile.tech import MiltileError
+
+from conftest import CASES, ROOT
+
+sys.path.insert(0, str(CASES))
+import matching_cases  # noqa: E402
+
+MAP = ROOT / "blocks" / "cdac6" / "map.csv"
+OPPOSITE = {name: dict(matching.DIRECTIONS)[(-row, -column)] for (row, column), name in matching.DIRECTIONS}
+
+
+@pytest.fixture(scope="module")
+def cases(tech, tmp_path_factory):
+    return matching_cases.build(tmp_path_factory.mktemp("matching"), tech)
+
+
+@pytest.fixture(scope="module")
+def units():
+    return {unit.index: unit for unit in maps.read_csv(MAP)}
+
+
+def at(units, row, column):
+    return next(unit.index for unit in units.values() if (unit.row, unit.column) == (row, column))
+
+
+def array_problems(cases, tech, case, **options):
+    return matching.check_array(cases[case], "cdac6_array", MAP, tech, **options)
+
+
+# ----------------------------------------------------------------------
+#  Clean cells
+# ----------------------------------------------------------------------
+def test_clean_array_passes(cases, tech):
+    report = matching.array_report(cases["array"], "cdac6_array", MAP, tech)
+    assert report.problems == []
+    assert report.summary.startswith("cdac6_array clean: 100 units, 64 labelled units")
+
+
+def test_clean_slice_passes(cases, tech):
+    assert matching.check_rings(cases["slice"], "cdac6_slice", 2, tech) == []
+
+
+def test_pin_and_label_at_one_point_count_once(cases, tech):
+    assert array_problems(cases, tech, "label_echoed") == []
+
+
+# ----------------------------------------------------------------------
+#  Neighbours
+# ----------------------------------------------------------------------
+def test_missing_dummy_fails_its_neighbour(cases, tech, units):
+    corner = at(units, 0, 0)
+    assert array_problems(cases, tech, "dummy_gone") == [
+        f"unit at row 0, column 0 (B[{corner}]) has no neighbour to the south-west"]
+
+
+def test_missing_active_unit_fails_every_neighbour(cases, tech, units):
+    gone = units[matching_cases.ACTIVE_GONE]
+    problems = array_problems(cases, tech, "active_gone")
+    assert any(re.fullmatch(rf"B\[{gone.index}\] at \(.*\) sits on no unit's bottom plate", problem)
+               for problem in problems)
+    for (row, column), direction in matching.DIRECTIONS:
+        index = at(units, gone.row + row, gone.column + column)
+        assert (f"unit at row {gone.row + row}, column {gone.column + column} (B[{index}]) "
+                f"has no neighbour to the {OPPOSITE[direction]}") in problems
+    assert len(problems) == 9
+
+
+# ----------------------------------------------------------------------
+#  Labels and the map they spell
+# ----------------------------------------------------------------------
+def test_label_moved_one_pitch_fails(cases, tech, units):
+    moved = units[matching_cases.MOVED]
+    neighbour = at(units, moved.row, moved.column + 1)
+    problems = array_problems(cases, tech, "label_moved")
+    assert f"B[{moved.index}] sits 12.000 um from the tab of unit {moved.index} at row {moved.row}, " \
+           f"column {moved.column} (limit 0.005 um)" in problems
+    assert f"map read from the labels: units {moved.index} and {neighbour} share " \
+           f"({moved.row}, {moved.column + 1})" in problems
+
+
+def test_swapped_labels_break_the_map(cases, tech, units):
+    problems = array_problems(cases, tech, "labels_swapped")
+    for index in matching_cases.SWAPPED:
+        assert any(problem.startswith(f"B[{index}] sits 36.000 um from the tab") for problem in problems)
+    assert "map read from the labels: single unit b0 at (0, 0) is outside the central 2 by 2" in problems
+    assert any(re.fullmatch(r"map read from the labels: group b4 centroid is .* from the core centre", problem)
+               for problem in problems)
+
+
+def test_dropped_label_fails(cases, tech):
+    problems = array_problems(cases, tech, "label_dropped")
+    assert f"B[{matching_cases.DROPPED}] is missing" in problems
+
+
+def test_doubled_label_fails(cases, tech):
+    problems = array_problems(cases, tech, "label_doubled")
+    assert f"B[{matching_cases.DOUBLED[0]}] is placed 2 times" in problems
+
+
+def test_label_just_past_the_tolerance_fails(cases, tech, units):
+    nudged = units[matching_cases.NUDGED]
+    assert array_problems(cases, tech, "label_past") == [
+        f"B[{nudged.index}] sits 0.006 um from the tab of unit {nudged.index} at row {nudged.row}, "
+        f"column {nudged.column} (limit 0.005 um)"]
+
+
+def test_label_just_inside_the_tolerance_passes(cases, tech):
+    assert array_problems(cases, tech, "label_within") == []
+
+
+# ----------------------------------------------------------------------
+#  Rings
+# ----------------------------------------------------------------------
+def test_ring_with_a_gap_fails(cases, tech):
+    problems = matching.check_rings(cases["slice_gap"], "cdac6_slice", 2, tech)
+    assert len(problems) == 1
+    assert re.fullmatch(r"tap ring at \(.*\) um is not closed \(no hole\)", problems[0])
+
+
+def test_wrong_ring_count_fails(cases, tech):
+    assert matching.check_rings(cases["slice"], "cdac6_slice", 3, tech) == [
+        "cell cdac6_slice has 2 tap rings, expected 3"]
+
+
+def test_bad_ring_count_raises(cases, tech):
+    with pytest.raises(MiltileError, match="ring count must be a positive whole number"):
+        matching.check_rings(cases["slice"], "cdac6_slice", 0, tech)
+
+
+# ----------------------------------------------------------------------
+#  Checks that cannot run
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("case, message", [
+    ("missing", "GDS file .* does not exist"),
+    ("garbled", "GDS file .* cannot be read by KLayout"),
+])
+def test_unreadable_files_fail(cases, tech, case, message):
+    for problems in (array_problems(cases, tech, case), matching.check_rings(cases[case], "cdac6_slice", 2, tech)):
+        assert len(problems) == 1
+        assert re.match(message, problems[0])
+
+
+def test_missing_cell_fails(cases, tech):
+    problems = matching.check_array(cases["array"], "cdac6_arrays", MAP, tech)
+    assert problems == [f"cell cdac6_arrays is not in {cases['array']}"]
+
+
+def test_layers_without_shapes_fail(cases, tech):
+    assert matching.check_array(cases["slice"], "cdac6_slice", MAP, tech) == [
+        "cell cdac6_slice has no shapes on capm (89/44)"]
+    assert matching.check_rings(cases["array"], "cdac6_array", 2, tech) == [
+        "cell cdac6_array has no shapes on tap (65/44)"]
+
+
+def test_missing_map_fails(cases, tech, tmp_path):
+    problems = matching.check_array(cases["array"], "cdac6_array", tmp_path / "map.csv", tech)
+    assert len(problems) == 1 and problems[0].startswith("map file unreadable")
+
+
+# ----------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("case, command, code, output", [
+    ("array", "array", 0, "cdac6_array clean: "),
+    ("label_moved", "array", 1, "cdac6_array: B[0] sits 12.000 um"),
+    ("missing", "array", 1, "cdac6_array: GDS file "),
+    ("slice_gap", "rings", 1, "cdac6_slice: tap ring at "),
+])
+def test_command_line(cases, case, command, code, output):
+    cell, last = ("cdac6_array", str(MAP)) if command == "array" else ("cdac6_slice", "2")
+    run = subprocess.run([sys.executable, "-m", "miltile.matching", command, str(cases[case]), cell, last],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == code, run.stdout + run.stderr
+    assert run.stdout.startswith(output)
