@@ -82,8 +82,9 @@ The findings of the design review and their coverage are listed below.
        - ``test_centroid_inside_a_tenth_passes``
        - ``test_committed_map_is_the_generator_output``
 
-       The rule deck ``miltile.matching`` will read the same rules back
-       from the GDS with the linearity and matching work.
+       The rule deck ``miltile.matching`` reads the map back from the
+       labels of the built GDS and applies the same rules
+       (``tests/test_matching.py``, swapped labels case).
    * - R4
      - A conversion ends with every plate at VREFP and the next VIN is 0.
        When SAMPLE rises, TOP falls to about -0.53 V (2.6 V in the reverse
@@ -173,21 +174,24 @@ The findings of the design review and their coverage are listed below.
      - minor
      - Every bottom plate is a labelled port ``B[i]`` of the array cell,
        and the rule deck compares their positions with the committed map.
-     - Partly covered. The plates are met3 ports ``B[0]`` to ``B[63]`` of
+     - The plates are met3 ports ``B[0]`` to ``B[63]`` of
        ``cdac6_array``, and LVS in ``signoff run signoff/cdac6.toml``
-       matches 100 devices and 66 ports (TOP, VSS, ``B[0..63]``).
-       ``tests/test_array.py::test_labels_follow_the_map`` reads the
-       labels back from the built GDS and compares their places with the
-       committed map. The comparison inside ``miltile.matching`` comes
-       with the linearity work.
+       matches 100 devices and 66 ports (TOP, VSS, ``B[0..63]``). The
+       rule deck ``miltile.matching`` (``make check-matching``) compares
+       every label with the tab of its unit in the committed map, and
+       ``tests/test_matching.py`` shows a label moved by one pitch, a
+       swapped pair and a missing or doubled label caught.
    * - M2
      - A unit-dropped fault that removes only capm leaves via3 as a plain
        met3 to met4 via, which shorts TOP to that bottom plate.
      - minor
      - The fault removes capm and via3 and keeps the met3 plate. The
        expected result is a DNL near -1 LSB6 at code 32.
-     - Not covered yet. The ``msb_unit_dropped`` fault, planted with the
-       linearity and parasitic benches.
+     - Partly covered. The fault ``msb_unit_dropped``
+       (``tests/faults/msb_unit_dropped.patch``) drops capm and via3 of
+       the first bit-5 unit and keeps its plate, and the ``faults`` check
+       of ``signoff run signoff/cdac6.toml`` shows it caught by lvs. Its
+       entry against ``spec:dnl`` comes with the linearity bench.
    * - M3
      - A full step of all plates in the parasitic bench drives TOP to
        2.6 V or -0.8 V, where the switch clamps it, and the ratio reads
