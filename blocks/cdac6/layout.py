@@ -38,22 +38,23 @@ def build_map(path=MAP):
     return units
 
 
-def build_array(technology):
-    canvas = Canvas(technology)
-    geometry = capacitor.unit_geometry(technology, UNIT_W, UNIT_L)
-    plan = array.plan_array(technology, geometry, ROWS, COLUMNS, PITCH, RING)
-    units = maps.read_csv(MAP)
-    top = array.draw_array(canvas, "cdac6_array", geometry, plan, units)
-    array.draw_plate_routes(canvas, top, geometry, plan, units)
-    return canvas
-
-
-def build_block(technology):
+def draw_array(technology):
     canvas = Canvas(technology)
     geometry = capacitor.unit_geometry(technology, UNIT_W, UNIT_L)
     plan = array.plan_array(technology, geometry, ROWS, COLUMNS, PITCH, RING)
     units = maps.read_csv(MAP)
     cell = array.draw_array(canvas, "cdac6_array", geometry, plan, units)
+    return canvas, geometry, plan, units, cell
+
+
+def build_array(technology):
+    canvas, geometry, plan, units, cell = draw_array(technology)
+    array.draw_plate_routes(canvas, cell, geometry, plan, units)
+    return canvas
+
+
+def build_block(technology):
+    canvas, geometry, plan, units, cell = draw_array(technology)
     block.draw(canvas, geometry, plan, units, cell)
     return canvas
 
