@@ -45,6 +45,10 @@ class Canvas:
         self.centred_box(cell, name, x, y, size, size, purpose="pin")
         cell.shapes(self.index(name, "pin")).insert(kdb.Text(text, kdb.Trans(self.to_dbu(x), self.to_dbu(y))))
 
+    def label(self, cell, name, text, x, y):
+        """A text that names a net without making it a port."""
+        cell.shapes(self.index(name, "label")).insert(kdb.Text(text, kdb.Trans(self.to_dbu(x), self.to_dbu(y))))
+
     def place(self, parent, child, x, y):
         parent.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(self.to_dbu(x), self.to_dbu(y))))
 

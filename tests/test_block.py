@@ -23,16 +23,22 @@ def block(tmp_path_factory):
     return layout
 
 
-def texts(layout, cell):
+def texts(layout, cell, datatype=None):
     found = []
     for index in layout.layer_indexes():
+        if datatype is not None and layout.get_info(index).datatype != datatype:
+            continue
         found += [shape.text.string for shape in cell.shapes(index).each(kdb.Shapes.STexts)]
     return found
 
 
 def test_every_port_is_labelled_once_in_the_top_cell(block):
-    labels = texts(block, block.cell("cdac6"))
-    assert sorted(labels) == sorted(PORTS)
+    assert sorted(texts(block, block.cell("cdac6"), datatype=16)) == sorted(PORTS)
+
+
+def test_plates_are_named_but_are_no_ports(block):
+    names = texts(block, block.cell("cdac6"), datatype=5)
+    assert sorted(names) == sorted(f"B[{index}]" for index in range(64))
 
 
 def test_child_cells_carry_no_labels(block):

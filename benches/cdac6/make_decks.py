@@ -521,6 +521,38 @@ def leak():
     write("switch_leak.sp", lines)
 
 
+# ----------------------------------------------------------------------
+#  parasitic: top-plate parasitic share, extracted block
+# ----------------------------------------------------------------------
+def parasitic():
+    step, settled, stop = 5, 12, 13
+    data = " ".join("VDD" for _ in range(UNITS))
+    lines = banner("cdac6 top plate: parasitic share of the array", "parasitic.sp",
+                   "plate step over TOP step")
+    lines += [".option reltol=1e-6", ".csparam vdd_c={vdd}", ""]
+    lines += ["* Supplies and references. VSUB is tied to VREFP, so the terminating",
+              "* unit moves with the others.",
+              "VDD   VDD   0  {vdd}",
+              pwl("VREFP", "VREFP", edges("{vdd}", [(step, "{vdd+10m}")], edge=1)),
+              "VREFN VREFN 0  0",
+              "VCM   VCM   0  {vdd/2}",
+              "VIN   VIN   0  {vdd/2}", ""]
+    lines += ["* Hold with every D high, so each plate follows VREFP. The top switch",
+              "* is open and TOP floats from VCM.",
+              "VSAMPLE_TOP SAMPLE_TOP 0 0",
+              "VSAMPLE     SAMPLE     0 0",
+              ".ic v(TOP)={vdd/2}", ""]
+    lines += ["* Block", f"Xdut TOP VIN VCM VREFP VREFN VREFP SAMPLE_TOP SAMPLE {data} VDD 0 cdac6", ""]
+    lines += start_control(stop, "0.01n", "0.2n")
+    lines += value_at("top_before", "v(top)", f"{step - 1}n") + value_at("top_after", "v(top)", f"{settled}n")
+    lines += value_at("plate_before", "v(vrefp)", f"{step - 1}n") + value_at("plate_after", "v(vrefp)", f"{settled}n")
+    lines += ["", "* Figures"]
+    lines += echo("top_step_mv", "top_after - top_before", "1e3")
+    lines += echo("top_ratio_pct", "(plate_after - plate_before) / (top_after - top_before) - 1", "100")
+    lines += [".endc", ".end"]
+    write("parasitic.sp", lines)
+
+
 if __name__ == "__main__":
     import sys
 
@@ -531,3 +563,4 @@ if __name__ == "__main__":
     unit()
     ron()
     leak()
+    parasitic()

@@ -213,6 +213,9 @@ class Block:
                     if net == "B":
                         x = b_line[(col, row)]
                         self.stub(px, py, x, "met2")
+                        # Named in the top cell, so a bench still finds the
+                        # plate when a planted fault breaks the LVS match.
+                        canvas.label(top, "met3", f"B[{item.unit}]", tech.snap((px + x) / 2), py)
                         low, high = sorted((base, py))
                         canvas.box(top, "met2", x - wire2 / 2, low, x + wire2 / 2, high)
                     elif net == "TOP":
