@@ -154,9 +154,11 @@ The findings of the design review and their coverage are listed below.
      - Weights by AC on a deck built from the extracted capacitors, with
        the kit's MIM subcircuits kept for mismatch. One full-netlist
        transient at tt is the second method (the architecture, Section 5).
-     - Not covered yet. The linearity bench with the Monte Carlo, with its
-       run time recorded in the datasheet and its weights compared once
-       with the full-netlist transient.
+     - The ``linearity`` bench reads the extracted capacitors and kit MIM
+       instances of the block and finds the 64 weights by AC in one
+       ngspice run, so 4 corners and 40 samples take under a minute of
+       the sign-off run (``cdac6`` datasheet, Section 7). The comparison
+       with the full-netlist transient is recorded there.
    * - R10
      - An input pair of 16 µm by 0.3 µm with no added integration
        capacitance gives 200 to 300 µV of input noise, 4 to 6 times the
@@ -187,11 +189,12 @@ The findings of the design review and their coverage are listed below.
      - minor
      - The fault removes capm and via3 and keeps the met3 plate. The
        expected result is a DNL near -1 LSB6 at code 32.
-     - Partly covered. The fault ``msb_unit_dropped``
+     - The fault ``msb_unit_dropped``
        (``tests/faults/msb_unit_dropped.patch``) drops capm and via3 of
-       the first bit-5 unit and keeps its plate, and the ``faults`` check
-       of ``signoff run signoff/cdac6.toml`` shows it caught by lvs. Its
-       entry against ``spec:dnl`` comes with the linearity bench.
+       the first bit-5 unit and keeps its plate. The ``faults`` check of
+       ``signoff run signoff/cdac6.toml`` shows it caught by lvs and, as
+       ``msb_unit_dropped_dnl``, by the DNL row (0.94 to 0.96 LSB6 at the
+       four corners).
    * - M3
      - A full step of all plates in the parasitic bench drives TOP to
        2.6 V or -0.8 V, where the switch clamps it, and the ratio reads
@@ -200,8 +203,10 @@ The findings of the design review and their coverage are listed below.
      - minor
      - Steps of 10 mV with all D high and VSUB stepped, printing
        (ratio - 1) × 100.
-     - Not covered yet. The parasitic bench (linearity and parasitic
-       benches with the Monte Carlo).
+     - The ``parasitic`` bench steps VREFP and VSUB together by 10 mV
+       with every D high and TOP floating, and prints (ratio - 1) × 100.
+       Row ``top_parasitic`` is met at every corner in
+       ``signoff run signoff/cdac6.toml`` (3.3 % to 4.2 %).
    * - M4
      - Dummy top plates can be tied upward only through met4, which the
        plan kept for TOP, and a closed VSS ring on met4 shuts TOP in.
@@ -374,7 +379,7 @@ below.
        D2
    * - Linearity and parasitic benches with the Monte Carlo, and the
        matching rule deck
-     - R3 (rule deck), R9, M1 (rule deck), M2, M3
+     - R3, R9, M1, M2, M3 (all covered)
    * - Settling, tracking, range and noise benches
      - R4, R5, R8, M7, S1, S2
    * - Comparator pair and mirror cells, StrongARM schematic and benches

@@ -31,10 +31,22 @@ The state of each cell is listed below. Figures come from the sign-off run of 20
 | `cdac6_slice` | bottom-plate slice, sized at ss_cold | pass | pass, 38 devices and 8 ports | 630.2 | 111.1 |
 | `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 49.3 |
 | `cdac6_topswitch` | top-plate switch to VCM | pass | pass, 5 devices and 5 ports | 364.6 | 37.2 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; benches on the extracted block not built yet | pass | pass, 2 517 devices and 73 ports | 80 796 | 10 571 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; rows dnl, inl, their Monte Carlo, top_parasitic and area met; settling, tracking, top_range and ktc_noise benches not built yet | pass | pass, 2 517 devices and 73 ports | 80 796 | 10 571 |
 | `strongarm` | not started | | | | |
 
-The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 5. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The block's rows from the same run are listed below, each the worst over the four corners or the 40 samples.
+
+| Row | Figure | Limit | State |
+|---|---|---|---|
+| dnl | 0.0061 LSB6 (ff) | 0.1 | met |
+| dnl_mc | 0.0217 LSB6 (tt, sample 4) | 0.1 | met |
+| inl | 0.0054 LSB6 (ff) | 0.1 | met |
+| inl_mc | 0.0123 LSB6 (tt, sample 4) | 0.1 | met |
+| top_parasitic | 4.20 % (ff) | 15 % | met |
+| area | 80 796 µm² | 100 000 µm² | met |
+| settling, tracking, top_range, ktc_noise | not measured yet | | open in `signoff/pending` |
+
+The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 5. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
