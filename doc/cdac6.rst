@@ -1026,10 +1026,381 @@ The sign-off results of the block in run C are listed below.
        100 000 µm²
 
 
-7. Run time
+7. Linearity and top-plate parasitic
+====================================
+
+The linearity of the 6-bit DAC and the parasitic capacitance of the top
+plate are measured on the extracted block by the benches ``linearity``
+and ``parasitic`` of ``signoff/cdac6.toml``. They serve the rows dnl,
+dnl_mc, inl, inl_mc and top_parasitic, and every one of these rows is met
+at every corner and in every sample.
+
+
+7.1 Linearity bench
+-------------------
+
+``linearity`` is the command ``python3 benches/cdac6/linearity.py
+weights``, which signoff runs once for each corner and each mismatch
+sample. It reads the extracted netlist of ``cdac6`` with
+``miltile.linearity`` and keeps its capacitors and its
+``sky130_fd_pr__cap_mim_m3_1`` instances. The transistors and every other
+element are dropped. The MIM units stay kit instances, so each sample
+draws its own unit values from the kit's mismatch model. TOP and the 64
+bottom plates keep their nets, and every other net is tied to AC ground.
+TOP gets a 1e15 Ω resistor to ground as its DC path, which leaves the
+real part of v(TOP) at 1 MHz unchanged within 1e-20.
+
+One ngspice run on one thread drives each plate in turn with 1 V AC at
+1 MHz while the other plates are held at AC ground. It writes the 64
+values of v(TOP) to ``weights.txt`` in the run folder, and these are the
+unit weights. The 64 analyses share one circuit, so a sample keeps the
+same unit values from the first plate to the last. A missing or garbled
+netlist or weight file, or a plate net that cannot be found, stops the
+command with a non-zero exit.
+
+The level V(c) of code c is the sum of the weights of the groups b0 to b5
+(Section 3) whose bits are set in c. The terminating unit is left out.
+With LSB = (V(63) - V(0))/63 the bench computes the two errors below.
+
+- DNL(c) = (V(c + 1) - V(c))/LSB - 1 for c = 0 to 62, the step from c
+  to c + 1
+- INL(c) = (V(c) - V(0))/LSB - c for c = 0 to 63
+
+The figures of the bench are listed below. The rows have a lone maximum,
+so the error of largest magnitude is printed without its sign, and a
+negative DNL cannot pass by its sign alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``dnl_lsb``
+     - largest \|DNL\| over c = 0 to 62, read by the rows dnl and dnl_mc
+   * - ``dnl_signed_lsb``, ``dnl_code``
+     - the same DNL with its sign, and its code c
+   * - ``inl_lsb``
+     - largest \|INL\| over c = 0 to 63, read by the rows inl and inl_mc
+   * - ``inl_signed_lsb``, ``inl_code``
+     - the same INL with its sign, and its code c
+   * - ``unit_spread_pct``
+     - standard deviation of the 63 data-unit weights over their mean
+
+
+7.2 Parasitic bench
+-------------------
+
+``parasitic`` is the deck ``benches/cdac6/parasitic.sp``, written by
+``benches/cdac6/make_decks.py``. Every D is high, SAMPLE and SAMPLE_TOP
+are low, and VSUB is tied to VREFP, so all 64 plates sit on VREFP and
+the top switch is open. TOP starts at VCM from an initial condition and
+then floats. At 5 ns VREFP rises by 10 mV in 1 ns, and TOP and VREFP are
+read at 4 ns and 12 ns. The plates follow VREFP through their reference
+switches with time constants below 0.18 ns (Section 5.4), so the VREFP
+step is the plate step. The figure is
+
+   top_ratio_pct = (plate step / TOP step - 1) × 100,
+
+which is the capacitance from TOP to every net that does not move, as a
+share of the capacitance that moves with the plates (the 64 units and
+their fringe to TOP). The step is kept at 10 mV because a full step would
+drive TOP beyond the rails, where the top switch clamps it. The deck runs
+with reltol = 1e-6.
+
+
+7.3 Results at the corners
+--------------------------
+
+The figures of the four corners are listed below. DNL and INL are given
+with their signs and codes. The rows read their magnitudes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 9 16 9 14 11 11
+
+   * - Corner
+     - DNL (LSB)
+     - Code
+     - INL (LSB)
+     - Code
+     - top_ratio_pct
+     - TOP step (mV)
+     - Unit spread (%)
+   * - tt
+     - -0.00531
+     - 47
+     - -0.00467
+     - 52
+     - 3.714
+     - 9.642
+     - 0.096
+   * - ss
+     - -0.00463
+     - 47
+     - +0.00407
+     - 11
+     - 3.330
+     - 9.678
+     - 0.083
+   * - ss_cold
+     - -0.00463
+     - 47
+     - +0.00407
+     - 11
+     - 3.284
+     - 9.682
+     - 0.083
+   * - ff
+     - -0.00615
+     - 15
+     - +0.00541
+     - 11
+     - 4.199
+     - 9.597
+     - 0.111
+
+The DNL and INL come from runs L1 and D, and top_ratio_pct and the TOP
+step from runs L2 and D (Section 7.6), which gave the same figures. The
+limits are 0.1 LSB and 15 %, so the worst corner (ff) leaves a margin of
+16 times on DNL, 18 times on INL and 3.6 times on the parasitic.
+
+Without mismatch the units differ only by their fringe to TOP, which is
+2.63 fF to 2.82 fF for a data unit and 3.06 fF for the terminating unit
+in the extracted block. That fixed spread weighs most at ff, where the
+kit's low capacitance corner makes the unit 45.5 fF, and least at ss and
+ss_cold, where the high corner makes it 61.4 fF. The kit's MIM model has
+no temperature term, so ss and ss_cold give the same weights. The
+parasitic share also follows the unit capacitance. Its difference between
+ss and ss_cold comes from the device capacitance of the top switch, the
+only part of it that depends on temperature.
+
+With the planted fault ``msb_unit_dropped_dnl`` (one bit-5 unit without
+its MIM) the row dnl reads 0.945 LSB to 0.958 LSB over the corners in run
+D, close to the full LSB that the missing unit takes from the mid-code
+step, so the fault is caught.
+
+
+7.4 Monte Carlo
+---------------
+
+The rows dnl_mc and inl_mc run 40 fixed-seed mismatch samples (seeds 1 to
+40) at tt. Their statistics over the 40 samples of runs L1 and D are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Statistic
+     - dnl_mc (LSB)
+     - inl_mc (LSB)
+   * - Worst, sample 4
+     - 0.0217
+     - 0.0123
+   * - Least
+     - 0.0030
+     - 0.0027
+   * - Mean
+     - 0.00869
+     - 0.00692
+   * - Standard deviation
+     - 0.00368
+     - 0.00256
+
+The worst sample leaves a margin of 4.6 times on DNL and 8.1 times on
+INL. The unit spread of the samples lies between 0.114 % and 0.146 %,
+with an rms value of 0.129 %. Taking the fixed spread of 0.096 % out in
+quadrature leaves 0.086 %, close to the σu of 0.091 % of Section 1. The
+DNL of the mid-code step (c = 31) has a standard deviation of 0.0061 LSB
+over the 40 samples, computed with ``miltile.linearity`` from the weight
+files of run L1. The design review estimated 0.0073 LSB from σu, and
+with 40 samples the estimate of a standard deviation is uncertain by
+about 11 %.
+
+
+7.5 Second methods
+------------------
+
+The bench ``linearity_steps`` (``python3 benches/cdac6/linearity.py
+steps``) is the second method of the linearity bench. No row reads it,
+so it runs only through ``signoff sim`` at tt (run L3). It simulates the
+whole extracted block with its transistors. SAMPLE and SAMPLE_TOP are
+low, so TOP floats from VCM, and every plate rests on VREFN. Each unit
+has its own 10 ns slot, in which its D is high for 5 ns and moves its
+plate from VREFN to VREFP and back through its own slice. The terminating
+unit is moved by VSUB through ``cdac6_slice_term``. The TOP step 4.5 ns
+after each rising edge, over VDD, is the weight of that unit. The same
+command then measures the AC weights on the same netlist and header, and
+the capacitance of TOP to all other nets in the capacitor network, which
+turns each AC weight into a unit capacitance. The run uses reltol = 1e-6.
+
+The comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Quantity
+     - Value
+     - Run
+   * - Mean step weight over mean AC weight, minus 1
+     - -0.640 %
+     - L3
+   * - Largest relative difference of one unit's weights
+     - 0.641 %
+     - L3
+   * - The same, after each set is divided by its own mean
+     - 0.0006 %
+     - L3
+   * - DNL and INL from the step weights (LSB)
+     - -0.00531 (c = 15), +0.00467 (c = 11)
+     - L3
+   * - DNL and INL from the AC weights (LSB)
+     - -0.00531 (c = 47), -0.00467 (c = 52)
+     - L3
+   * - TOP capacitance of the capacitor network
+     - 3 678.2 fF
+     - L3
+   * - Mean unit capacitance, weight times TOP capacitance
+     - 55.77 fF
+     - L3
+   * - Mean unit capacitance less its fringe to TOP
+     - 53.045 fF
+     - L3
+   * - Drawn hand value, 2 fF/µm² on (5 + 0.15 µm)²
+     - 53.045 fF
+     - Section 1
+   * - Largest difference of a unit, less its fringe, from the hand value
+     - below 1e-10 %
+     - L3
+
+Every step weight is 0.64 % below its AC weight, because the transient
+holds the device capacitance of the top switch on TOP and the capacitor
+network does not. That capacitance is about 24 fF, or 0.65 % of the
+3 678 fF of TOP, as the parasitic comparison below also finds. Divided
+by their own means, the two sets agree within 0.0006 % for every unit,
+and they give the same DNL and INL within 3e-6 LSB. DNL(15) and DNL(47)
+are the same step of b4 against b0 to b3, and INL(63 - c) = -INL(c), so
+each figure has two codes of equal magnitude, and the two methods pick
+different ones by rounding. The MIM part of every unit equals the hand
+value, because at tt without mismatch the kit model is the hand formula.
+This shows that the capacitor network is read in full, and the mean unit
+of 55.77 fF lies 2.73 fF above the hand value by its fringe to TOP.
+
+The parasitic bench is compared with the sum of the extracted capacitors
+from TOP to the nets other than the bottom plates. At tt these are 108.8
+fF, of which 100.1 fF go to VSS, 5.5 fF to VCM, 3.1 fF to the gate nets
+of the top switch and 0.1 fF to SAMPLE_TOP and VDD. Over the 64 units at
+the hand value and their 174.5 fF of fringe to TOP they give 3.05 % (run
+L3), against the 3.71 % of the bench. The difference is about 24 fF and
+is the drain junction and gate overlap capacitance of the top switch on
+TOP. These are device capacitances, which the extracted netlist holds in
+the transistor and not as capacitors. With the unit capacitance of each
+corner, the same sum leaves 21 fF (ff) to 28 fF (ss) of device
+capacitance at the other corners.
+
+
+7.6 Run time and CI budget
+--------------------------
+
+The runs behind the figures of this section are listed below. Runs L1 and
+L2 used two cores while a third core ran a step transient, and run D ran
+alone on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 76 16
+
+   * - Run
+     - Command, date
+     - Wall time
+   * - L1
+     - ``signoff sim signoff/cdac6.toml linearity -j 2 --out
+       build/signoff/cdac6.sim.linearity``, 2026-12-23
+     - 23.6 s
+   * - L2
+     - ``signoff sim signoff/cdac6.toml parasitic -j 2 --out
+       build/signoff/cdac6.sim.parasitic``, 2026-12-23
+     - 41.8 s
+   * - L3
+     - ``signoff sim signoff/cdac6.toml linearity_steps --corner tt --out
+       build/signoff/cdac6.sim.linearity_steps``, 2026-12-23
+     - 36 min 12 s
+   * - D
+     - ``signoff run signoff/cdac6.toml -j 2``, 2026-12-23
+     - 1 min 32 s
+
+The time of one run of each bench is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench
+     - One run
+     - Runs in ``signoff run``
+   * - linearity
+     - 0.6 s to 0.8 s a sample or corner
+     - 44
+   * - parasitic
+     - 13 s to 21 s a corner
+     - 4
+   * - linearity_steps
+     - 36 min at tt, of which 0.4 s for the AC weights
+     - none
+
+In run D the 44 linearity runs took 30 s and the 4 parasitic runs 70 s,
+so on 2 cores they add about 50 s to the sign-off of ``cdac6``. The whole
+run D, with the drc, lvs and pex items of the five cells, the three
+faults and these benches, took 1 min 32 s on 2 cores, against the 30
+minutes that CI gives the sign-off of ``cdac6``. The step transient of
+``linearity_steps`` is not part of CI.
+
+
+8. Run time
 ===========
 
 The array is drawn in 0.4 s, the three switch cells in 0.6 s and the
-block in 0.6 s. The drc, lvs and pex items of the five cells take about
-35 s of CPU and 14 s of wall time on 8 cores in run C. The sizing runs of
-Section 5.3 are not part of CI.
+block in 0.6 s. The sizing runs of Section 5.3 and the step transient of
+Section 7 are not part of CI.
+
+The CI budget is recounted below from the measured times. The CI column
+is the run of ``.ci/run`` on a clean clone of 2026-12-23 on 8 cores (run
+E), in which the whole job took 1 min 40 s of wall time and 3 min 36 s of
+CPU. The 2-core column is run D of Section 7 for the sign-off and the CPU
+time of run E for the rest, which is the bound when two cores share it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Step
+     - Budget
+     - Run E, 8 cores
+     - 2 cores
+     - Share of budget
+   * - ``make``: venv, layouts, netlists
+     - 5 min
+     - 12 s
+     - under 30 s
+     - 10 %
+   * - ``make test``
+     - 5 min
+     - 23 s
+     - under 1 min
+     - 20 %
+   * - ``signoff run signoff/cdac6.toml``, with 3 faults, 44 linearity and
+       4 parasitic runs
+     - 30 min
+     - 60 s
+     - 1 min 32 s (run D)
+     - 5 %
+   * - ``strongarm``
+     - 15 min
+     - not built
+     - not built
+     -
+
+The settling, tracking, range and noise benches are still to come, so
+the cdac6 share will grow with them.

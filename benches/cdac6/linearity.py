@@ -26,7 +26,7 @@ UNIT_L      = 5.0
 FREQUENCY   = "1meg"
 MAP         = ROOT / "blocks" / "cdac6" / "map.csv"
 
-# Tran mode: one slot a unit, its plate raised at RISE and lowered at FALL
+# Step timing: one slot a unit, its plate raised at RISE and lowered at FALL
 SLOT_NS   = 10
 RISE_NS   = 1
 FALL_NS   = 6
@@ -94,7 +94,7 @@ def weight_deck(header, capacitors, top, plates, weights_file):
     lines += ["* One source a plate, off until its turn"]
     lines += [f"Vb{unit} b{unit} 0 dc 0 ac 0" for unit in range(UNITS)] + [""]
     lines += [".control", "set num_threads=1", "set numdgt=12",
-              f'echo "* cdac6 unit weights, v(TOP) at {FREQUENCY}Hz for 1 V on one plate" > {weights_file}']
+              f'echo "* cdac6 unit weights, v(TOP) for 1 V AC on one plate" > {weights_file}']
     for unit in range(UNITS):
         lines += [f"alter @vb{unit}[acmag] = 1",
                   f"ac lin 1 {FREQUENCY} {FREQUENCY}",
