@@ -1404,3 +1404,37 @@ time of run E for the rest, which is the bound when two cores share it.
 
 The settling, tracking, range and noise benches are still to come, so
 the cdac6 share will grow with them.
+
+
+9. Planted faults
+=================
+
+Each fault below is a patch in ``tests/faults/`` that the ``faults``
+check of ``signoff run signoff/cdac6.toml`` applies to a copy of the
+project before it rebuilds the layouts. Every fault was caught in the run
+of 2026-12-23 on the sources of the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Fault
+     - Planted as
+     - Caught by
+   * - ``msb_unit_dropped``
+     - capm and via3 of the first bit-5 unit (B[31]) left out, its met3
+       plate kept
+     - lvs (63 MIM units against 64), and as ``msb_unit_dropped_dnl`` by
+       the row ``dnl`` (0.945 to 0.958 LSB6)
+   * - ``dummy_ring_removed``
+     - the array generator draws no dummy ring
+     - ``make check-matching`` (units without their eight neighbours)
+   * - ``guard_ring_removed``
+     - the p-tap ring of every switch cell left out
+     - lvs (NMOS bodies on an untied substrate), and as
+       ``guard_ring_removed_deck`` by ``make check-matching`` (one tap
+       ring where two are expected)
+
+signoff needs a name of its own for every entry, so the second entry of a
+fault carries a suffix.
+
