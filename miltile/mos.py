@@ -198,10 +198,6 @@ class StripPlace:
     diff: tuple = None
     width: float = 0.0
 
-    @property
-    def top(self):
-        return self.y + self.strip.w
-
     def pins(self):
         """(net, x, y) of every contacted region, at its li1 strip centre."""
         found = []

@@ -1,17 +1,10 @@
 # ----------------------------------------------------------------------
 #  switchcell.py      ringed P and N rows joined through a channel
 # ----------------------------------------------------------------------
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import guard, mos, route
 from .tech import MiltileError
-
-
-@dataclass
-class Row:
-    """Strips placed left to right; supply regions strap to their ring."""
-
-    strips: list = field(default_factory=list)
 
 
 @dataclass
