@@ -296,11 +296,13 @@ status are listed below.
      - serious
      - SAMPLE is asserted no earlier than ln((VDD/2)/0.1 V) tracking time
        constants after SAMPLE_TOP at the slowest corner (2.2 at 1.8 V,
-       53 ns for a 24 ns constant). The exact delay is fixed once the top
-       switch is sized at ss_cold, and the range bench runs with that
-       delay at every corner.
-     - Not covered yet. The top switch sized at ss_cold, and the range
-       bench (settling, tracking, range and noise benches).
+       53 ns for a 24 ns constant). The sized top switch has a time
+       constant of 4.40 ns at ss_cold (run S1 of the ``cdac6`` datasheet),
+       which gives about 10 ns, but the kick of VDD/2 is slew-limited, so
+       the range bench on the extracted block fixes the delay and then
+       runs with exactly that delay at every corner.
+     - Not covered yet. The range bench (settling, tracking, range and
+       noise benches).
      - Not built yet. The rule is stated, and the case stands on the
        pending list under ``cdac6:spec:top_range``.
    * - S3
