@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 from . import capacitor, maps
+from .via import via_stack
 from .tech import MiltileError
 
 
@@ -156,8 +157,6 @@ def draw_plate_routes(canvas, cell, geometry, plan, units):
     through the bottom edge. Returns {unit index: (x, y, "top"/"bottom")}
     at the array boundary, on met1.
     """
-    from .via import via_stack
-
     tech = canvas.tech
     _, height = plan.size
     tab_x, tab_y = geometry.tab_centre
@@ -177,11 +176,10 @@ def draw_plate_routes(canvas, cell, geometry, plan, units):
                 via_stack(canvas, cell, land_x, land_y, "met2", "met3")
                 canvas.box(cell, "met2", min(land_x, track_x) - jog / 2, land_y - jog / 2,
                            max(land_x, track_x) + jog / 2, land_y + jog / 2)
-                pads = via_stack(canvas, cell, track_x, land_y, "met1", "met2")
+                via_stack(canvas, cell, track_x, land_y, "met1", "met2")
                 width = tech.rule("m1.1")
                 end = 0.0 if half == "bottom" else height
                 low, high = sorted((land_y, end))
                 canvas.box(cell, "met1", track_x - width / 2, low, track_x + width / 2, high)
-                del pads
                 exits[unit.index] = (track_x, end, half)
     return exits

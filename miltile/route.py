@@ -93,7 +93,7 @@ def plan_tracks(tech, pins, channel_bottom, preferred=(), ports=(), port_x=None)
     return tracks
 
 
-def _land(canvas, cell, x, y):
+def land(canvas, cell, x, y):
     """via2 onto a track; the track itself is the met3 enclosure."""
     tech = canvas.tech
     cut = tech.rule("via2.1a_a")
@@ -159,7 +159,7 @@ def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=Non
             shapes["met2"][pin.net].append(bridge)
         else:
             landed[pin.net].append(pin.x)
-            shapes["met2"][pin.net].append(_land(canvas, cell, pin.x, track_y))
+            shapes["met2"][pin.net].append(land(canvas, cell, pin.x, track_y))
         low, high = sorted((pin.y, track_y))
         box = (pin.x - stub / 2, low, pin.x + stub / 2, high)
         canvas.box(cell, "met2", *box)

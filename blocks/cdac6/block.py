@@ -108,6 +108,7 @@ class Block:
         self.rings = []
         self.straps = {net: [] for net in BUSES}
         self.edges = {}
+        self.bus_y = {}
 
     # ------------------------------------------------------------------
     #  Banks
@@ -199,7 +200,6 @@ class Block:
         outer = max(extents) if direction > 0 else min(extents)
         strap_y = [tech.snap(outer + direction * (EDGE + width / 2 + k * MET4_PITCH)) for k in range(len(BUSES))]
         end = tech.snap(strap_y[-1] + direction * (width / 2 + EDGE + width))
-        self.bus_y = getattr(self, "bus_y", {})
         self.bus_y[direction] = strap_y
 
         for column in range(COLUMNS):
@@ -248,7 +248,7 @@ class Block:
         beyond = tech.rule("via3.1_a") / 2 + tech.rule("via3.5")
         canvas.box(self.top, "met3", min(px, x - beyond), py - width / 2, max(px, x), py + width / 2)
         if layer == "met2":
-            route._land(canvas, self.top, x, py)
+            route.land(canvas, self.top, x, py)
         else:
             cut(canvas, self.top, "via3", x, py)
 
