@@ -20,7 +20,7 @@ BENCHES  := hold hold_paths settling range range_delay
 BENCHDIR ?= build/benches/cdac6
 DECKS    := $(BENCHES:%=$(BENCHDIR)/%.spice)
 
-.PHONY: all gds netlist decks map views test signoff clean
+.PHONY: all gds netlist decks map views sizes test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds netlist decks
@@ -57,8 +57,20 @@ doc/cdac6_layout.png: build/gds/cdac6.gds blocks/cdac6/view.py
 # ----------------------------------------------------------------------
 netlist: $(NETLIST)
 
+# Device sizes live in blocks/cdac6/switches.py. make sizes writes them
+# into the schematics, and every netlist fails while one differs.
+sizes: $(STAMP)
+	$(PY) blocks/cdac6/schematic.py
+
+SIZES_OK := build/netlist/.sizes
+
+$(SIZES_OK): blocks/cdac6/switches.py blocks/cdac6/schematic.py $(wildcard xschem/*.sch) $(STAMP)
+	mkdir -p $(dir $@)
+	$(PY) blocks/cdac6/schematic.py --check
+	touch $@
+
 # xschem exits 0 with "IS MISSING" lines when a symbol is not found.
-$(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+$(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) $(SIZES_OK)
 	mkdir -p $(NETDIR) "$$HOME/.xschem"
 	rm -f $@
 	$(XSCHEM) -n -s -q -x -o $(NETDIR) -N $*.spice $< </dev/null

@@ -304,28 +304,51 @@ below.
 =====  ==================================================
 Net    Function
 =====  ==================================================
+SB     INV(SAMPLE)
+PG     NAND3(D, SB, NGBD)
+NG     NOR3(D, SAMPLE, PGB)
+PGB    INV(PG)
+NGBD   NG through three inverters (NGB1, NGB2, NGBD)
 EN     NOR2(SAMPLE, TGN)
 ENB    INV(EN)
-PG     NAND3(D, EN, NGBD)
-NG     NOR3(D, ENB, PGB)
-PGB    INV(PG)
-NGBD   NG through three inverters (NGB, NGBB, NGBD)
-TGP    NAND3(SAMPLE, PG, NGBD), gate of the VIN PMOS
+TGP    NAND3(ENB, PG, NGBD), gate of the VIN PMOS
 TGN    INV(TGP), gate of the VIN NMOS
 =====  ==================================================
 
-A reference device is enabled only when the other one is off, the VIN
-gate closes only when both references are off, and the references wait
-for the VIN gate to open. In a SAR step a unit moving from VREFP to VREFN
-turns its NMOS on three gate delays after D, and a unit moving up turns
-its PMOS on after five. The falling units therefore switch first, so TOP
-moves down before it moves up within a step, and the residue bounds that
-dip by ground. Rising units leading could push TOP above VDD.
+A reference device is enabled only when the other one is off, so VREFP
+and VREFN are never shorted. In a SAR step a unit moving from VREFP to
+VREFN turns its NMOS on three gate delays after D, and a unit moving up
+turns its PMOS on after five. The falling units therefore switch first,
+so TOP moves down before it moves up within a step, and the residue
+bounds that dip by ground. Rising units leading could push TOP above VDD.
+
+At the start of sampling the references open first and the VIN gate
+closes only when both are off. TOP is held at VCM by the top switch
+then, so the short interval with the plate floating does no harm.
+
+The end of sampling is make-before-break. The reference devices are
+enabled by SAMPLE alone, and the VIN gate stays closed until the selected
+reference device is on. ENB holds the VIN gate through that interval, as
+a latch set by SAMPLE and cleared once the gate has opened. The overlap
+is two gate delays on the VREFP side and five on the VREFN side. During
+it the plate sits between VIN and its reference, and a short current
+flows from the reference into the input source. TOP floats at that
+moment, and a plate left floating while the other plates are driven
+follows TOP, so the whole floating group moves with the driven plates.
+With break-before-make the first group of reference devices to turn on
+therefore pulled TOP by nearly the full plate swing. At VIN = VDD the
+VREFN units led and TOP fell to -0.45 V on the schematic (-0.19 V on the
+extracted block), far past the 100 mV of the row top_range. With every
+plate driven at every instant, TOP moves between its held value and its
+final value, and only the gate feedthrough of the switches adds to that
+(Section 9).
 
 ``cdac6_slice_term`` has two lvt transmission gates, VIN to B and VSUB to
 B. The VIN gate is driven by VN and VP and the VSUB gate by SUBN and
-SUBP, with SB = INV(SAMPLE), VN = NOR2(SB, SUBN), VP = INV(VN), SUBN =
-NOR2(SAMPLE, VN) and SUBP = INV(SUBN).
+SUBP, with SUBN = INV(SAMPLE), SUBP = INV(SUBN), VN = NOR2(SUBN, Y),
+VP = INV(VN) and Y = NOR2(SAMPLE, VN). The VSUB gate closes as SAMPLE
+falls, and the VIN gate opens one gate delay later, so this slice is
+make-before-break at the end of sampling as well.
 
 ``cdac6_topswitch`` connects TOP to VCM through one ``nfet_01v8``, MSW,
 whose gate G is bootstrapped to about VCM + 0.85 VDD while SAMPLE_TOP is
@@ -376,7 +399,7 @@ Cell        Device             Type                   W (µm)      L      nf  Fu
 ==========  =================  =====================  ==========  =====  ==  =========================================
 slice       MVINN              nfet_01v8_lvt          1           0.5    1   VIN gate, NMOS
 slice       MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
-slice       MREFP              pfet_01v8              2           0.18   1   VREFP switch
+slice       MREFP              pfet_01v8              4           0.15   2   VREFP switch
 slice       MREFN              nfet_01v8              1           0.15   1   VREFN switch
 slice       MNG_P1 to MNG_P3   pfet_01v8              1.68        0.15   1   pull-up of the NOR3 that drives NG
 slice_term  MVINN, MSUBN       nfet_01v8_lvt          1           0.5    1   VIN and VSUB gates, NMOS

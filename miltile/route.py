@@ -49,6 +49,17 @@ def stub_clearance(tech):
     return pad + tech.rule("m2.2")
 
 
+def track_span(tech, xs):
+    """Drawn extent of a track over XS, long enough for the met3 area rule."""
+    width = track_width(tech)
+    low, high = min(xs) - width / 2, max(xs) + width / 2
+    shortfall = tech.snap_up(tech.rule("m3.6") / width) - (high - low)
+    if shortfall > 0:
+        grow = tech.snap_up(shortfall / 2)
+        low, high = low - grow, high + grow
+    return low, high
+
+
 def plan_tracks(tech, pins, channel_bottom, preferred=(), ports=(), port_x=None):
     """Track index of every net, nets sharing a track where they do not overlap.
 
@@ -68,13 +79,14 @@ def plan_tracks(tech, pins, channel_bottom, preferred=(), ports=(), port_x=None)
                 below[top.net].add(bottom.net)
 
     # extents along the channel, ports reaching the port edge
-    half = track_width(tech) / 2 + tech.rule("m3.2") / 2
+    half = tech.rule("m3.2") / 2
     spans = {}
     for net in nets:
         xs = [pin.x for pin in pins if pin.net == net]
         if net in ports and port_x is not None:
             xs.append(port_x)
-        spans[net] = (min(xs) - half, max(xs) + half)
+        low, high = track_span(tech, xs)
+        spans[net] = (low - half, high + half)
 
     placed, tracks, used = set(), {}, defaultdict(list)
     while len(placed) < len(nets):
@@ -172,7 +184,8 @@ def route(canvas, cell, pins, channel_bottom, ports=None, port_x=None, order=Non
                 raise MiltileError("ports need port_x")
             xs.append(port_x)
         y = tracks[net]
-        box = (min(xs) - width / 2, y - width / 2, max(xs) + width / 2, y + width / 2)
+        low, high = track_span(tech, xs)
+        box = (low, y - width / 2, high, y + width / 2)
         canvas.box(cell, "met3", *box)
         shapes["met3"][net].append(box)
         if net in ports:

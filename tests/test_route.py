@@ -69,3 +69,29 @@ def test_port_without_pin_fails(tech):
     pins = [route.Pin("A", 0.0, 0.0), route.Pin("A", 2.0, 0.0)]
     with pytest.raises(MiltileError, match="ports without pins: B"):
         route.route(canvas, canvas.cell("c"), pins, 1.0, ports=["B"], port_x=-1.0)
+
+
+# ----------------------------------------------------------------------
+#  Short tracks and the met3 area rule
+# ----------------------------------------------------------------------
+def test_short_track_is_lengthened_to_the_area_rule(tech):
+    width = route.track_width(tech)
+    low, high = route.track_span(tech, [10.0, 10.3])
+    assert (high - low) * width >= tech.rule("m3.6")
+    assert (high - low) * width < tech.rule("m3.6") + 2 * tech.grid * width + 1e-9
+    assert low < 10.0 - width / 2 and high > 10.3 + width / 2
+
+
+def test_long_track_keeps_its_ends(tech):
+    width = route.track_width(tech)
+    assert route.track_span(tech, [10.0, 20.0]) == (10.0 - width / 2, 20.0 + width / 2)
+
+
+def test_lengthened_tracks_do_not_share(tech):
+    # the two nets share a track at their drawn extents but not once lengthened
+    width = route.track_width(tech)
+    gap = tech.rule("m3.2") + 0.02
+    pins = [route.Pin("A", 10.0, 0.0), route.Pin("A", 10.1, 0.0),
+            route.Pin("B", 10.1 + width + gap, 0.0), route.Pin("B", 10.2 + width + gap, 0.0)]
+    tracks = route.plan_tracks(tech, pins, 2.0)
+    assert tracks["A"] != tracks["B"]

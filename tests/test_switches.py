@@ -184,3 +184,41 @@ def test_schematic_without_the_instance_or_value_fails(tech):
     assert "ad" not in garbled
     with pytest.raises(ValueError, match="no region"):
         junction(tech, msw_strip(), "CP")
+
+
+# ----------------------------------------------------------------------
+#  Schematic sizes from the table
+# ----------------------------------------------------------------------
+import schematic  # noqa: E402
+
+
+@pytest.mark.parametrize("cell", sorted(schematic.NAMED))
+def test_committed_schematics_carry_the_table(cell):
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    assert schematic.sized(cell, text) == text
+
+
+def test_stale_width_is_rewritten():
+    text = (ROOT / "xschem" / "cdac6_slice.sch").read_text()
+    stale = re.sub(r"(name=MREFP\nW=)\S+", r"\g<1>2", text)
+    assert stale != text
+    assert schematic.sized("cdac6_slice", stale) == text
+
+
+def test_gate_device_takes_its_gate_size():
+    assert schematic.size_of("cdac6_slice", "MNG_P3") == ("pfet_01v8", 1.68, 0.15, 1)
+    assert schematic.size_of("cdac6_slice", "MPG_N2") == ("nfet_01v8", 0.42, 0.15, 1)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("name=MREFP\n", "name=MREFX\n"), "no size in the table for MREFX"),
+    (lambda text: text.replace("name=MSB_P\n", "name=MQQ_P\n"), "no size in the table for MQQ_P"),
+    (lambda text: text.replace("sky130_fd_pr/pfet_01v8.sym} 240 -300", "sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300"),
+     "drawn as pfet_01v8_lvt"),
+    (lambda text: re.sub(r"(name=MREFN\n)W=\S+\n", r"\1", text), "0 lines of W"),
+    (lambda text: re.sub(r"^C \{sky130_fd_pr.*?^\}$", "", text, flags=re.S | re.M), "no devices"),
+])
+def test_schematic_the_table_cannot_size_fails(edit, message):
+    text = edit((ROOT / "xschem" / "cdac6_slice.sch").read_text())
+    with pytest.raises(MiltileError, match=message):
+        schematic.sized("cdac6_slice", text)

@@ -42,9 +42,9 @@ C {devices/lab_pin.sym} 20 -210 0 1 {name=l14 lab=B}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MREFP
-W=2
-L=0.18
-nf=1
+W=4
+L=0.15
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -158,7 +158,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=EN}
+C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=SB}
 C {devices/lab_pin.sym} 280 50 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 280 110 0 1 {name=l55 lab=PG}
 C {devices/lab_pin.sym} 280 80 0 1 {name=l56 lab=VDD}
@@ -194,7 +194,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=EN}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=SB}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l66 lab=PG_N2}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l67 lab=PG_N1}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l68 lab=VSS}
@@ -254,7 +254,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 80 0 0 {name=l85 lab=ENB}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l85 lab=SAMPLE}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l86 lab=NG_P1}
 C {devices/lab_pin.sym} 920 110 0 1 {name=l87 lab=NG_P2}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l88 lab=VDD}
@@ -290,7 +290,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 200 0 0 {name=l97 lab=ENB}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l97 lab=SAMPLE}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l98 lab=NG}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l100 lab=VSS}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1000 200 0 0 {name=l101 lab=PGB}
 C {devices/lab_pin.sym} 1040 170 0 1 {name=l102 lab=NG}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -380 420 0 0 {name=MNGB_P
+C {sky130_fd_pr/pfet_01v8.sym} -380 420 0 0 {name=MNGB1_P
 W=0.84
 L=0.15
 nf=1
@@ -316,9 +316,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -400 420 0 0 {name=l105 lab=NG}
 C {devices/lab_pin.sym} -360 390 0 1 {name=l106 lab=VDD}
-C {devices/lab_pin.sym} -360 450 0 1 {name=l107 lab=NGB}
+C {devices/lab_pin.sym} -360 450 0 1 {name=l107 lab=NGB1}
 C {devices/lab_pin.sym} -360 420 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -380 540 0 0 {name=MNGB_N
+C {sky130_fd_pr/nfet_01v8.sym} -380 540 0 0 {name=MNGB1_N
 W=0.42
 L=0.15
 nf=1
@@ -327,10 +327,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -400 540 0 0 {name=l109 lab=NG}
-C {devices/lab_pin.sym} -360 510 0 1 {name=l110 lab=NGB}
+C {devices/lab_pin.sym} -360 510 0 1 {name=l110 lab=NGB1}
 C {devices/lab_pin.sym} -360 570 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} -360 540 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -180 420 0 0 {name=MNGBB_P
+C {sky130_fd_pr/pfet_01v8.sym} -180 420 0 0 {name=MNGB2_P
 W=0.84
 L=0.15
 nf=1
@@ -338,11 +338,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 420 0 0 {name=l113 lab=NGB}
+C {devices/lab_pin.sym} -200 420 0 0 {name=l113 lab=NGB1}
 C {devices/lab_pin.sym} -160 390 0 1 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} -160 450 0 1 {name=l115 lab=NGBB}
+C {devices/lab_pin.sym} -160 450 0 1 {name=l115 lab=NGB2}
 C {devices/lab_pin.sym} -160 420 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -180 540 0 0 {name=MNGBB_N
+C {sky130_fd_pr/nfet_01v8.sym} -180 540 0 0 {name=MNGB2_N
 W=0.42
 L=0.15
 nf=1
@@ -350,8 +350,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 540 0 0 {name=l117 lab=NGB}
-C {devices/lab_pin.sym} -160 510 0 1 {name=l118 lab=NGBB}
+C {devices/lab_pin.sym} -200 540 0 0 {name=l117 lab=NGB1}
+C {devices/lab_pin.sym} -160 510 0 1 {name=l118 lab=NGB2}
 C {devices/lab_pin.sym} -160 570 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} -160 540 0 1 {name=l120 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 20 420 0 0 {name=MNGBD_P
@@ -362,7 +362,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 420 0 0 {name=l121 lab=NGBB}
+C {devices/lab_pin.sym} 0 420 0 0 {name=l121 lab=NGB2}
 C {devices/lab_pin.sym} 40 390 0 1 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 40 450 0 1 {name=l123 lab=NGBD}
 C {devices/lab_pin.sym} 40 420 0 1 {name=l124 lab=VDD}
@@ -374,7 +374,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 540 0 0 {name=l125 lab=NGBB}
+C {devices/lab_pin.sym} 0 540 0 0 {name=l125 lab=NGB2}
 C {devices/lab_pin.sym} 40 510 0 1 {name=l126 lab=NGBD}
 C {devices/lab_pin.sym} 40 570 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 40 540 0 1 {name=l128 lab=VSS}
@@ -386,7 +386,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 420 0 0 {name=l129 lab=SAMPLE}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l129 lab=ENB}
 C {devices/lab_pin.sym} 240 390 0 1 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 240 450 0 1 {name=l131 lab=TGP}
 C {devices/lab_pin.sym} 240 420 0 1 {name=l132 lab=VDD}
@@ -422,7 +422,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 540 0 0 {name=l141 lab=SAMPLE}
+C {devices/lab_pin.sym} 200 540 0 0 {name=l141 lab=ENB}
 C {devices/lab_pin.sym} 240 510 0 1 {name=l142 lab=TGP_N1}
 C {devices/lab_pin.sym} 240 570 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 240 540 0 1 {name=l144 lab=VSS}
@@ -474,3 +474,27 @@ C {devices/lab_pin.sym} 640 540 0 0 {name=l157 lab=TGP}
 C {devices/lab_pin.sym} 680 510 0 1 {name=l158 lab=TGN}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 680 540 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=MSB_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 420 0 0 {name=l161 lab=SAMPLE}
+C {devices/lab_pin.sym} 820 450 0 1 {name=l162 lab=SB}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l163 lab=VDD}
+C {devices/lab_pin.sym} 820 420 0 1 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=MSB_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 540 0 0 {name=l165 lab=SAMPLE}
+C {devices/lab_pin.sym} 820 510 0 1 {name=l166 lab=SB}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 820 540 0 1 {name=l168 lab=VSS}

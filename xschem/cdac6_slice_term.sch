@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 260 -210 0 1 {name=l20 lab=B}
 C {devices/lab_pin.sym} 260 -150 0 1 {name=l21 lab=VSUB}
 C {devices/lab_pin.sym} 260 -180 0 1 {name=l22 lab=VSS}
 T {Break-before-make sequencing} -400 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MSB_P
+C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MSUBN_P
 W=0.84
 L=0.15
 nf=1
@@ -74,9 +74,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -400 80 0 0 {name=l23 lab=SAMPLE}
 C {devices/lab_pin.sym} -360 50 0 1 {name=l24 lab=VDD}
-C {devices/lab_pin.sym} -360 110 0 1 {name=l25 lab=SB}
+C {devices/lab_pin.sym} -360 110 0 1 {name=l25 lab=SUBN}
 C {devices/lab_pin.sym} -360 80 0 1 {name=l26 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=MSB_N
+C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=MSUBN_N
 W=0.42
 L=0.15
 nf=1
@@ -85,7 +85,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -400 200 0 0 {name=l27 lab=SAMPLE}
-C {devices/lab_pin.sym} -360 170 0 1 {name=l28 lab=SB}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l28 lab=SUBN}
 C {devices/lab_pin.sym} -360 230 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} -360 200 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -180 80 0 0 {name=MVN_P1
@@ -96,7 +96,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 80 0 0 {name=l31 lab=SB}
+C {devices/lab_pin.sym} -200 80 0 0 {name=l31 lab=SUBN}
 C {devices/lab_pin.sym} -160 50 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} -160 110 0 1 {name=l33 lab=VN_P1}
 C {devices/lab_pin.sym} -160 80 0 1 {name=l34 lab=VDD}
@@ -108,7 +108,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 80 0 0 {name=l35 lab=SUBN}
+C {devices/lab_pin.sym} -80 80 0 0 {name=l35 lab=Y}
 C {devices/lab_pin.sym} -40 50 0 1 {name=l36 lab=VN_P1}
 C {devices/lab_pin.sym} -40 110 0 1 {name=l37 lab=VN}
 C {devices/lab_pin.sym} -40 80 0 1 {name=l38 lab=VDD}
@@ -120,7 +120,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 200 0 0 {name=l39 lab=SB}
+C {devices/lab_pin.sym} -200 200 0 0 {name=l39 lab=SUBN}
 C {devices/lab_pin.sym} -160 170 0 1 {name=l40 lab=VN}
 C {devices/lab_pin.sym} -160 230 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} -160 200 0 1 {name=l42 lab=VSS}
@@ -132,7 +132,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 200 0 0 {name=l43 lab=SUBN}
+C {devices/lab_pin.sym} -80 200 0 0 {name=l43 lab=Y}
 C {devices/lab_pin.sym} -40 170 0 1 {name=l44 lab=VN}
 C {devices/lab_pin.sym} -40 230 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} -40 200 0 1 {name=l46 lab=VSS}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 120 200 0 0 {name=l51 lab=VN}
 C {devices/lab_pin.sym} 160 170 0 1 {name=l52 lab=VP}
 C {devices/lab_pin.sym} 160 230 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 160 200 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 340 80 0 0 {name=MSUBN_P1
+C {sky130_fd_pr/pfet_01v8.sym} 340 80 0 0 {name=MY_P1
 W=0.84
 L=0.15
 nf=1
@@ -170,9 +170,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 80 0 0 {name=l55 lab=SAMPLE}
 C {devices/lab_pin.sym} 360 50 0 1 {name=l56 lab=VDD}
-C {devices/lab_pin.sym} 360 110 0 1 {name=l57 lab=SUBN_P1}
+C {devices/lab_pin.sym} 360 110 0 1 {name=l57 lab=Y_P1}
 C {devices/lab_pin.sym} 360 80 0 1 {name=l58 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 80 0 0 {name=MSUBN_P2
+C {sky130_fd_pr/pfet_01v8.sym} 460 80 0 0 {name=MY_P2
 W=0.84
 L=0.15
 nf=1
@@ -181,10 +181,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 80 0 0 {name=l59 lab=VN}
-C {devices/lab_pin.sym} 480 50 0 1 {name=l60 lab=SUBN_P1}
-C {devices/lab_pin.sym} 480 110 0 1 {name=l61 lab=SUBN}
+C {devices/lab_pin.sym} 480 50 0 1 {name=l60 lab=Y_P1}
+C {devices/lab_pin.sym} 480 110 0 1 {name=l61 lab=Y}
 C {devices/lab_pin.sym} 480 80 0 1 {name=l62 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 340 200 0 0 {name=MSUBN_N1
+C {sky130_fd_pr/nfet_01v8.sym} 340 200 0 0 {name=MY_N1
 W=0.42
 L=0.15
 nf=1
@@ -193,10 +193,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 200 0 0 {name=l63 lab=SAMPLE}
-C {devices/lab_pin.sym} 360 170 0 1 {name=l64 lab=SUBN}
+C {devices/lab_pin.sym} 360 170 0 1 {name=l64 lab=Y}
 C {devices/lab_pin.sym} 360 230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 360 200 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MSUBN_N2
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MY_N2
 W=0.42
 L=0.15
 nf=1
@@ -205,7 +205,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 200 0 0 {name=l67 lab=VN}
-C {devices/lab_pin.sym} 480 170 0 1 {name=l68 lab=SUBN}
+C {devices/lab_pin.sym} 480 170 0 1 {name=l68 lab=Y}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l70 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 660 80 0 0 {name=MSUBP_P

@@ -12,7 +12,7 @@ LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
 NOR3_NG      = logic.Sizes(n_w=0.42, p_w=1.68, l=0.15, region=0.9)
 TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
-REF_P        = ("pfet_01v8",     2.0, 0.18, 1)
+REF_P        = ("pfet_01v8",     2.0, 0.15, 2)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
 
@@ -74,22 +74,23 @@ def columns(gates):
 SLICE_GATES = [
     ("nor",  ["SAMPLE", "TGN"],        "EN"),
     ("inv",  ["EN"],                   "ENB"),
-    ("nand", ["D", "EN", "NGBD"],      "PG"),
-    ("nor",  ["D", "ENB", "PGB"],      "NG", NOR3_NG),
+    ("inv",  ["SAMPLE"],               "SB"),
+    ("nand", ["D", "SB", "NGBD"],      "PG"),
+    ("nor",  ["D", "SAMPLE", "PGB"],   "NG", NOR3_NG),
     ("inv",  ["PG"],                   "PGB"),
     ("inv",  ["NG"],                   "NGB1"),
     ("inv",  ["NGB1"],                 "NGB2"),
     ("inv",  ["NGB2"],                 "NGBD"),
-    ("nand", ["SAMPLE", "PG", "NGBD"], "TGP"),
+    ("nand", ["ENB", "PG", "NGBD"],    "TGP"),
     ("inv",  ["TGP"],                  "TGN"),
 ]
 
 TERM_GATES = [
-    ("inv", ["SAMPLE"],      "SB"),
-    ("nor", ["SB", "SUBN"],  "VN"),
-    ("inv", ["VN"],          "VP"),
-    ("nor", ["SAMPLE", "VN"], "SUBN"),
-    ("inv", ["SUBN"],        "SUBP"),
+    ("inv", ["SAMPLE"],       "SUBN"),
+    ("nor", ["SUBN", "Y"],    "VN"),
+    ("inv", ["VN"],           "VP"),
+    ("nor", ["SAMPLE", "VN"], "Y"),
+    ("inv", ["SUBN"],         "SUBP"),
 ]
 
 def draw_slice(canvas):
