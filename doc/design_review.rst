@@ -238,8 +238,9 @@ The findings of the design review and their coverage are listed below.
      - minor
      - ``reltol=1e-5`` in the settling bench, with the extra time points
        counted in the CI budget.
-     - Not covered yet. The settling bench (settling, tracking, range and
-       noise benches).
+     - Covered. ``tb_settling.sch`` runs with ``reltol=1e-5``
+       (``cdac6`` datasheet, Section 7.1), and its time in the sign-off
+       run is counted in the CI budget (``cdac6`` datasheet, Section 11).
 
 
 3. Cases of the second review

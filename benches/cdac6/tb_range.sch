@@ -60,10 +60,10 @@ C {devices/res.sym} 400 -200 0 0 {name=RFORCE value=1e15 m=1}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=lr1 lab=TOP}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=lr2 lab=TOPF}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value="* SAMPLE follows SAMPLE_TOP by the published delay: the least delay found
-* by range_delay (signoff sim --schematic at tt, ss, ss_cold, ff, and at ff
-* and tt at 125 C and 1.62 V) was 3.60 ns at ss, and 1.5 times that,
-* rounded up to 0.5 ns, is 5.5 ns.
-.param delay=5.5n
+* by range_delay on the extracted block (signoff sim at tt, ss, ss_cold
+* and ff) was 7.63 ns at ss, and 1.5 times that, rounded up to 0.5 ns, is
+* 11.5 ns.
+.param delay=11.5n
 .option reltol=1e-4
 .control
 set num_threads=1
