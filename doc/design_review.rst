@@ -93,9 +93,12 @@ The findings of the design review and their coverage are listed below.
      - serious
      - D returns to mid-code before SAMPLE_TOP and SAMPLE (the
        architecture, Section 3.2). New binding row ``top_range``.
-     - Not covered yet. The range bench (settling, tracking, range and
-       noise benches) with two sampling events, row ``top_range`` at every
-       corner.
+     - Covered by the range bench on the extracted block at every
+       corner (row ``top_range``, ``cdac6`` datasheet, Section 9). With
+       D at mid-code before sampling, the published 11.5 ns from
+       SAMPLE_TOP to SAMPLE and make-before-break slices at the end of
+       sampling, TOP stays within 1.43 mV of the rails at worst
+       (ss_cold).
    * - R5
      - At ss, -40 °C and 1.62 V a regular 1 µm top switch to VCM is about
        380 kΩ and a VIN gate at mid-rail about 360 kΩ. With the whole
