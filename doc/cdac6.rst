@@ -418,8 +418,10 @@ topswitch   MN3                nfet_01v8              1           0.15   1   X t
 topswitch   MI1_N, MI1_P       nfet_01v8, pfet_01v8   0.42, 0.84  0.15   1   inverter that makes SB
 ==========  =================  =====================  ==========  =====  ==  =========================================
 
-L is in µm. The top-switch sizes are those of ``xschem/cdac6_topswitch.sch``
-and of the table ``TOP`` in ``blocks/cdac6/switches.py``. The slice sizes
+L is in µm. Every size is kept once, in ``blocks/cdac6/switches.py``,
+which the layout generator reads. ``make sizes`` writes the sizes into
+the three schematics (``blocks/cdac6/schematic.py``), and every netlist
+build fails while a schematic differs from the table. The slice sizes
 depart from the starting point (VIN gates of 1 µm at L = 0.15 µm and
 0.35 µm, a VREFP switch at L = 0.15 µm and minimum logic) in three
 places, for the reasons below. The runs on the starting sizes are not
@@ -431,9 +433,13 @@ are given (Sections 4.4 to 4.6).
   125 °C, and the open VSUB gate then pulls the terminating plate away
   from VIN during tracking. The lvt NMOS conducts better at L = 0.5 µm
   than at 0.15 µm at ss_cold.
-- The VREFP switch uses L = 0.18 µm, because a ``pfet_01v8`` of
-  L = 0.15 µm leaks much more at ss and 125 °C, and that current flows
-  into the plates held at VREFN.
+- The VREFP switch is two fingers of 2 µm at L = 0.15 µm, so that it
+  holds its plate against the falling units of a SAR step about as well
+  as the VREFN switch holds its own against the rising ones
+  (Section 9.4). The first slices used 2 µm at L = 0.18 µm, because the
+  shorter device leaks more at ss and 125 °C. That current flows through
+  the VREFN switch that is on, and the hold droop at ss did not change
+  with the wider device (7.11 µV in run D2 against 7.14 µV before).
 - The NOR3 that drives NG has 1.68 µm pull-up devices. With minimum
   devices the falling unit's NMOS and the rising unit's PMOS turned on
   almost together at ss_cold and ff.
