@@ -137,6 +137,30 @@ other testbench deck, and the runs of that commit used what it had built.
      - 9cabe48
      - 2026-12-23
      - 1.6c
+   * - R0
+     - ``signoff sim signoff/cdac6.toml range --schematic --corner tt,ss -j
+       2 --out DIR``, break-before-make slices
+     - 28b5c07
+     - 2026-12-23
+     - 1.6c
+   * - R1
+     - ``signoff sim signoff/cdac6.toml range --schematic --corner
+       tt,ss,ss_cold,ff -j 4 --out DIR``, delay 5.5 ns
+     - work tree of 3a79f51 before its commit, same circuits
+     - 2026-12-23
+     - 1.6c
+   * - R2
+     - ``signoff sim signoff/cdac6.toml range_delay --corner
+       ss,ss_cold,tt,ff -j 2 --out DIR``
+     - work tree of 3a79f51 before its commit, same circuits
+     - 2026-12-23
+     - 1.6c
+   * - R3
+     - ``signoff sim signoff/cdac6.toml range --corner ss,ss_cold,tt,ff -j
+       2 --out DIR``, delay 11.5 ns
+     - 64f0759
+     - 2026-12-23
+     - 1.6c
    * - L1
      - ``signoff sim signoff/cdac6.toml linearity -j 2 --out
        build/signoff/cdac6.sim.linearity``
@@ -167,7 +191,7 @@ other testbench deck, and the runs of that commit used what it had built.
      -
 
 Runs L1 and L2 were made before the top switch was redesigned and are
-listed for their run times only (Section 9). Runs E1 and H2 gave the
+listed for their run times only (Section 11). Runs E1 and H2 gave the
 same figures as run D.
 
 
@@ -1203,8 +1227,148 @@ the hold bench holds after VIN = VDD, 19 mV, lies between the two, where
 the channel still outweighs the junction and TOP rises.
 
 
-9. Run time and CI budget
-=========================
+9. Top-plate range
+==================
+
+The row top_range holds TOP within 100 mV of the supply rails over two
+sampling events. It is measured on the extracted block by the bench
+``range`` of ``signoff/cdac6.toml``, and it is met at every corner in
+run R3.
+
+
+9.1 Range bench
+---------------
+
+``range`` is the xschem testbench ``benches/cdac6/tb_range.sch``,
+netlisted by ``make`` to ``build/benches/cdac6/range.spice``. It holds
+the whole block with ideal sources, VREFP = VDD, VREFN = VSUB = 0 and
+VCM = VDD/2, and follows the cycle of the architecture, Section 3.2, in
+one transient of 260 ns with reltol = 1e-4.
+
+The input is 0 before the first event, VDD during the first and 0 during
+the second, so the events are the two worst cases of the input range.
+Each event starts with D at mid-code and TOP floating, then SAMPLE_TOP
+rises, SAMPLE follows by the published delay (Section 9.2), SAMPLE_TOP
+falls 65 ns later and SAMPLE 10 ns after it. The first event is followed
+by a conversion that steps the code up to 111111, and the second event
+starts from there with the return to mid-code. After the second event
+the code steps from 100000 to 010000, the step that would take TOP
+furthest above VDD if the rising units switched first.
+
+The bench reads the lowest and highest TOP in three parts of each event:
+the step to mid-code, tracking, and the release of SAMPLE with the
+conversion step that follows. The excess of a part is how far TOP goes
+below 0 or above VDD, and ``top_excess_mv`` is the largest of the six.
+An event that swings TOP by less than VDD/4 has not run, and the bench
+then prints no figure.
+
+
+9.2 SAMPLE_TOP to SAMPLE delay
+------------------------------
+
+When SAMPLE_TOP rises, TOP is still at the mid-code level that the
+previous conversion left, up to VDD/2 away from VCM. When SAMPLE rises,
+the plates move from mid-code to VIN and kick TOP by up to VDD/2 again,
+so whatever the top switch has not yet removed adds to the kick. The
+bench ``range_delay`` finds the least delay for which the tracking parts
+of both events stay within the row, by a bisection of eight transients
+over 0.2 ns to 20 ns.
+
+The least delays found on the extracted block (run R2) are listed below.
+
+========  =================  ==================
+Corner    Least delay (ns)   Excess at it (mV)
+========  =================  ==================
+tt        3.14               90.1
+ss        7.63               94.8
+ss_cold   4.84               95.7
+ff        1.44               84.1
+========  =================  ==================
+
+The bootstrapped switch is slowest at ss (125 °C, 1.62 V). The published
+delay is 1.5 times the largest, rounded up to 0.5 ns, which is 11.5 ns,
+and the range bench runs with exactly that delay at every corner. On
+the schematic the largest least delay was 3.6 ns, which gave the earlier
+5.5 ns; the extracted TOP is slower by the wiring capacitance and
+resistance of the block (Section 7.3), so the delay is taken from the
+extracted block.
+
+
+9.3 Results at the corners
+--------------------------
+
+The figures of the four corners on the extracted block (run R3) are
+listed below.
+
+========================================  ======  ======  =======  ======
+Figure                                    tt      ss      ss_cold  ff
+========================================  ======  ======  =======  ======
+Excess (``top_excess_mv``, mV)            0.12    1.42    1.43     0
+Lowest TOP (V)                            0.016   0.014   0.010    0.019
+Highest TOP (V)                           1.800   1.621   1.621    1.974
+VDD (V)                                   1.80    1.62    1.62     1.98
+Excess in the step to mid-code (mV)       0       0       0        0
+Excess while tracking (mV)                0       0       0        0
+Excess at the release (mV)                0.12    1.42    1.43     0
+========================================  ======  ======  =======  ======
+
+The whole excess comes from the release of the second event, where the
+plates rise from 0 to VREFP and the gate feedthrough of the VIN gates
+lifts TOP by about a millivolt past VDD. On the schematic with the
+earlier 5.5 ns delay (run R1) the excess was 34 mV to 52 mV, worst at ff,
+again from the release.
+
+
+9.4 End of sampling
+-------------------
+
+With break-before-make at the end of sampling, as in the first slices,
+the first group of reference devices to turn on pulled the floating TOP
+and every floating plate with it. At VIN = VDD the VREFN devices led, and
+TOP fell to -0.45 V at tt on the schematic. Stronger VREFP devices moved
+the undershoot to the other event (VIN = 0, TOP above VDD) without
+removing it, because a skew of a few tens of picoseconds between the
+two groups is enough when the floating group has only its parasitic
+capacitance to ground. The make-before-break slices of Section 4.1 keep
+every plate driven, and the release part of the row fell from
+453 mV to 46 mV at tt on the schematic (runs R0 and R1). On the
+extracted block it is 1.43 mV at worst (run R3).
+
+The VREFP switch was widened from 2 µm at L = 0.18 µm to two fingers of
+2 µm at L = 0.15 µm, so that a unit held at VREFP follows the falling
+units in a SAR step as closely as a unit held at VREFN follows the rising
+ones. With the narrower device the return from 111111 to mid-code took
+TOP 0.21 V below ground at tt on the schematic.
+
+
+9.5 Second method
+-----------------
+
+The conversion step 100000 to 010000 at VIN = 0 moves TOP by
+-16 C_unit (VREFP - VREFN) / C_top by charge sharing, where C_top is the
+whole capacitance on TOP and C_unit that of one plate, both found by an
+AC run of the same deck (``c_top_pf`` and ``c_unit_ff``). The bench
+prints the transient step as ``step_kick_mv`` and the hand value as
+``step_hand_mv``.
+
+The two figures at each corner (run R3) are listed below.
+
+==========================  ========  ========  ========  ========
+Figure                      tt        ss        ss_cold   ff
+==========================  ========  ========  ========  ========
+``step_kick_mv``            -437.50   -395.15   -395.16   -479.21
+``step_hand_mv``            -437.19   -394.89   -395.11   -478.83
+``c_top_pf``                3.674     4.205     4.203     3.189
+``c_unit_ff``               55.77     64.07     64.07     48.21
+==========================  ========  ========  ========  ========
+
+The transient and the hand value agree within 0.1 % at every corner. A
+factor of 2 in the capacitance or a step of the wrong sense would show
+at once.
+
+
+11. Run time and CI budget
+==========================
 
 The measured times of the runs are listed below. Every run had the 8
 cores of the machine to share with other work. The ``signoff sim`` runs
@@ -1273,7 +1437,7 @@ the budget of its step. The range and noise benches are still to come,
 so the cdac6 share will grow further.
 
 
-10. Planted faults
+12. Planted faults
 ==================
 
 Each fault below is a patch in ``tests/faults/`` that the ``faults``

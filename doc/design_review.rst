@@ -159,7 +159,7 @@ The findings of the design review and their coverage are listed below.
      - The ``linearity`` bench reads the extracted capacitors and kit MIM
        instances of the block and finds the 64 weights by AC in one
        ngspice run, so 4 corners and 40 samples take under a minute of
-       the sign-off run (``cdac6`` datasheet, Section 9). The comparison
+       the sign-off run (``cdac6`` datasheet, Section 11). The comparison
        with the full-netlist transient is recorded there.
    * - R10
      - An input pair of 16 µm by 0.3 µm with no added integration
