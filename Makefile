@@ -20,7 +20,7 @@ BENCHES  := hold hold_paths settling range range_delay
 BENCHDIR ?= build/benches/cdac6
 DECKS    := $(BENCHES:%=$(BENCHDIR)/%.spice)
 
-.PHONY: all gds netlist decks map views sizes test signoff clean
+.PHONY: all gds netlist decks map views sizes test signoff datasheet clean
 .DELETE_ON_ERROR:
 
 all: gds netlist decks
@@ -109,6 +109,33 @@ signoff: all
 	signoff run signoff/cdac6.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+#  CACE datasheet
+# ----------------------------------------------------------------------
+# Outside CI. CACE netlists the schematic and each template itself, and
+# the run takes more than an hour on two cores.
+DATASHEET_BENCHES := range settling hold
+CACEDIR   := build/cace
+TEMPLATES := $(DATASHEET_BENCHES:%=$(CACEDIR)/templates/tb_%.sch)
+CACESTAMP := $(VENV)/.datasheet
+
+$(CACESTAMP): pyproject.toml $(STAMP)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,datasheet]'
+	touch $@
+
+$(CACEDIR)/templates/tb_%.sch: benches/cdac6/tb_%.sch cace/datasheet.py
+	mkdir -p $(@D)
+	$(PY) cace/datasheet.py template $< $@
+
+$(CACEDIR)/corners.lib: signoff/cdac6.limits.toml cace/datasheet.py
+	mkdir -p $(@D)
+	$(PY) cace/datasheet.py corners $@
+
+datasheet: $(CACESTAMP) $(TEMPLATES) $(CACEDIR)/corners.lib
+	mkdir -p "$$HOME/.xschem"
+	$(PY) cace/datasheet.py run
+	$(PY) cace/datasheet.py write doc/cdac6_datasheet.rst
 
 clean:
 	rm -rf build

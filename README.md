@@ -12,8 +12,9 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 |---|---|
 | `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run signoff/cdac6.toml` and prints `signoff/pending` |
 | `make test` | runs the library tests with pytest |
+| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it takes more than 80 minutes on two cores (the first full run had not finished after that) |
 
-`make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
+`make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`, `pyyaml`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
 
 ## 2. Sign-off
 
@@ -49,11 +50,13 @@ The block's rows from the same run are listed below, each the worst over the fou
 | area | 80 796 µm² | 100 000 µm² | met |
 | top_range, ktc_noise | not measured yet | | open in `signoff/pending` |
 
-The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs and the hold and settling benches in its Section 4. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs and the hold and settling benches in its Section 4. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`, which has not been generated from the current design yet. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
-Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, and ngspice. CACE is not used yet and comes with the datasheet runs.
+Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
+
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`, and the noise bench joins the datasheet when it is written.
 
 ## 5. Repository
 
@@ -64,5 +67,6 @@ Every package that the requirements name is served here and used as named: `klay
 | `benches/cdac6/` | testbench decks and their generator |
 | `xschem/` | schematics, symbols and the project `xschemrc` |
 | `signoff/` | sign-off configuration, limit copies, `pending` |
+| `cace/` | CACE datasheet `cdac6.yaml` and `datasheet.py`, which writes its templates, reads its figures and writes `doc/cdac6_datasheet.rst` |
 | `tests/` | pytest files, `cases/` for own inputs, `faults/` for the planted-fault patches |
 | `doc/` | datasheets and the design review table |
