@@ -108,7 +108,7 @@ parameters:
   hold:
     display: Hold droop
     description: >
-      TOP held for 1 us after sampling at VIN = 0, mid-code and VDD, with
+      TOP held for 1 µs after sampling at VIN = 0, mid-code and VDD, with
       every switch in its hold state. droop_uv is the largest drift of the
       three, and drift_vin0_uv, drift_mid_uv and drift_vdd_uv the drift of
       each.

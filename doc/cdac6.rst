@@ -15,12 +15,10 @@ so the SAR logic can give any unit to any bit.
 The unit capacitor array ``cdac6_array``, the bottom-plate slices
 ``cdac6_slice`` and ``cdac6_slice_term``, the bootstrapped top switch
 ``cdac6_topswitch`` and the whole block ``cdac6`` are drawn and pass drc,
-lvs and pex. The rows dnl, dnl_mc, inl, inl_mc, top_parasitic, area and
-hold_droop are met, and the settling bench on the extracted block meets
-the limits of the rows settling and tracking at every corner. The rows
-top_range and ktc_noise need benches that are not built yet, and they
-stand open in ``signoff/pending``. The switches are sized on the
-schematic netlists (Section 4).
+lvs and pex. Every row but ktc_noise is met on the extracted block at
+every corner. The noise bench is not built yet, and ktc_noise stands
+open in ``signoff/pending``. The switches are sized on the schematic
+netlists (Section 4).
 
 The rows of the specification stand as listed below, each the worst over
 the four corners or the 40 samples of the run named.
@@ -28,17 +26,17 @@ the four corners or the 40 samples of the run named.
 =============  ===========================  ============  ======  =======
 Row            Worst                        Limit         State   Run
 =============  ===========================  ============  ======  =======
-dnl            0.0061 LSB (ff)              0.1 LSB       met     D
-dnl_mc         0.0218 LSB (tt, sample 4)    0.1 LSB       met     D
-inl            0.0054 LSB (ff)              0.1 LSB       met     D
-inl_mc         0.0124 LSB (tt, sample 4)    0.1 LSB       met     D
-top_parasitic  3.31 % (ff)                  15 %          met     D
-area           80 796 µm²                   100 000 µm²   met     D
-settling       5.16 ns (ss_cold)            100 ns        met     D, E1
-tracking       47.7 ns (ss)                 100 ns        met     D, E1
-top_range      not measured                 100 mV        open
+dnl            0.0061 LSB (ff)              0.1 LSB       met     D2
+dnl_mc         0.0211 LSB (tt, sample 8)    0.1 LSB       met     D2
+inl            0.0054 LSB (ff)              0.1 LSB       met     D2
+inl_mc         0.0124 LSB (tt, sample 8)    0.1 LSB       met     D2
+top_parasitic  3.31 % (ff)                  15 %          met     D2
+area           86 114 µm²                   100 000 µm²   met     D2
+settling       3.94 ns (ss)                 100 ns        met     D2
+tracking       47.7 ns (ss)                 100 ns        met     D2
+top_range      1.43 mV (ss_cold)            100 mV        met     D2, R3
 ktc_noise      not measured                 50 µV         open
-hold_droop     7.14 µV (ss)                 49 µV         met     D, H2
+hold_droop     7.11 µV (ss)                 49 µV         met     D2
 =============  ===========================  ============  ======  =======
 
 Every measured figure of this datasheet is tagged with the run that made
@@ -60,6 +58,12 @@ other testbench deck, and the runs of that commit used what it had built.
    * - D
      - ``signoff run signoff/cdac6.toml``
      - 9cabe48
+     - 2026-12-23
+     - 1.6c
+   * - D2
+     - ``.ci/run`` (``make``, ``make test``, ``signoff run
+       signoff/cdac6.toml``) in a clean clone with an empty HOME
+     - 104dadd
      - 2026-12-23
      - 1.6c
    * - S1
@@ -191,7 +195,7 @@ other testbench deck, and the runs of that commit used what it had built.
      -
 
 Runs L1 and L2 were made before the top switch was redesigned and are
-listed for their run times only (Section 11). Runs E1 and H2 gave the
+listed for their run times only (Section 10). Runs E1 and H2 gave the
 same figures as run D.
 
 
@@ -463,7 +467,7 @@ are given (Sections 4.4 to 4.6).
   (Section 9.4). The first slices used 2 µm at L = 0.18 µm, because the
   shorter device leaks more at ss and 125 °C. That current flows through
   the VREFN switch that is on, and the hold droop at ss did not change
-  with the wider device (7.11 µV in run D2 against 7.14 µV before).
+  with the wider device (7.11 µV in run D2 against 7.14 µV in run D).
 - The NOR3 that drives NG has 1.68 µm pull-up devices. With minimum
   devices the falling unit's NMOS and the rising unit's PMOS turned on
   almost together at ss_cold and ff.
@@ -983,7 +987,11 @@ is run with ``signoff sim signoff/cdac6.toml linearity_steps --corner tt
 The rows settling and tracking are measured on the extracted block by
 the bench ``settling`` of ``signoff/cdac6.toml``. Both rows are met at
 every corner in run D, and run E1 repeats the bench with
-``signoff sim``.
+``signoff sim``. Runs D and E1 were made with the break-before-make
+slices and the narrower VREFP switch. With the present slices (run D2)
+the longest conversion step is 3.94 ns at ss (5.16 ns at ss_cold before), and the tracking figures did not
+change (47.7 ns at ss). The tables below are those of run E1 and were
+not repeated.
 
 
 7.1 Settling bench
@@ -1065,7 +1073,9 @@ The row hold_droop is measured on the extracted block by the bench
 ``hold`` of ``signoff/cdac6.toml``. It is met at every corner in run D
 with a margin of 6.9 times, and runs H1 and H2 repeat the bench with
 ``signoff sim``. The bench ``hold_paths`` splits the leakage of TOP by
-path on the schematic.
+path on the schematic. Those runs were made with the earlier slices.
+With the present slices the droop at ss is 7.11 µV (run D2), and the
+other figures of this section were not repeated.
 
 
 8.1 Hold bench
@@ -1367,7 +1377,7 @@ factor of 2 in the capacitance or a step of the wrong sense would show
 at once.
 
 
-11. Run time and CI budget
+10. Run time and CI budget
 ==========================
 
 The measured times of the runs are listed below. Every run had the 8
@@ -1412,32 +1422,33 @@ in parallel. Runs E1 and H2 repeat benches of run D on two cores. The
 runs S1 to S8, H1 and H3 and the step transient of Section 6.5 are not
 part of CI.
 
-The CI budget is recounted below from these runs. CI runs ``.ci/run``,
-which adds the package install before ``make`` and calls ``signoff run``
-without ``-j``. ``.ci/run`` itself was not run here, and the times of
-runs M, T and D stand for its three steps.
+The CI budget is recounted below from run D2, the whole of ``.ci/run``
+on a clean clone of 104dadd with an empty HOME. The machine had 8 cores,
+shared with other simulations during the run, and ``signoff run`` chose
+its own parallelism.
 
 ========================================  ======  ===============  ===============
-Step                                      Budget  Measured         Share of budget
+Step                                      Budget  Measured (D2)    Share of budget
 ========================================  ======  ===============  ===============
-``make``: venv, layouts, netlists, decks  5 min   9.1 s (M)        3 %
-``make test``                             5 min   27.0 s (T)       9 %
-``signoff run signoff/cdac6.toml``        30 min  11 min 52 s (D)  40 %
+``make``: venv, layouts, netlists, decks  5 min   14 s             5 %
+``make test``, 380 tests                  5 min   38.8 s           13 %
+``signoff run signoff/cdac6.toml``        30 min  28 min 29 s      95 %
 ``strongarm``                             15 min  not built
 ========================================  ======  ===============  ===============
 
-At 9cabe48 ``.ci/run`` stops at ``make`` on the missing range deck.
-Past that, the sign-off run takes 40 % of its budget on this machine,
-and the hold and settling benches take most of it. A corner of either
-needs several minutes of CPU time (8.2 min in run H2 and 4.9 min in run
-E1), while all runs of the linearity and parasitic benches together
-needed 1 min 55 s (runs L1 and L2). Run D used 45 min of CPU time,
-so on a machine of 2 cores it would need at least 22 min 30 s, 75 % of
-the budget of its step. The range and noise benches are still to come,
-so the cdac6 share will grow further.
+The whole of ``.ci/run`` took 29 min 26 s of wall time and 107 min of
+CPU time. Within the sign-off run the spec rows took 1687 s, and drc,
+lvs, pex and the faults together about 70 s. The cdac6 step is at 95 %
+of its budget with the noise bench still to come, and on a machine of 2
+cores the CPU time alone would need about 54 min, beyond the budget. The
+range bench at the 11.5 ns delay and the hold and settling benches each
+hold the whole extracted block for hundreds of nanoseconds, and they take
+most of the time. The noise bench must therefore be shorter than a
+plain transient of 60 events on the extracted block, or the CI budget
+will not hold.
 
 
-12. Planted faults
+11. Planted faults
 ==================
 
 Each fault below is a patch in ``tests/faults/`` that the ``faults``

@@ -159,7 +159,7 @@ The findings of the design review and their coverage are listed below.
      - The ``linearity`` bench reads the extracted capacitors and kit MIM
        instances of the block and finds the 64 weights by AC in one
        ngspice run, so 4 corners and 40 samples take under a minute of
-       the sign-off run (``cdac6`` datasheet, Section 11). The comparison
+       the sign-off run (``cdac6`` datasheet, Section 10). The comparison
        with the full-netlist transient is recorded there.
    * - R10
      - An input pair of 16 µm by 0.3 µm with no added integration
@@ -243,7 +243,7 @@ The findings of the design review and their coverage are listed below.
        counted in the CI budget.
      - Covered. ``tb_settling.sch`` runs with ``reltol=1e-5``
        (``cdac6`` datasheet, Section 7.1), and its time in the sign-off
-       run is counted in the CI budget (``cdac6`` datasheet, Section 11).
+       run is counted in the CI budget (``cdac6`` datasheet, Section 10).
 
 
 3. Cases of the second review

@@ -12,7 +12,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 |---|---|
 | `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run signoff/cdac6.toml` and prints `signoff/pending` |
 | `make test` | runs the library tests with pytest |
-| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it takes more than 80 minutes on two cores (the first full run had not finished after that) |
+| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 92 minutes for 51 points with two simulations at a time |
 
 `make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`, `pyyaml`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
 
@@ -24,15 +24,15 @@ The limits are the specification's. They are kept in `signoff/cdac6.limits.toml`
 
 ## 3. Blocks
 
-The state of each cell is listed below. Figures come from the sign-off run of 2026-12-23 (`signoff run signoff/cdac6.toml`, signoff 1.6c) on commit 9cabe48, in a clean clone.
+The state of each cell is listed below. Figures come from the sign-off run of 2026-12-23 within `.ci/run` (`signoff run signoff/cdac6.toml`, signoff 1.6c) on commit 104dadd, in a clean clone.
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
 | `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass, 100 devices and 66 ports | 13 714 | 665.1 |
-| `cdac6_slice` | bottom-plate slice, sized at ss_cold | pass | pass, 38 devices and 8 ports | 630.2 | 111.1 |
-| `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 49.3 |
+| `cdac6_slice` | bottom-plate slice, sized at ss_cold, make-before-break at the end of sampling | pass | pass, 40 devices and 8 ports | 686.4 | 120.3 |
+| `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 50.8 |
 | `cdac6_topswitch` | bootstrapped top-plate switch to VCM, its gate switch in an n-well of its own | pass | pass, 13 devices and 5 ports | 398.5 | 45.6 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; every row met but top_range and ktc_noise | pass | pass, 2 525 devices and 73 ports | 80 796 | 10 580 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; every row met but ktc_noise | pass | pass, 2 651 devices and 73 ports | 86 114 | 11 180 |
 | `strongarm` | not started | | | | |
 
 The block's rows from the same run are listed below, each the worst over the four corners or the 40 samples.
@@ -40,17 +40,18 @@ The block's rows from the same run are listed below, each the worst over the fou
 | Row | Figure | Limit | State |
 |---|---|---|---|
 | dnl | 0.0061 LSB6 (ff) | 0.1 | met |
-| dnl_mc | 0.0217 LSB6 (tt, sample 4) | 0.1 | met |
+| dnl_mc | 0.0211 LSB6 (tt, sample 8) | 0.1 | met |
 | inl | 0.0054 LSB6 (ff) | 0.1 | met |
-| inl_mc | 0.0123 LSB6 (tt, sample 4) | 0.1 | met |
+| inl_mc | 0.0124 LSB6 (tt, sample 8) | 0.1 | met |
 | top_parasitic | 3.31 % (ff) | 15 % | met |
-| settling | 5.16 ns (ss_cold) | 100 ns | met |
+| settling | 3.94 ns (ss) | 100 ns | met |
 | tracking | 47.7 ns (ss) | 100 ns | met |
-| hold_droop | 7.14 µV (ss) | 49 µV | met |
-| area | 80 796 µm² | 100 000 µm² | met |
-| top_range, ktc_noise | not measured yet | | open in `signoff/pending` |
+| hold_droop | 7.11 µV (ss) | 49 µV | met |
+| top_range | 1.43 mV (ss_cold) | 100 mV | met |
+| area | 86 114 µm² | 100 000 µm² | met |
+| ktc_noise | not measured yet | | open in `signoff/pending` |
 
-The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs and the hold and settling benches in its Section 4. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`, which has not been generated from the current design yet. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold and range benches in Sections 7 to 9. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at 28b5c07, before the slices became make-before-break and the SAMPLE_TOP-to-SAMPLE delay became 11.5 ns, so its range figures are those of the earlier design. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
