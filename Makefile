@@ -16,7 +16,7 @@ CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch cdac6
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETDIR  ?= build/netlist
 NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
-BENCHES  := hold hold_paths settling range range_delay
+BENCHES  := hold hold_paths settling range range_delay noise
 BENCHDIR ?= build/benches/cdac6
 DECKS    := $(BENCHES:%=$(BENCHDIR)/%.spice)
 
