@@ -289,24 +289,29 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 unlet corners k r origin times levels slots n odd j grid mask wave
 
-save top
+save top xdut.xtop_g
 tran 0.1n $&stop 0 1n
 set last = $curplot
 
-* Held top plate at the end of each counted event
+* Held top plate at the end of each counted event, and G when the
+* sources stop
 let index = vector(length(time))
 let finish = time[length(time) - 1]
 let wanted = \{$sizing\}.events
 let held = vector(wanted) * 0
+let released = vector(wanted) * 0
 let counted = 0
 let m = 0
 let first = \{$sizing\}.start + \{$sizing\}.warmup * \{$sizing\}.period + \{$sizing\}.read
 let period = \{$sizing\}.period
+let relax = \{$sizing\}.relax
 while m lt wanted
   let moment = first + m * period
   if finish ge moment
     let after = vecmin(index + length(time) * (time lt moment))
     let held[$&m] = v(top)[after - 1] + (v(top)[after] - v(top)[after - 1]) * (moment - time[after - 1]) / (time[after] - time[after - 1])
+    let after = vecmin(index + length(time) * (time lt moment - relax))
+    let released[$&m] = v(xdut.xtop_g)[after]
     let counted = counted + 1
   end
   let m = m + 1
@@ -324,6 +329,8 @@ if (counted eq wanted) & (sized gt 0.5) & (wanted gt 1)
   print sampled_uv
   let pedestal_mv = (average - \{$sizing\}.common) * 1e3
   print pedestal_mv
+  let gate_release_v = vecmax(released)
+  print gate_release_v
 end
 setplot $sizing
 let ktc_uv = sqrt(boltzmann * kelvin / c_top) * 1e6

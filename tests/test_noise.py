@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------
+#  test_noise.py      noise bench on an ideal stand-in
+# ----------------------------------------------------------------------
+import math
+import re
+
+import pytest
+
+from conftest import CASES, bench_deck, limit, run_deck
+
+NOISE_LIMIT = limit("ktc_noise", "noise.sampled_uv")
+STANDIN = CASES / "noise_standin.spice"
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+# Each behavioural switch of the stand-in adds 1 ohm to its resistor.
+SWITCH = 1.0
+BASE = {"rtop": 400.0, "rvin": 6e3, "rvin0": 6e3, "cunit": 50e-15, "cpar": 200e-15, "topnoisy": 1}
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return bench_deck("noise")
+
+
+def with_events(deck, events, scale=1.0):
+    """DECK with EVENTS counted events and its sources scaled by SCALE."""
+    line = re.compile(r"^\.param events=60 noise_scale=1$", re.MULTILINE)
+    assert line.search(deck), "the bench has no events and noise_scale parameters"
+    return line.sub(f".param events={events} noise_scale={scale:.9g}", deck)
+
+
+def run(tmp_path, deck, standin=STANDIN, **changes):
+    values = {**BASE, **changes}
+    parameters = ".option seed=1\n.param vdd=1.8 " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    return run_deck(tmp_path, deck, parameters, standin)
+
+
+def capacitance(values):
+    return 64 * values["cunit"] + values["cpar"]
+
+
+@pytest.fixture(scope="module")
+def standard(bench, tmp_path_factory):
+    return run(tmp_path_factory.mktemp("standard"), bench)
+
+
+# ----------------------------------------------------------------------
+#  Figures on the stand-in, against hand values
+# ----------------------------------------------------------------------
+def test_sizing_reads_the_standin(standard):
+    c_top = capacitance(BASE)
+    assert standard["held_events"] == 60
+    assert standard["r_top_ohm"] == pytest.approx(BASE["rtop"] + SWITCH, rel=1e-3)
+    assert standard["r_vin_kohm"] == pytest.approx((BASE["rvin"] + SWITCH) / 1e3, rel=1e-3)
+    assert standard["c_top_pf"] == pytest.approx(c_top * 1e12, rel=1e-3)
+    # The resistors have the thermal density 4kTR and the switches none, so
+    # the density is that of R against the on-resistance R + 1 ohm.
+    assert standard["top_excess"] == pytest.approx(BASE["rtop"] / (BASE["rtop"] + SWITCH), rel=1e-4)
+    assert standard["vin_excess"] == pytest.approx(BASE["rvin"] / (BASE["rvin"] + SWITCH), rel=1e-4)
+    tau = (BASE["rtop"] + SWITCH + (BASE["rvin"] + SWITCH) / 64) * c_top
+    assert standard["tau_top_ns"] == pytest.approx(tau * 1e9, rel=0.02)
+
+
+def test_sampled_noise_is_ktc_of_the_standin(standard):
+    # Every source is thermal, so the held charge has the variance kT C_top
+    # whatever the split between the gates. 60 events leave about 9 % of
+    # spread on the figure, so the band is three of those.
+    ktc = math.sqrt(BOLTZMANN * KELVIN / capacitance(BASE)) * 1e6
+    assert standard["ktc_uv"] == pytest.approx(ktc, rel=1e-3)
+    assert standard["sampled_uv"] == pytest.approx(ktc, rel=0.27)
+    assert abs(standard["pedestal_mv"]) < 0.01
+    # The sources stop only after the top switch is open.
+    assert standard["gate_release_v"] < 0.01
+
+
+def test_step_is_a_fifth_of_the_vin_gate_rc(standard):
+    c_unit = capacitance(BASE) / 64
+    expected = math.floor((BASE["rvin"] + SWITCH) * c_unit / 5 * 1e12)
+    assert standard["nt_ps"] == expected
+
+
+def test_step_is_a_fifth_of_the_top_switch_rc(tmp_path, bench):
+    # At 1 MHz the slow VIN gates hide 0.4 % of the capacitance, so the step
+    # may fall 1 ps short of the hand value.
+    figures = run(tmp_path, with_events(bench, 4), rvin=200e3, rvin0=200e3)
+    expected = math.floor((BASE["rtop"] + SWITCH) * capacitance(BASE) / 5 * 1e12)
+    assert expected - 1 <= figures["nt_ps"] <= expected
+
+
+@pytest.mark.parametrize("first, others", [(3e3, 6e3), (6e3, 3e3)])
+def test_step_follows_the_fastest_vin_gate(tmp_path, bench, first, others):
+    figures = run(tmp_path, with_events(bench, 4), rvin0=first, rvin=others)
+    c_unit = capacitance(BASE) / 64
+    expected = math.floor((min(first, others) + SWITCH) * c_unit / 5 * 1e12)
+    assert figures["nt_ps"] == expected
+    assert figures["r_vin_kohm"] == pytest.approx((max(first, others) + SWITCH) / 1e3, rel=1e-3)
+    assert figures["r_vin_min_kohm"] == pytest.approx((min(first, others) + SWITCH) / 1e3, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+#  The limit
+# ----------------------------------------------------------------------
+# The stand-in is linear in its sources, so scaling them scales the
+# figure. The first run finds the figure of twelve events, and the next
+# two put it just past and just inside the limit.
+@pytest.fixture(scope="module")
+def twelve(bench, tmp_path_factory):
+    return run(tmp_path_factory.mktemp("twelve"), with_events(bench, 12))["sampled_uv"]
+
+
+def test_noise_just_past_the_limit_is_printed_past_it(tmp_path, bench, twelve):
+    target = NOISE_LIMIT * 1.01
+    figures = run(tmp_path, with_events(bench, 12, target / twelve))
+    assert figures["sampled_uv"] == pytest.approx(target, rel=2e-3)
+    assert figures["sampled_uv"] > NOISE_LIMIT
+
+
+def test_noise_just_inside_the_limit_is_printed_inside_it(tmp_path, bench, twelve):
+    target = NOISE_LIMIT * 0.99
+    figures = run(tmp_path, with_events(bench, 12, target / twelve))
+    assert figures["sampled_uv"] == pytest.approx(target, rel=2e-3)
+    assert figures["sampled_uv"] < NOISE_LIMIT
+
+
+def test_noiseless_events_do_not_spread(tmp_path, bench):
+    figures = run(tmp_path, with_events(bench, 12, 0))
+    assert figures["held_events"] == 12
+    assert figures["sampled_uv"] < 0.05
+
+
+# ----------------------------------------------------------------------
+#  Inputs that must give no figure
+# ----------------------------------------------------------------------
+def test_noiseless_top_switch_leaves_the_vin_gates_share(tmp_path, bench):
+    # With the top switch noiseless only the VIN gates are sampled. Their
+    # share of the variance is about R_VIN / 64 against R_top, 19 % here.
+    figures = run(tmp_path, with_events(bench, 12), topnoisy=0)
+    share = (BASE["rvin"] / 64) / (BASE["rtop"] + BASE["rvin"] / 64)
+    ktc = math.sqrt(BOLTZMANN * KELVIN / capacitance(BASE)) * 1e6
+    assert 0 < figures["sampled_uv"] < 2 * math.sqrt(share) * ktc
+
+
+def test_block_without_the_gate_net_gives_no_figure(tmp_path, bench):
+    standin = tmp_path / "standin.spice"
+    standin.write_text(STANDIN.read_text().replace("XTOP_G", "GATE_INNER"))
+    figures = run(tmp_path, with_events(bench, 4), standin=standin)
+    assert figures["gate_on_v"] == pytest.approx(0, abs=1e-3)
+    assert "sampled_uv" not in figures
+
+
+def test_run_that_stops_early_gives_no_figure(tmp_path, bench):
+    # Switches of 1 mohm with steep edges stop the transient at about
+    # 150 ns with a time step too small.
+    standin = tmp_path / "standin.spice"
+    standin.write_text(STANDIN.read_text().replace("* (1 + tanh(10 *", "* 1k * (1 + tanh(20 *"))
+    figures = run(tmp_path, bench, standin=standin)
+    assert 0 < figures["held_events"] < 60
+    assert "sampled_uv" not in figures
+
+
+def test_missing_block_gives_no_figure(tmp_path, bench):
+    standin = tmp_path / "standin.spice"
+    standin.write_text("* no block here\n")
+    figures = run(tmp_path, with_events(bench, 4), standin=standin)
+    assert "sampled_uv" not in figures
