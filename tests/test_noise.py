@@ -73,15 +73,22 @@ def test_sampled_noise_is_ktc_of_the_standin(standard):
     assert standard["gate_release_v"] < 0.01
 
 
+# The plate of the stand-in is its unit capacitor alone. The bench reads
+# it at 1 MHz, where the top switch holds TOP, and the step may fall 1 ps
+# short of the hand value.
 def test_step_is_a_fifth_of_the_vin_gate_rc(standard):
-    c_unit = capacitance(BASE) / 64
-    expected = math.floor((BASE["rvin"] + SWITCH) * c_unit / 5 * 1e12)
-    assert standard["nt_ps"] == expected
+    expected = math.floor((BASE["rvin"] + SWITCH) * BASE["cunit"] / 5 * 1e12)
+    assert standard["c_plate_ff"] == pytest.approx(BASE["cunit"] * 1e15, rel=1e-3)
+    assert expected - 1 <= standard["nt_ps"] <= expected
+
+
+def test_tracking_lasts_three_time_constants(standard):
+    assert 3 * standard["tau_top_ns"] <= standard["track_ns"] < 3 * standard["tau_top_ns"] + standard["nt_ps"] / 1e3
 
 
 def test_step_is_a_fifth_of_the_top_switch_rc(tmp_path, bench):
-    # At 1 MHz the slow VIN gates hide 0.4 % of the capacitance, so the step
-    # may fall 1 ps short of the hand value.
+    # At 1 MHz the slow VIN gates hide 0.4 % of the capacitance of TOP, so
+    # the step may fall 1 ps short of the hand value.
     figures = run(tmp_path, with_events(bench, 4), rvin=200e3, rvin0=200e3)
     expected = math.floor((BASE["rtop"] + SWITCH) * capacitance(BASE) / 5 * 1e12)
     assert expected - 1 <= figures["nt_ps"] <= expected
@@ -90,9 +97,8 @@ def test_step_is_a_fifth_of_the_top_switch_rc(tmp_path, bench):
 @pytest.mark.parametrize("first, others", [(3e3, 6e3), (6e3, 3e3)])
 def test_step_follows_the_fastest_vin_gate(tmp_path, bench, first, others):
     figures = run(tmp_path, with_events(bench, 4), rvin0=first, rvin=others)
-    c_unit = capacitance(BASE) / 64
-    expected = math.floor((min(first, others) + SWITCH) * c_unit / 5 * 1e12)
-    assert figures["nt_ps"] == expected
+    expected = math.floor((min(first, others) + SWITCH) * BASE["cunit"] / 5 * 1e12)
+    assert expected - 1 <= figures["nt_ps"] <= expected
     assert figures["r_vin_kohm"] == pytest.approx((max(first, others) + SWITCH) / 1e3, rel=1e-3)
     assert figures["r_vin_min_kohm"] == pytest.approx((min(first, others) + SWITCH) / 1e3, rel=1e-3)
 
@@ -149,10 +155,11 @@ def test_block_without_the_gate_net_gives_no_figure(tmp_path, bench):
 
 
 def test_run_that_stops_early_gives_no_figure(tmp_path, bench):
-    # Switches of 1 mohm with steep edges stop the transient at about
-    # 150 ns with a time step too small.
+    # A source that has no value after 150 ns stops the transient there,
+    # with a time step too small, after about fifteen events.
     standin = tmp_path / "standin.spice"
-    standin.write_text(STANDIN.read_text().replace("* (1 + tanh(10 *", "* 1k * (1 + tanh(20 *"))
+    stop = "BEND END VSS V = sqrt(150n - time)\nREND END VSS 1k\n.ends cdac6"
+    standin.write_text(STANDIN.read_text().replace(".ends cdac6", stop))
     figures = run(tmp_path, bench, standin=standin)
     assert 0 < figures["held_events"] < 60
     assert "sampled_uv" not in figures

@@ -179,11 +179,22 @@ ac lin 1 1k 1k
 let r_all = vector(64) * 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let r_all[$i] = abs(\\"xdut.b[$i]\\")
-  alter @in\{$i\}[acmag] = 0
 end
 set last = $curplot
 setplot $sizing
 let r_vin = \{$last\}.r_all
+
+* Capacitance of every plate from the same currents at 1 MHz, where TOP
+* is held by the top switch
+ac lin 1 1meg 1meg
+let c_all = vector(64) * 0
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let c_all[$i] = imag(1 / \\"xdut.b[$i]\\") / (2 * pi * 1meg)
+  alter @in\{$i\}[acmag] = 0
+end
+set last = $curplot
+setplot $sizing
+let c_plate = \{$last\}.c_all
 
 * On-resistance of the top switch and capacitance of TOP, from a unit
 * current into TOP at 1 kHz and 1 MHz
@@ -226,26 +237,25 @@ let s_vin = s_slice * r_vin / r_vin[0]
 let s_vin[63] = s_term
 
 * Step: a fifth of the smallest RC, the top switch with TOP or a VIN gate
-* with its unit. Each source is linear between samples spaced NT, as
+* with its plate. Each source is linear between samples spaced NT, as
 * trnoise draws, with the variance S/(2 NT) of its density S.
-let c_unit = c_top / units
 let bound = r_top * c_top
-if vecmin(r_vin) * c_unit lt bound
-  let bound = vecmin(r_vin) * c_unit
+if vecmin(r_vin * c_plate) lt bound
+  let bound = vecmin(r_vin * c_plate)
 end
 let nt = 1p * floor(bound / 5 / 1p)
 let sigma_top = sqrt(s_top / (2 * nt)) * scale
 let sigma_vin = sqrt(s_vin / r_vin ^ 2 / (2 * nt)) * scale
 
-* Timing of an event: SAMPLE_TOP high for 3.5 time constants, the sources
+* Timing of an event: SAMPLE_TOP high for three time constants, the sources
 * on until 1 ns after it falls, when G is down, then the plates settle on
 * VIN for six of their time constants and TOP is read. SAMPLE stays high,
 * so the plates stay on VIN: the charge on TOP is fixed once the top switch
 * is open, and moving the plates to the references would only shift the
 * held level by the same amount in every event.
-let track = nt * ceil(3.5 * tau / nt)
+let track = nt * ceil(3 * tau / nt)
 let release = nt * ceil(1n / nt)
-let relax = nt * ceil(6 * vecmax(r_vin) * c_unit / nt)
+let relax = nt * ceil(6 * vecmax(r_vin * c_plate) / nt)
 if relax lt 2n
   let relax = nt * ceil(2n / nt)
 end
@@ -256,7 +266,7 @@ let edge = 0.1n
 let total = warmup + events
 let stop = start + total * period
 let steps = floor((track + release) / nt)
-let sized = (gate_on gt common) * (s_top gt 0) * (vecmin(s_vin) gt 0) * (r_top gt 0) * (vecmin(r_vin) gt 0) * (c_top gt 0) * (tau gt 0) * (nt gt 0)
+let sized = (gate_on gt common) * (s_top gt 0) * (vecmin(s_vin) gt 0) * (r_top gt 0) * (vecmin(r_vin) gt 0) * (c_top gt 0) * (vecmin(c_plate) gt 0) * (tau gt 0) * (nt gt 0)
 
 * SAMPLE_TOP as PWL points, four corners an event
 let corners = vector(8 * total)
@@ -351,6 +361,12 @@ let r_vin_kohm = vecmax(r_vin) / 1e3
 print r_vin_kohm
 let r_vin_min_kohm = vecmin(r_vin) / 1e3
 print r_vin_min_kohm
+let c_plate_ff = vecmin(c_plate) * 1e15
+print c_plate_ff
+let vin_rc_ps = vecmin(r_vin * c_plate) * 1e12
+print vin_rc_ps
+let top_rc_ps = r_top * c_top * 1e12
+print top_rc_ps
 let top_density_nv = sqrt(s_top) * 1e9
 print top_density_nv
 let vin_density_nv = sqrt(vecmax(s_vin)) * 1e9

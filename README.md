@@ -12,7 +12,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 |---|---|
 | `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run signoff/cdac6.toml` and prints `signoff/pending` |
 | `make test` | runs the library tests with pytest |
-| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 92 minutes for 51 points with two simulations at a time |
+| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 84 minutes for 51 points with two simulations at a time (d95a85b) |
 
 `make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`, `pyyaml`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
 
@@ -51,13 +51,13 @@ The block's rows from the same run are listed below, each the worst over the fou
 | area | 86 114 µm² | 100 000 µm² | met |
 | ktc_noise | not measured yet | | open in `signoff/pending` |
 
-The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold and range benches in Sections 7 to 9. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at 28b5c07, before the slices became make-before-break and the SAMPLE_TOP-to-SAMPLE delay became 11.5 ns, so its range figures are those of the earlier design. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, whose block is the one signed off here. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
 Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
 
-CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`, and the noise bench joins the datasheet when it is written.
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 25 to 45 minutes of one core. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
 
 ## 5. Repository
 
