@@ -1,8 +1,8 @@
 # miltile
 
-miltile is a Python library that draws SKY130 layout primitives for precision mixed-signal blocks with `klayout.db`. It draws unit-capacitor arrays of `sky130_fd_pr__cap_mim_m3_1` with dummy rings and common-centroid maps, multi-finger `nfet_01v8` and `pfet_01v8` devices and their lvt variants, guard rings and via stacks, and it will draw matched transistor groups (interdigitated pairs and mirrors), which are not written yet. Every rule value the library draws with is read from the kit's own KLayout deck and Magic tech file under `$PDK_ROOT`, and the stricter of the two is used.
+miltile is a Python library that draws SKY130 layout primitives for precision mixed-signal blocks with `klayout.db`. It draws unit-capacitor arrays of `sky130_fd_pr__cap_mim_m3_1` with dummy rings and common-centroid maps, multi-finger `nfet_01v8` and `pfet_01v8` devices and their lvt variants, guard rings and via stacks, and matched transistor groups: interdigitated pairs and mirrors in common centroid (`miltile/pair.py`), which are not yet signed off as cells. Every rule value the library draws with is read from the kit's own KLayout deck and Magic tech file under `$PDK_ROOT`, and the stricter of the two is used.
 
-The first release proves the library on two blocks. `cdac6` is the 6-bit unit-element main CDAC of a 14-bit capacitor-resistor SAR ADC for image-sensor columns. `strongarm` will be a StrongARM comparator drawn in xschem from the library's pair and mirror cells. Neither those cells nor the comparator exist yet, and every `strongarm` item stands open in `signoff/pending`.
+The first release proves the library on two blocks. `cdac6` is the 6-bit unit-element main CDAC of a 14-bit capacitor-resistor SAR ADC for image-sensor columns. `strongarm` will be a StrongARM comparator drawn in xschem from the library's pair and mirror cells. The pair and mirror generators exist, but the comparator's cells, their sign-off and the comparator itself do not yet, and every `strongarm` item stands open in `signoff/pending`.
 
 ## 1. Getting started
 
