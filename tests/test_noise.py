@@ -22,12 +22,11 @@ def bench():
     return bench_deck("noise")
 
 
-def with_events(deck, events, scale=1.0, draw=0):
-    """DECK with EVENTS counted events, its sources scaled by SCALE and
-    drawn from DRAW."""
-    line = re.compile(r"^\.param events=60 noise_scale=1 noise_draw=0$", re.MULTILINE)
-    assert line.search(deck), "the bench has no events, noise_scale and noise_draw parameters"
-    return line.sub(f".param events={events} noise_scale={scale:.9g} noise_draw={draw}", deck)
+def with_events(deck, events, scale=1.0):
+    """DECK with EVENTS counted events and its sources scaled by SCALE."""
+    line = re.compile(r"^\.param events=60 noise_scale=1$", re.MULTILINE)
+    assert line.search(deck), "the bench has no events and noise_scale parameters"
+    return line.sub(f".param events={events} noise_scale={scale:.9g}", deck)
 
 
 def run(tmp_path, deck, standin=STANDIN, **changes):
@@ -127,15 +126,6 @@ def test_noise_just_inside_the_limit_is_printed_inside_it(tmp_path, bench, twelv
     figures = run(tmp_path, with_events(bench, 12, target / twelve))
     assert figures["sampled_uv"] == pytest.approx(target, rel=2e-3)
     assert figures["sampled_uv"] < NOISE_LIMIT
-
-
-def test_draws_repeat_and_differ(tmp_path, bench):
-    first = run(tmp_path, with_events(bench, 4, draw=2))["sampled_uv"]
-    again = run(tmp_path, with_events(bench, 4, draw=2))["sampled_uv"]
-    other = run(tmp_path, with_events(bench, 4, draw=3))["sampled_uv"]
-    seeded = run(tmp_path, with_events(bench, 4))["sampled_uv"]
-    assert first == again
-    assert len({first, other, seeded}) == 3
 
 
 def test_noiseless_events_do_not_spread(tmp_path, bench):

@@ -131,14 +131,12 @@ VGATE GATE 0 dc 0
 RGATE GATE xdut.xtop_g 1e15
 BTEMP TEMPC 0 V = temper"}
 C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false value="* 60 sampling events after two that settle the block. noise_scale scales
-* every source, and 0 gives the spread of noiseless events. A noise_draw
-* above 0 seeds the noise samples with it in place of the run's seed.
-.param events=60 noise_scale=1 noise_draw=0
+* every source, and 0 gives the spread of noiseless events.
+.param events=60 noise_scale=1
 .option reltol=1e-4
 .csparam events_c=\{events\}
 .csparam vdd_c=\{vdd\}
 .csparam scale_c=\{noise_scale\}
-.csparam draw_c=\{noise_draw\}
 .control
 set num_threads=1
 setplot new
@@ -285,11 +283,7 @@ alter vsample dc = $&supply
 alter rgate = 1e15
 
 * Noise samples on a grid of NT inside each event's window, zero at both
-* ends of it and outside
-let draw = draw_c
-if draw gt 0
-  setseed $&draw
-end
+* ends of it and outside, from the run's seed
 let slots = vector(2 * total * (steps + 1))
 let n = floor(slots / 2)
 let odd = slots - 2 * n
