@@ -145,9 +145,15 @@ The findings of the design review and their coverage are listed below.
        in series with the top switch and every VIN gate, NT at most a
        fifth of the gate's RC. Hand values per corner (the architecture,
        Sections 3.3 and 5).
-     - Not covered yet. The noise bench at every corner, compared once
-       with the kT/C hand value of that corner, and 250 events at the hot,
-       low-capacitance crossing outside CI.
+     - Covered at the corners. The ``noise`` bench of the sign-off run
+       gives the standard deviation about the mean of 60 events, with
+       sources sized by ``.noise`` in series with the top switch and in
+       Norton form across every VIN gate, at NT of a fifth of the
+       smallest RC (``cdac6`` datasheet, Section 10). Each corner is
+       compared with kT/C of its own TOP capacitance, and the stand-in
+       tests of ``tests/test_noise.py`` hold the bench to the hand value.
+       The 250 events at the hot, low-capacitance crossing are not
+       covered yet: run N4 had not finished when this was written.
    * - R9
      - A 64-step transient of the linearity bench takes about 260 s. Three
        corners and 40 samples cost about 3 hours of CPU, far beyond the CI
@@ -159,7 +165,7 @@ The findings of the design review and their coverage are listed below.
      - The ``linearity`` bench reads the extracted capacitors and kit MIM
        instances of the block and finds the 64 weights by AC in one
        ngspice run, so 4 corners and 40 samples take under a minute of
-       the sign-off run (``cdac6`` datasheet, Section 10). The comparison
+       the sign-off run (``cdac6`` datasheet, Section 11). The comparison
        with the full-netlist transient is recorded there.
    * - R10
      - An input pair of 16 µm by 0.3 µm with no added integration
@@ -243,7 +249,7 @@ The findings of the design review and their coverage are listed below.
        counted in the CI budget.
      - Covered. ``tb_settling.sch`` runs with ``reltol=1e-5``
        (``cdac6`` datasheet, Section 7.1), and its time in the sign-off
-       run is counted in the CI budget (``cdac6`` datasheet, Section 10).
+       run is counted in the CI budget (``cdac6`` datasheet, Section 11).
 
 
 3. Cases of the second review

@@ -24,7 +24,7 @@ The limits are the specification's. They are kept in `signoff/cdac6.limits.toml`
 
 ## 3. Blocks
 
-The state of each cell is listed below. Figures come from the sign-off run of 2026-12-23 within `.ci/run` (`signoff run signoff/cdac6.toml`, signoff 1.6c) on commit 104dadd, in a clean clone.
+The state of each cell is listed below. Figures come from the sign-off run of 2026-12-24 within `.ci/run` (`signoff run signoff/cdac6.toml`, signoff 1.6c) on commit 186973b, in a clean clone (run D3 of `doc/cdac6.rst`).
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The state of each cell is listed below. Figures come from the sign-off run of 20
 | `cdac6_slice` | bottom-plate slice, sized at ss_cold, make-before-break at the end of sampling | pass | pass, 40 devices and 8 ports | 686.4 | 120.3 |
 | `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 50.8 |
 | `cdac6_topswitch` | bootstrapped top-plate switch to VCM, its gate switch in an n-well of its own | pass | pass, 13 devices and 5 ports | 398.5 | 45.6 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; every row met but ktc_noise | pass | pass, 2 651 devices and 73 ports | 86 114 | 11 180 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; every row met | pass | pass, 2 651 devices and 73 ports | 86 114 | 11 180 |
 | `strongarm` | not started | | | | |
 
 The block's rows from the same run are listed below, each the worst over the four corners or the 40 samples.
@@ -49,7 +49,7 @@ The block's rows from the same run are listed below, each the worst over the fou
 | hold_droop | 7.11 µV (ss) | 49 µV | met |
 | top_range | 1.43 mV (ss_cold) | 100 mV | met |
 | area | 86 114 µm² | 100 000 µm² | met |
-| ktc_noise | not measured yet | | open in `signoff/pending` |
+| ktc_noise | 32.6 µV (ff) | 50 µV | met |
 
 The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, whose block is the one signed off here. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
@@ -57,7 +57,7 @@ The own rule deck for matched arrays runs as `make check-matching`. The datashee
 
 Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
 
-CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 25 to 45 minutes of one core. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 24 to 60 minutes of one core. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
 
 ## 5. Repository
 
