@@ -105,8 +105,18 @@ check-matching: build/gds/cdac6_array.gds build/gds/cdac6_slice.gds build/gds/cd
 	$(PY) -m miltile.matching rings build/gds/cdac6_slice_term.gds cdac6_slice_term 2
 	$(PY) -m miltile.matching rings build/gds/cdac6_topswitch.gds cdac6_topswitch 3
 
+# Simulations at a time: the cores this process may use, at most as many
+# extracted-block transients (about 3 GB at peak) as fit in 20 GB.
+RUN_PEAK_GB  := 3
+MEMORY_GB    := 20
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(( $(MEMORY_GB) / $(RUN_PEAK_GB) )); echo $$(( n < m ? n : m )))
+
+.PHONY: signoff-jobs
+signoff-jobs:
+	@echo $(SIGNOFF_JOBS)
+
 signoff: all
-	signoff run signoff/cdac6.toml
+	signoff run signoff/cdac6.toml -j $(SIGNOFF_JOBS)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
