@@ -67,8 +67,11 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 .option reltol=1e-4
 .control
 set num_threads=1
-save top vdd vcm vrefp vrefn vforce#branch
 tran 0.01n 260n 0 0.1n
+
+* Every node goes to stress.py, which reads the held terminal differences
+* of every transistor from 2 ns on, the first edge of SAMPLE_TOP.
+write stress.raw
 
 * Lowest and highest TOP over three parts of each sampling event: the
 * step to mid-code, tracking, and the release with one conversion step

@@ -68,6 +68,10 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 set num_threads=1
 tran 0.05n 1250n 0 0.5n
 
+* Every node goes to stress.py, which reads the held terminal differences
+* of every transistor from 10 ns on, the first edge of SAMPLE_TOP.
+write stress.raw
+
 let supply = vdd_c
 let tol = supply / 32768
 let index = vector(length(time))
