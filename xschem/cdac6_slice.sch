@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MREFP
 W=4
-L=0.15
+L=0.25
 nf=2
 mult=1
 model=pfet_01v8

@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l11 lab=VN}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l12 lab=B}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l13 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=MSUBP
+C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MSUBP
 W=2
-L=0.75
+L=0.5
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l15 lab=SUBP}

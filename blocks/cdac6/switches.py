@@ -12,7 +12,8 @@ LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
 NOR3_NG      = logic.Sizes(n_w=0.42, p_w=1.68, l=0.15, region=0.9)
 TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
-REF_P        = ("pfet_01v8",     2.0, 0.15, 2)
+REF_P        = ("pfet_01v8",     2.0, 0.25, 2)
+SUB_P        = ("pfet_01v8",     2.0, 0.5,  1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
 
@@ -104,7 +105,7 @@ def draw_slice(canvas):
 def draw_slice_term(canvas):
     pairs = columns(TERM_GATES)
     pairs += [(switch(TG_P, "VP", "VIN", "B"), switch(TG_N, "VN", "VIN", "B")),
-              (switch(TG_P, "SUBP", "VSUB", "B"), switch(TG_N, "SUBN", "VSUB", "B"))]
+              (switch(SUB_P, "SUBP", "VSUB", "B"), switch(TG_N, "SUBN", "VSUB", "B"))]
     ports = ["B", "VIN", "VSUB", "SAMPLE"]
     return switchcell.build(canvas, "cdac6_slice_term", pairs, ports, order=ports)
 
