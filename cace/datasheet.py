@@ -198,6 +198,11 @@ def grid(sheet, name):
     return [dict(zip(CONDITIONS, point)) for point in itertools.product(*(values[c] for c in CONDITIONS))]
 
 
+# Figures that a bench's post script prints from the run's waveforms.
+# CACE runs the testbench alone, so they are the sign-off's.
+POST_FIGURES = {("range", "stress_v"), ("settling", "stress_v")}
+
+
 def rows(sheet, limits):
     """Specification rows whose bench is a parameter of SHEET, with the
     limit checked against the one that CACE judges."""
@@ -205,6 +210,8 @@ def rows(sheet, limits):
     for spec in limits["spec"]:
         bench, figure = spec["figure"].split(".", 1)
         if spec.get("samples") or spec.get("stretch") or bench not in sheet["parameters"]:
+            continue
+        if (bench, figure) in POST_FIGURES:
             continue
         if "min" in spec or "max" not in spec:
             raise DatasheetError(f"row {spec['name']}: only a lone max is tabulated")
@@ -415,6 +422,12 @@ def render(sheet, limits, collected, run):
     lines += paragraph(
         "The rows dnl, inl, their Monte Carlo forms, top_parasitic and area depend on the drawn",
         "capacitors and wiring, so they are judged on the extracted block by the sign-off alone.")
+    post = [spec["name"] for spec in limits["spec"] if tuple(spec["figure"].split(".", 1)) in POST_FIGURES]
+    if post:
+        lines += paragraph(
+            f"The rows {', '.join(post)} are read from the waveforms of every transistor by the",
+            "script ``benches/cdac6/stress.py`` after each run, which CACE does not call, so they",
+            "are judged by the sign-off alone.")
 
     lines += heading("2. Conditions and method")
     lines += paragraph(

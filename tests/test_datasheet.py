@@ -184,7 +184,15 @@ def test_grid_covers_the_ranges(sheet):
 
 def test_cace_limits_are_the_specification(sheet, limits):
     found = {row["name"]: row["max"] for row in datasheet.rows(sheet, limits)}
-    assert found == {"settling": 100, "tracking": 100, "top_range": 100, "hold_droop": 49}
+    assert found == {"settling": 100, "tracking": 100, "top_range": 100, "hold_droop": 49,
+                     "hold_droop_hot": 49, "tracking_hot": 100}
+
+
+def test_post_script_figures_are_left_to_signoff(sheet, limits):
+    names = {row["name"] for row in datasheet.rows(sheet, limits)}
+    assert not names & {"stress_range", "stress_settling"}
+    assert {spec["name"] for spec in limits["spec"]
+            if tuple(spec["figure"].split(".", 1)) in datasheet.POST_FIGURES} == {"stress_range", "stress_settling"}
 
 
 def test_cace_limit_other_than_the_specification_fails(sheet, limits):
