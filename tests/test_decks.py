@@ -219,6 +219,61 @@ def test_larger_drive_of_a_transmission_gate(tmp_path):
     assert found["earlier_ns"] == pytest.approx(13.0, abs=1e-6)
 
 
+# ----------------------------------------------------------------------
+#  held
+# ----------------------------------------------------------------------
+def pulse(name, node, start, width, level):
+    """A pulse of LEVEL from START (ns) lasting WIDTH (ps), 1 ps edges."""
+    rise, fall = start * 1e3, start * 1e3 + width
+    return decks.pwl(name, node, [(0, 0), (f"{rise}p", 0), (f"{rise + 1}p", level),
+                                  (f"{fall}p", level), (f"{fall + 1}p", 0)])
+
+
+def held_level(tmp_path, circuit, signals, start="5n", stop="30n"):
+    measures = [f"let {signal} = v({node})" for signal, node in signals]
+    measures += decks.held("kept", [signal for signal, _ in signals], start, stop, "100p")
+    measures += decks.report("kept_v", "kept") + ["print length(time)"]
+    found, errors = run_lines(tmp_path, circuit, measures, stop=40)
+    return found.get("kept_v"), errors
+
+
+def test_held_counts_a_level_kept_just_past_the_time(tmp_path):
+    kept, _ = held_level(tmp_path, [pulse("VA", "A", 10, 102, 2.1)], [("sa", "a")])
+    assert kept == pytest.approx(2.1, abs=1e-3)
+
+
+# The grid of the test transient is 10 ps, so a level kept for 85 ps is
+# the longest that must never count.
+def test_held_leaves_out_a_level_kept_short_of_the_time(tmp_path):
+    kept, _ = held_level(tmp_path, [pulse("VA", "A", 10, 85, 2.1)], [("sa", "a")])
+    assert kept == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_held_takes_the_larger_kept_level_of_either_signal(tmp_path, order):
+    circuit = [pulse("VA", "A", 10, 300, 1.5), pulse("VB", "B", 20, 150, 1.9), pulse("VC", "C", 12, 50, 3.0)]
+    signals = [(f"s{node}", node) for node in order] + [("sc", "c")]
+    kept, _ = held_level(tmp_path, circuit, signals)
+    assert kept == pytest.approx(1.9, abs=1e-3)
+
+
+def test_held_keeps_to_its_window(tmp_path):
+    kept, _ = held_level(tmp_path, [pulse("VA", "A", 35, 300, 2.5)], [("sa", "a")])
+    assert kept == pytest.approx(0, abs=1e-3)
+
+
+def test_held_restores_the_transient_plot(tmp_path):
+    measures = ["let sa = v(a)"] + decks.held("kept", ["sa"], "5n", "30n", "100p")
+    measures += decks.first_cross("cross", "v(a)", "1", "rise", "5n", "30n") + decks.report("cross_ns", "cross", "1e9")
+    found, _ = run_lines(tmp_path, [pulse("VA", "A", 10, 300, 2.0)], measures, stop=40)
+    assert found["cross_ns"] == pytest.approx(10.0005, abs=1e-3)
+
+
+def test_held_of_a_missing_signal_prints_no_figure(tmp_path):
+    kept, _ = held_level(tmp_path, [pulse("VA", "A", 10, 300, 2.0)], [("sa", "a"), ("sq", "nothing")])
+    assert kept is None
+
+
 def test_undefined_figure_prints_no_line(tmp_path):
     measures = ["unlet nothing"] + decks.report("lost_ns", "nothing", "1e9") + decks.report("kept_ns", "2e-9", "1e9")
     path = tmp_path / "report.sp"

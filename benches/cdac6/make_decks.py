@@ -149,6 +149,33 @@ def smaller(result, first, second):
             f" + ({second}) * (({first}) gt ({second}))", f"unlet {result}", f"let {result} = picked"]
 
 
+def held(result, signals, start, stop, hold):
+    """Largest level that any of SIGNALS keeps for HOLD or longer inside
+    the window. The vectors are put on the uniform grid of the transient's
+    step first, in a plot of their own, and the result is copied back
+    into the plot of the transient. A level must hold over HOLD less one
+    grid step, so every level kept for HOLD counts, and so may one kept
+    for one step less."""
+    lines = [f"unlet {result}", "set measured = $curplot", f"linearize {' '.join(signals)}",
+             "set uniform = $curplot", "let held_count = length(time)",
+             f"let held_shift = floor(({hold}) / (time[1] - time[0]) + 0.5) - 1",
+             f"let held_inside = (time ge {start}) * (time le {stop})",
+             "let held_inside = held_inside[0, held_count - 1 - held_shift]",
+             f"let {result} = -1e30", f"foreach signal {' '.join(signals)}",
+             "  unlet held_series held_kept held_later held_level",
+             "  let held_series = $signal",
+             "  let held_kept = held_series[0, held_count - 1 - held_shift]",
+             "  let held_offset = 1",
+             "  while held_offset le held_shift",
+             "    let held_later = held_series[held_offset, held_count - 1 - held_shift + held_offset]",
+             "    let held_kept = held_kept * (held_kept le held_later) + held_later * (held_kept gt held_later)",
+             "    let held_offset = held_offset + 1",
+             "  end",
+             "  let held_level = vecmax(held_kept * held_inside - 1e30 * (1 - held_inside))"]
+    lines += ["  " + line for line in larger(result, result, "held_level")]
+    return lines + ["end", "setplot $measured", f"let {result} = {{$uniform}}.{result}"]
+
+
 def report(figure, expression, scale="1"):
     """Prints FIGURE as "name = number". When the expression fails the
     vector stays undefined and print writes nothing to the output."""
@@ -220,8 +247,9 @@ def order():
                "down": (f"{first}n", f"{second - 1}n"), "up": (f"{second}n", f"{stop - 1}n")}
     lines = banner("cdac6 switches: switch sequence with the whole array", "switch_order.sp",
                    "break-before-make and step order")
-    lines += [".option reltol=1e-5", ".csparam vdd_c={vdd}", ""]
-    lines += ["* Supplies and references"] + supplies() + ["VIN   VIN   0  {vdd/2}", ""]
+    lines += [".option reltol=1e-5", ".param input=0.5", ".csparam vdd_c={vdd}", ""]
+    lines += ["* Supplies and references, the input as a share of VDD"] + supplies()
+    lines += ["VIN   VIN   0  {input*vdd}", ""]
     lines += ["* Mid-code, one sampling event, then two SAR steps that move",
               "* bit 5 and bit 4 in opposite directions",
               pwl("VD5", "D5", edges("{vdd}", [(first, 0), (second, "{vdd}")])),
@@ -336,25 +364,46 @@ def order():
               "let plate_low_2 = vecmin(v(B31) * inside + 10 * (1 - inside))"]
     lines += smaller("plate_low", "plate_low", "plate_low_2")
     lines += value_at("top_before", "v(top)", f"{first - 1}n")
+    lines += [f"let inside = (time ge {first}n) * (time le {windows['down'][1]})",
+              "let rise_low = vecmin(v(B15) * inside + 10 * (1 - inside))",
+              "let held_low = vecmin(v(B0) * inside + 10 * (1 - inside))"]
     lines += [""]
 
+    # Terminal differences of the VREFP switch and the VIN PMOS in the
+    # falling, rising and held units (B0 stays on VREFN throughout).
+    lines += ["* Terminal differences over the 32-down, 16-up step"]
+    stressed = {"refp": [], "vinp": []}
+    for unit, plate in ((falling, "B31"), (rising, "B15"), ("xslice0", "B0")):
+        for device, gate, source in (("refp", f"{unit}.pg", "VREFP"), ("vinp", f"{unit}.tgp", "VIN")):
+            for pair, first_node, second_node in (("gs", gate, source), ("gd", gate, plate), ("ds", plate, source)):
+                name = f"stress_{unit}_{device}_{pair}"
+                lines.append(f"let {name} = abs(v({first_node}) - v({second_node}))")
+                stressed[device].append(name)
+    lines += [""]
+
+    # Each margin is the later event less the earlier one of the intended
+    # order, so every margin is positive when the order holds. At the end
+    # of sampling the intended order is make-before-break, and the margin
+    # is the overlap of the reference device and the VIN gate.
     margins = [("sample_refp", "s_gate1_on", "s_refp_off"), ("sample_refn", "s_gate0_on", "s_refn_off"),
                ("sample_term", "s_vin_on", "s_sub_off"),
-               ("release_refp", "r_refp_on", "r_gate1_off"), ("release_refn", "r_refn_on", "r_gate0_off"),
-               ("release_term", "r_sub_on", "r_vin_off"),
+               ("release_refp", "r_gate1_off", "r_refp_on"), ("release_refn", "r_gate0_off", "r_refn_on"),
+               ("release_term", "r_vin_off", "r_sub_on"),
                ("down_break", "a_fall_refn_on", "a_fall_refp_off"),
                ("up_break", "a_rise_refp_on", "a_rise_refn_off"),
                ("down_first", "a_rise_refp_on", "a_fall_refn_on"),
+               ("rise_hold", "a_rise_refn_off", "a_fall_refn_on"),
                ("down_break_2", "b_fall_refn_on", "b_fall_refp_off"),
                ("up_break_2", "b_rise_refp_on", "b_rise_refn_off"),
-               ("down_first_2", "b_rise_refp_on", "b_fall_refn_on")]
+               ("down_first_2", "b_rise_refp_on", "b_fall_refn_on"),
+               ("rise_hold_2", "b_rise_refn_off", "b_fall_refn_on")]
     lines += ["* Figures"]
     for suffix, tag in (("", "mid"), ("_vt", "vt")):
         for position, (name, later, earlier) in enumerate(margins):
             lines += ["unlet margin", f"let margin = {later}_{tag} - {earlier}_{tag}"]
-            lines += report(f"{name}{suffix}_ns", "margin", "1e9")
+            lines += report(f"{name}{suffix}_ps", "margin", "1e12")
             lines += ["unlet least", "let least = margin"] if position == 0 else smaller("least", "least", "margin")
-        lines += report(f"least{suffix}_margin_ns", "least", "1e9")
+        lines += report(f"least{suffix}_margin_ps", "least", "1e12")
     lines += report("down_delay_ns", f"a_fall_refn_on_mid - {first}n", "1e9")
     lines += report("up_delay_ns", f"a_rise_refp_on_mid - {first}n", "1e9")
     lines += report("top_gate_on_ns", f"top_gate_on - {sample - 5}n", "1e9")
@@ -365,6 +414,16 @@ def order():
     lines += report("tau_step_ns", "tau_step", "1e9") + report("step_settle_ns", "step", "1e9")
     lines += report("top_low_v", "top_low") + report("top_high_v", "top_high") + report("plate_low_v", "plate_low")
     lines += report("code_return_uv", "top_up - top_before", "1e6")
+    lines += report("rise_plate_low_v", "rise_low") + report("held_plate_low_v", "held_low")
+    for device, names in stressed.items():
+        lines += ["unlet peak", "let peak = 0"]
+        for name in names:
+            lines += larger("peak", "peak", f"vecmax({name} * inside)")
+        lines += report(f"{device}_stress_v", "peak")
+    lines += ["", "* Terminal differences held for 100 ps"]
+    for device, names in stressed.items():
+        lines += held(f"{device}_kept", names, f"{first}n", windows["down"][1], "100p")
+        lines += report(f"{device}_stress_held_v", f"{device}_kept")
     lines += [".endc", ".end"]
     write("switch_order.sp", lines)
 
