@@ -12,11 +12,23 @@ P_KIND = "pfet_01v8"
 
 @dataclass(frozen=True)
 class Sizes:
+    """Widths and lengths of a gate's devices; n_l or p_l overrides l on one side."""
+
     n_w: float = 0.42
     p_w: float = 0.84
     l: float = 0.15
     region: float = 0.8
     fingers: int = 1
+    n_l: float = None
+    p_l: float = None
+
+    @property
+    def n_length(self):
+        return self.l if self.n_l is None else self.n_l
+
+    @property
+    def p_length(self):
+        return self.l if self.p_l is None else self.p_l
 
 
 def _series(gates, top, bottom):
@@ -48,6 +60,6 @@ def gate(function, inputs, output, sizes=Sizes(), vdd="VDD", vss="VSS"):
         n_regions = _parallel(inputs, output, vss)
     else:
         raise MiltileError(f"unknown gate function {function!r}")
-    p = Strip(P_KIND, sizes.p_w, sizes.l, list(inputs), p_regions, sizes.region)
-    n = Strip(N_KIND, sizes.n_w, sizes.l, list(inputs), n_regions, sizes.region)
+    p = Strip(P_KIND, sizes.p_w, sizes.p_length, list(inputs), p_regions, sizes.region)
+    n = Strip(N_KIND, sizes.n_w, sizes.n_length, list(inputs), n_regions, sizes.region)
     return p, n

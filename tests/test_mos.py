@@ -104,6 +104,13 @@ def test_nand_pins(tech):
     assert gates_of(canvas, cell).count() == 6
 
 
+def test_gate_lengths_per_side():
+    p, n = logic.gate("inv", ["A"], "Y", logic.Sizes(n_l=3.0))
+    assert (p.l, n.l) == (0.15, 3.0)
+    p, n = logic.gate("nand", ["A", "B"], "Y", logic.Sizes(l=0.5, p_l=1.0))
+    assert (p.l, n.l) == (1.0, 0.5)
+
+
 def test_strip_needs_matching_nets():
     with pytest.raises(MiltileError, match="needs 3 source and drain nets"):
         mos.Strip("nfet_01v8", 1.0, 0.15, ["A", "B"], ["S", "D"])

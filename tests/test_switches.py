@@ -206,8 +206,13 @@ def test_stale_width_is_rewritten():
 
 
 def test_gate_device_takes_its_gate_size():
-    assert schematic.size_of("cdac6_slice", "MNG_P3") == ("pfet_01v8", 1.68, 0.15, 1)
+    assert schematic.size_of("cdac6_slice", "MNGB_N2") == ("nfet_01v8", 0.84, 0.15, 1)
     assert schematic.size_of("cdac6_slice", "MPG_N2") == ("nfet_01v8", 0.42, 0.15, 1)
+
+
+def test_gate_device_takes_the_length_of_its_side():
+    assert schematic.size_of("cdac6_slice", "MDBL_N") == ("nfet_01v8", 0.42, 3.0, 1)
+    assert schematic.size_of("cdac6_slice", "MDBL_P") == ("pfet_01v8", 0.84, 0.15, 1)
 
 
 @pytest.mark.parametrize("edit, message", [

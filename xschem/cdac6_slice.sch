@@ -210,102 +210,6 @@ C {devices/lab_pin.sym} 360 200 0 0 {name=l69 lab=NGBD}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l70 lab=PG}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l71 lab=PG_N2}
 C {devices/lab_pin.sym} 400 200 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 580 80 0 0 {name=MPGB_P
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 80 0 0 {name=l73 lab=PG}
-C {devices/lab_pin.sym} 600 50 0 1 {name=l74 lab=VDD}
-C {devices/lab_pin.sym} 600 110 0 1 {name=l75 lab=PGB}
-C {devices/lab_pin.sym} 600 80 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 0 {name=MPGB_N
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 200 0 0 {name=l77 lab=PG}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l78 lab=PGB}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 600 200 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MNG_P1
-W=1.68
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 760 80 0 0 {name=l81 lab=D}
-C {devices/lab_pin.sym} 800 50 0 1 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 800 110 0 1 {name=l83 lab=NG_P1}
-C {devices/lab_pin.sym} 800 80 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=MNG_P2
-W=1.68
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 80 0 0 {name=l85 lab=SAMPLE}
-C {devices/lab_pin.sym} 920 50 0 1 {name=l86 lab=NG_P1}
-C {devices/lab_pin.sym} 920 110 0 1 {name=l87 lab=NG_P2}
-C {devices/lab_pin.sym} 920 80 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 80 0 0 {name=MNG_P3
-W=1.68
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 80 0 0 {name=l89 lab=PGB}
-C {devices/lab_pin.sym} 1040 50 0 1 {name=l90 lab=NG_P2}
-C {devices/lab_pin.sym} 1040 110 0 1 {name=l91 lab=NG}
-C {devices/lab_pin.sym} 1040 80 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNG_N1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 760 200 0 0 {name=l93 lab=D}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l94 lab=NG}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 800 200 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNG_N2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l97 lab=SAMPLE}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l98 lab=NG}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=MNG_N3
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l101 lab=PGB}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l102 lab=NG}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1040 200 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -380 420 0 0 {name=MNGB1_P
 W=0.84
 L=0.15
@@ -498,3 +402,123 @@ C {devices/lab_pin.sym} 780 540 0 0 {name=l165 lab=SAMPLE}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l166 lab=SB}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 820 540 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 580 80 0 0 {name=MNG_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 80 0 0 {name=l169 lab=NGB}
+C {devices/lab_pin.sym} 600 50 0 1 {name=l170 lab=VDD}
+C {devices/lab_pin.sym} 600 110 0 1 {name=l171 lab=NG}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 0 {name=MNG_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l173 lab=NGB}
+C {devices/lab_pin.sym} 600 170 0 1 {name=l174 lab=NG}
+C {devices/lab_pin.sym} 600 230 0 1 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 600 200 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MNGB_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 80 0 0 {name=l177 lab=DBL}
+C {devices/lab_pin.sym} 800 50 0 1 {name=l178 lab=VDD}
+C {devices/lab_pin.sym} 800 110 0 1 {name=l179 lab=NGB}
+C {devices/lab_pin.sym} 800 80 0 1 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=MNGB_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l181 lab=SB}
+C {devices/lab_pin.sym} 920 50 0 1 {name=l182 lab=VDD}
+C {devices/lab_pin.sym} 920 110 0 1 {name=l183 lab=NGB}
+C {devices/lab_pin.sym} 920 80 0 1 {name=l184 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 80 0 0 {name=MNGB_P3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 80 0 0 {name=l185 lab=PG}
+C {devices/lab_pin.sym} 1040 50 0 1 {name=l186 lab=VDD}
+C {devices/lab_pin.sym} 1040 110 0 1 {name=l187 lab=NGB}
+C {devices/lab_pin.sym} 1040 80 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNGB_N1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 200 0 0 {name=l189 lab=DBL}
+C {devices/lab_pin.sym} 800 170 0 1 {name=l190 lab=NGB_N1}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 800 200 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNGB_N2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l193 lab=SB}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l194 lab=NGB_N2}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l195 lab=NGB_N1}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=MNGB_N3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l197 lab=PG}
+C {devices/lab_pin.sym} 1040 170 0 1 {name=l198 lab=NGB}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l199 lab=NGB_N2}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 420 0 0 {name=MDBL_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 420 0 0 {name=l201 lab=D}
+C {devices/lab_pin.sym} 1020 390 0 1 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 1020 450 0 1 {name=l203 lab=DBL}
+C {devices/lab_pin.sym} 1020 420 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MDBL_N
+W=0.42
+L=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 540 0 0 {name=l205 lab=D}
+C {devices/lab_pin.sym} 1020 510 0 1 {name=l206 lab=DBL}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1020 540 0 1 {name=l208 lab=VSS}

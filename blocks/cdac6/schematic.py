@@ -37,8 +37,8 @@ def gate_sizes(gates):
     sizes = {}
     for function, inputs, output, *rest in gates:
         size = rest[0] if rest else switches.LOGIC
-        sizes[(output, "P")] = (logic.P_KIND, size.p_w, size.l, size.fingers)
-        sizes[(output, "N")] = (logic.N_KIND, size.n_w, size.l, size.fingers)
+        sizes[(output, "P")] = (logic.P_KIND, size.p_w, size.p_length, size.fingers)
+        sizes[(output, "N")] = (logic.N_KIND, size.n_w, size.n_length, size.fingers)
     return sizes
 
 

@@ -9,7 +9,12 @@ from miltile.tech import MiltileError
 #  Device sizes (W per finger, L, fingers), as in the schematics
 # ----------------------------------------------------------------------
 LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
-NOR3_NG      = logic.Sizes(n_w=0.42, p_w=1.68, l=0.15, region=0.9)
+NAND3_NGB    = logic.Sizes(n_w=0.84, p_w=0.84, l=0.15, region=0.9)
+
+# DBL falls through a 3 um NMOS and rises through a short PMOS. A rising D
+# therefore turns the unit's NMOS off only after the falling units' NMOS
+# have turned on, while a falling D reaches NG as fast as before.
+D_LATE       = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, n_l=3.0)
 TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
 REF_P        = ("pfet_01v8",     2.0, 0.15, 2)
@@ -72,15 +77,16 @@ def columns(gates):
 #  Cells
 # ----------------------------------------------------------------------
 SLICE_GATES = [
-    ("nor",  ["SAMPLE", "TGN"],        "EN"),
-    ("inv",  ["EN"],                   "ENB"),
-    ("inv",  ["SAMPLE"],               "SB"),
+    ("inv",  ["D"],                    "DBL",  D_LATE),
     ("nand", ["D", "SB", "NGBD"],      "PG"),
-    ("nor",  ["D", "SAMPLE", "PGB"],   "NG", NOR3_NG),
-    ("inv",  ["PG"],                   "PGB"),
-    ("inv",  ["NG"],                   "NGB1"),
+    ("inv",  ["SAMPLE"],               "SB"),
+    ("inv",  ["NGB"],                  "NG"),
+    ("nand", ["DBL", "SB", "PG"],      "NGB",  NAND3_NGB),
     ("inv",  ["NGB1"],                 "NGB2"),
     ("inv",  ["NGB2"],                 "NGBD"),
+    ("nor",  ["SAMPLE", "TGN"],        "EN"),
+    ("inv",  ["EN"],                   "ENB"),
+    ("inv",  ["NG"],                   "NGB1"),
     ("nand", ["ENB", "PG", "NGBD"],    "TGP"),
     ("inv",  ["TGP"],                  "TGN"),
 ]
