@@ -146,6 +146,32 @@ other testbench deck, and the runs of that commit used what it had built.
      - 9cabe48
      - 2026-12-23
      -
+   * - S9
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ss,ss_cold,ff -j 2 --out DIR``, the deck of run S2 on the slices
+       of D3
+     - 28296c4
+     - 2026-12-24
+     - 1.6c
+   * - S10
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ss,ss_cold,ff --at input=0 -j 2 --out DIR``, the extended deck on
+       the slices of D3
+     - b2d35ba
+     - 2026-12-24
+     - 1.6c
+   * - S11
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ss,ss_cold,ff --at input=0.5,0 -j 2 --out DIR``, slices that hold
+       VREFN until the falling units are on
+     - e0f13da
+     - 2026-12-24
+     - 1.6c
+   * - S12
+     - ``signoff run signoff/cdac6.toml --only drc,lvs,pex -j 2 --out DIR``
+     - e0f13da
+     - 2026-12-24
+     - 1.6c
    * - E1
      - ``signoff sim signoff/cdac6.toml settling --corner tt,ss,ss_cold,ff
        -j 2 --out build/signoff/cdac6.sim.settling``
@@ -362,9 +388,10 @@ below.
 Net    Function
 =====  ==================================================
 SB     INV(SAMPLE)
+DBL    INV(D) with a 3 µm pull-down, slow to fall
 PG     NAND3(D, SB, NGBD)
-NG     NOR3(D, SAMPLE, PGB)
-PGB    INV(PG)
+NGB    NAND3(DBL, SB, PG)
+NG     INV(NGB)
 NGBD   NG through three inverters (NGB1, NGB2, NGBD)
 EN     NOR2(SAMPLE, TGN)
 ENB    INV(EN)
@@ -373,11 +400,22 @@ TGN    INV(TGP), gate of the VIN NMOS
 =====  ==================================================
 
 A reference device is enabled only when the other one is off, so VREFP
-and VREFN are never shorted. In a SAR step a unit moving from VREFP to
-VREFN turns its NMOS on three gate delays after D, and a unit moving up
-turns its PMOS on after five. The falling units therefore switch first,
-so TOP moves down before it moves up within a step, and the residue
-bounds that dip by ground. Rising units leading could push TOP above VDD.
+and VREFN are never shorted. NG needs PG high, and PG can fall only after
+NG has been low for three gate delays.
+
+In a SAR step a unit moving from VREFP to VREFN turns its PMOS off one
+gate delay after D and its NMOS on two gate delays later. A unit moving
+up keeps its NMOS on until DBL has fallen, and DBL falls through an NMOS
+of L = 3 µm, so the rising units leave VREFN only after the falling
+units' NMOS are on. The rising unit's PMOS then turns on four gate
+delays after its NMOS has turned off. A falling D passes DBL through the
+short PMOS, and the falling units keep the speed of the earlier slices.
+TOP therefore moves down first, while every plate other than the
+falling ones is held on its reference, and then up. Rising units leading
+could push TOP above VDD. The earlier slices turned the rising units'
+NMOS off one gate delay after D, and those plates then floated while the
+falling units pulled TOP down and followed it below ground (design
+review, row W2). Section 4.5 gives the measured order.
 
 At the start of sampling the references open first and the VIN gate
 closes only when both are off. TOP is held at VCM by the top switch
@@ -386,12 +424,15 @@ then, so the short interval with the plate floating does no harm.
 The end of sampling is make-before-break. The reference devices are
 enabled by SAMPLE alone, and the VIN gate stays closed until the selected
 reference device is on. ENB holds the VIN gate through that interval, as
-a latch set by SAMPLE and cleared once the gate has opened. The overlap
-is two gate delays on the VREFP side and five on the VREFN side. During
-it the plate sits between VIN and its reference, and a short current
-flows from the reference into the input source. TOP floats at that
-moment, and a plate left floating while the other plates are driven
-follows TOP, so the whole floating group moves with the driven plates.
+a latch set by SAMPLE and cleared once the gate has opened. The VREFP
+device turns on two gate delays after SAMPLE falls and the VREFN device
+three. The VIN gate opens one to two gate delays after the VREFP device
+has turned on and four to five after the VREFN device, and Section 4.5
+gives the measured overlaps. During the overlap the plate sits between
+VIN and its reference, and a short current flows from the reference
+into the input source. TOP floats at that moment, and a plate left
+floating while the other plates are driven follows TOP, so the whole
+floating group moves with the driven plates.
 With break-before-make the first group of reference devices to turn on
 therefore pulled TOP by nearly the full plate swing. At VIN = VDD the
 VREFN units led and TOP fell to -0.45 V on the schematic (-0.19 V on the
@@ -458,7 +499,8 @@ slice       MVINN              nfet_01v8_lvt          1           0.5    1   VIN
 slice       MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
 slice       MREFP              pfet_01v8              4           0.15   2   VREFP switch
 slice       MREFN              nfet_01v8              1           0.15   1   VREFN switch
-slice       MNG_P1 to MNG_P3   pfet_01v8              1.68        0.15   1   pull-up of the NOR3 that drives NG
+slice       MDBL_N             nfet_01v8              0.42        3      1   pull-down of DBL, the slow fall of D
+slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pull-down of the NAND3 that makes NGB
 slice_term  MVINN, MSUBN       nfet_01v8_lvt          1           0.5    1   VIN and VSUB gates, NMOS
 slice_term  MVINP, MSUBP       pfet_01v8_lvt          2           0.75   1   VIN and VSUB gates, PMOS
 topswitch   MSW                nfet_01v8              4           0.15   2   TOP to VCM
@@ -480,7 +522,7 @@ which the layout generator reads. ``make sizes`` writes the sizes into
 the three schematics (``blocks/cdac6/schematic.py``), and every netlist
 build fails while a schematic differs from the table. The slice sizes
 depart from the starting point (VIN gates of 1 µm at L = 0.15 µm and
-0.35 µm, a VREFP switch at L = 0.15 µm and minimum logic) in three
+0.35 µm, a VREFP switch at L = 0.15 µm and minimum logic) in four
 places, for the reasons below. The runs on the starting sizes are not
 repeated by the committed decks, so only the figures of the sized cells
 are given (Sections 4.4 to 4.6).
@@ -497,9 +539,14 @@ are given (Sections 4.4 to 4.6).
   shorter device leaks more at ss and 125 °C. That current flows through
   the VREFN switch that is on, and the hold droop at ss did not change
   with the wider device (7.11 µV in run D2 against 7.14 µV in run D).
-- The NOR3 that drives NG has 1.68 µm pull-up devices. With minimum
-  devices the falling unit's NMOS and the rising unit's PMOS turned on
-  almost together at ss_cold and ff.
+- DBL is pulled down by an NMOS of 0.42 µm at L = 3 µm. Its fall sets how
+  long a rising unit stays on VREFN after the falling units' NMOS have
+  turned on (Section 4.5). That interval must cover the fall of TOP,
+  whose time constant in the step is 0.03 ns to 0.17 ns (Section 4.4),
+  also at ff, where every gate is fastest.
+- The NAND3 that makes NGB has 0.84 µm pull-down devices, so that a
+  falling unit's NMOS turns on as early as in the earlier slices, whose
+  NOR3 with 1.68 µm pull-ups drove NG directly.
 
 The top switch replaced an ``nfet_01v8_lvt`` of 16 fingers of 2 µm
 at L = 0.5 µm, whose gate two inverters swung from VSS to VDD. Design
@@ -553,11 +600,17 @@ reads them, so ``signoff run`` leaves them out and they run through
    * - switch_order
      - whole block
      - One sampling event, then SAR steps that move 32 units down and 16
-       up, and back. The switch instants of units 31 and 15 and of the
-       terminating slice are read at half the gate swing, and again where
-       each device crosses its threshold, measured from the lower (NMOS)
-       or higher (PMOS) of its own terminals. The gate G of the top
-       switch is timed at VDD/2.
+       up, and back. VIN is the parameter ``input`` times VDD, 0.5 unless
+       ``--at input=`` sets it. The switch instants of units 31 and 15 and
+       of the terminating slice are read at half the gate swing, and again
+       where each device crosses its threshold, measured from the lower
+       (NMOS) or higher (PMOS) of its own terminals. Every margin is
+       positive when the intended order holds. The gate G of the top
+       switch is timed at VDD/2. Over the 32-down, 16-up step the bench
+       prints the lowest plate of a rising unit (B15) and of a unit held on
+       VREFN (B0), and the largest gate-to-source, gate-to-drain and
+       drain-to-source voltage of MREFP and MVINP in units 31, 15 and 0,
+       both the peak and the largest held for 100 ps.
    * - switch_unit
      - array, TOP held at VCM
      - One slice and the terminating slice. Time constants of each switch
@@ -607,15 +660,17 @@ VREFP switch resistance (kΩ)                              2.28    2.85    2.84 
 VREFN switch resistance (kΩ)                              0.98    1.54    0.99     0.69    S4
 VREFP switch time constant into one unit (ns)             0.117   0.178   0.173    0.092   S3
 VREFN switch time constant into one unit (ns)             0.051   0.097   0.058    0.030   S3
-TOP time constant in the 32-down, 16-up step (ns)         0.113   0.158   0.160    0.074   S2
-TOP settled to VDD/32768 after either step (ns)           1.64    2.35    2.53     1.15    S2
+TOP time constant in the 32-down, 16-up step (ns)         0.030   0.166   0.071    0.042   S11
+TOP settled to VDD/32768 after either step (ns)           1.53    2.66    1.97     0.96    S11
 Array capacitance (pF)                                    3.39    3.93    3.93     2.91    S4
-Pedestal on TOP when the top switch opens (mV)            -1.17   -0.87   -0.83    -1.55   S2
+Pedestal on TOP when the top switch opens (mV)            -1.16   -0.87   -0.83    -1.56   S11
 ========================================================  ======  ======  =======  ======  ===
 
-The highest TOP lies 0.35 V (ff) to 0.53 V (ss) above the VDD of the
-corner, and the lowest lies down to 0.35 V below ground (ss). The gate of
-the closed switch lies 0.857 VDD (ff) to 0.864 VDD (ss_cold) above VCM.
+The three rows of run S11 come from the slices of Section 4.1, whose
+rising units turn on later (Section 4.5). The highest TOP lies 0.35 V
+(ff) to 0.53 V (ss) above the VDD of the corner, and the lowest lies
+down to 0.35 V below ground (ss). The gate of the closed switch lies
+0.857 VDD (ff) to 0.864 VDD (ss_cold) above VCM.
 
 The square law no longer describes the top switch. Its hand value is
 1/gm of a copy of the cell in saturation at the same gate and source
@@ -634,61 +689,120 @@ estimate at ss_cold, so the VIN gates are the larger term there.
 ----------------
 
 The margins of the switch order are listed below, each the smaller of the
-two units or the two steps where both occur. A positive margin means that
-the events happen in the intended order.
+two units or the two steps where both occur, with VIN = VDD/2. A positive
+margin means that the events happen in the intended order. At the start
+of sampling that order is break-before-make, and the margin is the gap
+between the reference device turning off and the VIN gate turning on. At
+the end of sampling it is make-before-break, and the margin is the
+overlap of the reference device and the VIN gate. The rows marked
+"slices of D3" come from the slices signed off in run D3, before the
+change of Section 4.1, which turned a rising unit's NMOS off one gate
+delay after D. Run S10 has VIN = 0, and in run S11 the timing at VIN = 0
+differs from that at VIN = VDD/2 by a few picoseconds.
 
-===================================================  ===  ===  =======  ===  ===
-Margin at half gate swing (ps)                       tt   ss   ss_cold  ff   Run
-===================================================  ===  ===  =======  ===  ===
-Sampling starts, reference off before VIN gate on    157  293  210      101  S2
-Sampling ends, VIN gate off before reference on      221  317  340      154  S2
-Terminating slice, VSUB gate off before VIN gate on  80   102  124      65   S2
-Terminating slice, VIN gate off before VSUB gate on  67   78   125      54   S2
-Falling unit, PMOS off before NMOS on                106  155  174      75   S2
-Rising unit, NMOS off before PMOS on                 220  356  319      153  S2
-Falling unit's NMOS on before rising unit's PMOS on  101  225  103      54   S2
-Delay from D to NMOS on, falling unit                249  313  364      206  S2
-Delay from D to PMOS on, rising unit                 351  539  467      261  S2
-===================================================  ===  ===  =======  ===  ===
+====================================================  =======  =======  =======  =======  ===
+Margin at half gate swing (ps)                        tt       ss       ss_cold  ff       Run
+====================================================  =======  =======  =======  =======  ===
+Sampling starts, VREFP device off before VIN gate on  165      306      221      106      S11
+Sampling starts, VREFN device off before VIN gate on  211      339      320      147      S11
+Terminating slice, VSUB gate off before VIN gate on   82       102      130      66       S11
+Sampling ends, VREFP device on before VIN gate off    195      294      321      136      S11
+Sampling ends, VREFN device on before VIN gate off    226      344      345      162      S11
+Terminating slice, VSUB gate on before VIN gate off   139      214      201      99       S11
+Falling unit, PMOS off before NMOS on                 109      166      161      75       S11
+Rising unit, NMOS off before PMOS on                  240      394      338      167      S11
+Falling unit's NMOS on before rising unit's PMOS on   556      950      743      337      S11
+Falling unit's NMOS on before rising unit's NMOS off  316      556      405      170      S11
+The same, slices of D3                                -138     -158     -250     -114     S10
+Delay from D to NMOS on, falling unit                 272      347      382      223      S11
+The same, slices of D3                                270      341      398      222      S9
+Delay from D to PMOS on, rising unit                  836      1309     1134     565      S11
+The same, slices of D3                                385      597      504      284      S9
+====================================================  =======  =======  =======  =======  ===
 
 The same orderings measured at the device thresholds are listed below.
 
-===================================================  ===  ===  =======  ===  ===
-Margin at device threshold (ps)                      tt   ss   ss_cold  ff   Run
-===================================================  ===  ===  =======  ===  ===
-Sampling starts, reference off before VIN gate on    79   122  191      48   S2
-Sampling ends, VIN gate off before reference on      232  335  410      163  S2
-Terminating slice, VSUB gate off before VIN gate on  61   81   147      44   S2
-Terminating slice, VIN gate off before VSUB gate on  41   47   138      29   S2
-Falling unit, PMOS off before NMOS on                83   124  192      51   S2
-Rising unit, NMOS off before PMOS on                 -73  305  342      -63  S2
-Falling unit's NMOS on before rising unit's PMOS on  92   191  119      49   S2
-===================================================  ===  ===  =======  ===  ===
+====================================================  =======  =======  =======  =======  ===
+Margin at device threshold (ps)                       tt       ss       ss_cold  ff       Run
+====================================================  =======  =======  =======  =======  ===
+Sampling starts, VREFP device off before VIN gate on  75       112      199      45       S11
+Sampling starts, VREFN device off before VIN gate on  248      392      427      170      S11
+Terminating slice, VSUB gate off before VIN gate on   66       85       154      47       S11
+Sampling ends, VREFP device on before VIN gate off    186      310      244      127      S11
+Sampling ends, VREFN device on before VIN gate off    239      356      345      175      S11
+Terminating slice, VSUB gate on before VIN gate off   140      214      162      105      S11
+Falling unit, PMOS off before NMOS on                 63       104      161      28       S11
+Rising unit, NMOS off before PMOS on                  193      302      349      129      S11
+Falling unit's NMOS on before rising unit's PMOS on   520      870      752      311      S11
+Falling unit's NMOS on before rising unit's NMOS off  327      568      403      182      S11
+====================================================  =======  =======  =======  =======  ===
 
-Every ordering holds at half swing at every corner. At the thresholds
-one case is negative, and it comes from the plates rather than from the
-gates. When 32 units fall and 16 rise with TOP at VCM, TOP first drops by
-about half of VDD, and the plates of the rising units, which float
-between their NMOS turning off and their PMOS turning on, follow it to
-between -0.68 V and -0.86 V. Their NMOS then conducts again with the
-plate as source until the PMOS lifts the plate, so at tt and ff both
-devices of a rising unit conduct together for up to 73 ps. TOP itself
-dips to -0.20 V at worst (ss), because the floating plates do not load
-it. The charge on TOP is kept, since after the two steps return to
-mid-code TOP is within 3.1 µV of its value before them. The plates
-driven below ground forward-bias their n+ junctions for a short time,
-which the guard rings of the switch region must collect.
+Every ordering holds at half swing and at the thresholds at every corner.
+A rising unit now stays on VREFN for 170 ps (ff) to 556 ps (ss) after
+the falling units' NMOS have turned on, where the slices of D3 turned it
+off 114 ps to 250 ps before them. The delay from D to a falling unit's
+NMOS is within 16 ps of its earlier value at every corner. The rising
+units turn their PMOS on 281 ps (ff) to 712 ps (ss) later than before,
+which lengthens the settling of the step on TOP (Section 4.4). The
+settling and tracking rows of Section 7 were not rerun on these slices.
+
+The plate and device voltages over the 32-down, 16-up step are listed
+below. VIN = 0 is the condition of design review row W2, where the
+floating plates of the D3 slices followed TOP below ground. The terminal
+differences are the largest gate-to-source, gate-to-drain or
+drain-to-source voltage of MREFP and MVINP in the falling, rising and
+held units (units 31, 15 and 0). The held figure is the largest that
+lasts 100 ps, as in the rows stress_range and stress_settling, read on
+the 10 ps grid of the transient.
+
+=====================================================  =======  =======  =======  =======  ===
+Over the 32-down, 16-up step (V)                       tt       ss       ss_cold  ff       Run
+=====================================================  =======  =======  =======  =======  ===
+Lowest rising plate, VIN = 0                           -0.32    -0.30    -0.25    -0.33    S11
+Lowest rising plate, VIN = 0, slices of D3             -0.77    -0.67    -0.71    -0.73    S10
+Lowest rising plate, VIN = VDD/2                       -0.32    -0.30    -0.24    -0.33    S11
+Lowest rising plate, VIN = VDD/2, slices of D3         -0.77    -0.67    -0.71    -0.73    S9
+Lowest plate held on VREFN, VIN = 0                    -0.32    -0.30    -0.25    -0.33    S11
+Lowest plate held on VREFN, VIN = 0, slices of D3      -0.37    -0.36    -0.29    -0.35    S10
+MREFP, largest difference, VIN = 0                     2.12     1.92     1.87     2.33     S11
+MREFP, largest held for 100 ps, VIN = 0                2.04     1.90     1.85     2.17     S11
+MVINP, largest difference, VIN = 0                     2.12     1.92     1.87     2.31     S11
+MVINP, largest held for 100 ps, VIN = 0                2.04     1.90     1.84     2.14     S11
+MREFP, largest held for 100 ps, VIN = VDD/2            2.04     1.90     1.85     2.16     S11
+MVINP, largest held for 100 ps, VIN = VDD/2            2.04     1.90     1.84     2.14     S11
+MREFP, largest difference, VIN = 0, slices of D3       2.57     2.29     2.33     2.71     S10
+MREFP, largest held for 100 ps, VIN = 0, slices of D3  2.39     2.26     2.24     2.37     S10
+MVINP, largest difference, VIN = 0, slices of D3       2.54     2.27     2.32     2.68     S10
+MVINP, largest held for 100 ps, VIN = 0, slices of D3  2.36     2.24     2.23     2.34     S10
+Lowest TOP, VIN = VDD/2                                -0.03    -0.03    -0.03    -0.06    S11
+Lowest TOP, VIN = VDD/2, slices of D3                  -0.06    -0.12    -0.07    -0.02    S9
+=====================================================  =======  =======  =======  =======  ===
+
+The rising plates no longer float while TOP falls. They now dip exactly
+as far as the plates held on VREFN throughout, -0.25 V to -0.33 V
+against -0.67 V to -0.77 V before, and that dip is not a floating
+interval. While the 32 falling units discharge through their NMOS, the
+charge they take from TOP is supplied by the units that stay on VREFN,
+and those plates sit below ground by that current times the resistance
+of their own NMOS. MREFP and MVINP then hold more than 1.98 V for 100 ps
+at tt (2.04 V) and ff (2.17 V), against 1.90 V at ss and 1.85 V at
+ss_cold, so the rows stress_range and stress_settling will still be
+missed at tt and ff by a bench that runs this step. A slower turn-on of
+the falling units' NMOS would lower that dip at the cost of the speed
+that this change keeps, and it was not tried. The charge on TOP is kept,
+since after the two steps return to mid-code TOP is within 4.6 µV of its
+value before them.
 
 The gate of the top switch is timed in the same runs, as listed below.
 SAMPLE_TOP leads SAMPLE by 5 ns in this bench.
 
-======================================================  ===  ===  =======  ===  ===
-Top-switch gate (ps)                                    tt   ss   ss_cold  ff   Run
-======================================================  ===  ===  =======  ===  ===
-SAMPLE_TOP rising to G at VDD/2                         137  163  175      118  S2
-SAMPLE_TOP falling to G at VDD/2                        174  225  216      145  S2
-G falling from 0.9 VDD to 0.1 VDD                       62   103  66       42   S2
-======================================================  ===  ===  =======  ===  ===
+=================================  =======  =======  =======  =======  ===
+Top-switch gate (ps)               tt       ss       ss_cold  ff       Run
+=================================  =======  =======  =======  =======  ===
+SAMPLE_TOP rising to G at VDD/2    137      163      175      118      S11
+SAMPLE_TOP falling to G at VDD/2   174      225      216      145      S11
+G falling from 0.9 VDD to 0.1 VDD  62       104      66       42       S11
+=================================  =======  =======  =======  =======  ===
 
 
 4.6 Hold leakage
@@ -776,6 +890,10 @@ same run MSW sees 2.42 V from gate to drain at ff between 20.2 ns and
 A slower edge of SAMPLE_TOP than the 0.1 ns of the benches was not
 tried.
 
+The VREFP switch and the VIN PMOS of the slices are read over a
+conversion step in runs S10 and S11, and their figures are given in
+Section 4.5.
+
 
 4.8 Layout
 ----------
@@ -797,6 +915,11 @@ of the P row that nearly shares an x with a pin of the N row gets the
 higher track, so no two met2 stubs meet. The ports are met3 tracks that
 reach the left edge of the cell. Their sign-off results are in
 Section 5.
+
+The slice of Section 4.1 has one gate more than the slice of run D3 and
+a wider DBL pull-down, and its cell grows from 686.4 µm² to 771.1 µm²
+(run S12). The block grows from 86 114 µm² to 94 134 µm², and drc, lvs
+and pex pass for all five cells in run S12.
 
 
 5. Block layout
@@ -1605,6 +1728,10 @@ S5   ``switch_leak``, 4 corners                         1 min 17 s        2 min 
 S6   ``switch_unit``, ff at 125 °C                      1.5 s             1.8 s
 S7   ``switch_leak``, ff at 125 °C                      31.9 s            32.1 s
 S8   terminal differences, 8 corner runs and 3 at ff    11 min 55 s       18 min 38 s
+S9   ``switch_order``, 4 corners                        5 min 37 s        10 min 31 s
+S10  ``switch_order``, 4 corners at VIN = 0             6 min 9 s         11 min 57 s
+S11  ``switch_order``, 4 corners at two inputs          15 min 35 s       28 min 57 s
+S12  ``signoff run --only drc,lvs,pex``                 41.9 s            1 min 7 s
 D3   ``.ci/run`` with the noise bench                   40 min 39 s       207 min
 N1   ``noise``, 4 corners, ff stopped at 60 min         35 to 60 min      about 3 h 10 min
 N3   ``noise`` without noise, tt                        42 min            42 min
