@@ -172,6 +172,17 @@ other testbench deck, and the runs of that commit used what it had built.
      - e0f13da
      - 2026-12-24
      - 1.6c
+   * - S13
+     - ``signoff sim signoff/cdac6.toml switch_order --corner ss_cold,ff
+       --at input=0 -j 2 --out DIR``, extracted cells
+     - e0f13da
+     - 2026-12-24
+     - 1.6c
+   * - S14
+     - the command of run S13 on the slices of D3
+     - b2d35ba
+     - 2026-12-24
+     - 1.6c
    * - E1
      - ``signoff sim signoff/cdac6.toml settling --corner tt,ss,ss_cold,ff
        -j 2 --out build/signoff/cdac6.sim.settling``
@@ -792,6 +803,37 @@ the falling units' NMOS would lower that dip at the cost of the speed
 that this change keeps, and it was not tried. The charge on TOP is kept,
 since after the two steps return to mid-code TOP is within 4.6 µV of its
 value before them.
+
+The same bench was run once on the extracted cells at the two corners
+where the margins are smallest (runs S13 and S14), with VIN = 0, and its
+half-swing figures are listed below. The device thresholds cannot be read
+there, because the extracted devices carry other names, so ngspice
+reports errors for those reads and the threshold margins are missing.
+The figures are read from the run logs.
+
+=========================================================  ===========  ===========  ===========  ===========
+Extracted cells, VIN = 0                                   S14 ss_cold  S14 ff       S13 ss_cold  S13 ff
+=========================================================  ===========  ===========  ===========  ===========
+Falling unit's NMOS on before rising unit's NMOS off (ps)  -782         -329         982          421
+Delay from D to NMOS on, falling unit (ps)                 1025         482          942          468
+Delay from D to PMOS on, rising unit (ps)                  1472         691          3347         1506
+Sampling ends, VREFP device on before VIN gate off (ps)    834          310          818          300
+Sampling ends, VREFN device on before VIN gate off (ps)    1161         470          1166         491
+TOP settled to VDD/32768 after either step (ns)            2.98         1.42         4.78         2.27
+Lowest rising plate (V)                                    -0.69        -0.62        -0.11        -0.13
+Lowest plate held on VREFN (V)                             -0.14        -0.15        -0.12        -0.14
+MREFP, largest held for 100 ps (V)                         2.28         2.51         1.79         2.11
+MVINP, largest held for 100 ps (V)                         2.28         2.50         1.73         2.10
+=========================================================  ===========  ===========  ===========  ===========
+
+On the extracted cells the rising unit stays on VREFN for 421 ps (ff)
+to 982 ps (ss_cold) after the falling units' NMOS have turned on, and the
+falling units reach their NMOS sooner than in the slices of D3. The
+rising plates dip no further than the held ones, and the wiring and
+junction capacitance of the extracted plates keeps that dip to less than
+half of the schematic's. MREFP and MVINP still hold 2.10 V to 2.11 V at
+ff for 100 ps. The rising units' PMOS turns on 1.9 ns later than in the
+slices of D3 at ss_cold, and TOP settles 1.8 ns later.
 
 The gate of the top switch is timed in the same runs, as listed below.
 SAMPLE_TOP leads SAMPLE by 5 ns in this bench.
@@ -1732,6 +1774,8 @@ S9   ``switch_order``, 4 corners                        5 min 37 s        10 min
 S10  ``switch_order``, 4 corners at VIN = 0             6 min 9 s         11 min 57 s
 S11  ``switch_order``, 4 corners at two inputs          15 min 35 s       28 min 57 s
 S12  ``signoff run --only drc,lvs,pex``                 41.9 s            1 min 7 s
+S13  ``switch_order``, extracted cells, 2 corners       4 min 29 s        8 min 46 s
+S14  ``switch_order``, extracted cells, 2 corners       4 min 30 s        8 min 16 s
 D3   ``.ci/run`` with the noise bench                   40 min 39 s       207 min
 N1   ``noise``, 4 corners, ff stopped at 60 min         35 to 60 min      about 3 h 10 min
 N3   ``noise`` without noise, tt                        42 min            42 min
