@@ -231,6 +231,12 @@ other testbench deck, and the runs of that commit used what it had built.
      - 64f0759
      - 2026-12-23
      - 1.6c
+   * - R4
+     - ``signoff sim signoff/cdac6.toml range --corner ss,ss_cold,tt,ff -j
+       2 --out DIR``, delay 11.5 ns, slices of Section 4.1
+     - e0f13da
+     - 2026-12-24
+     - 1.6c
    * - L1
      - ``signoff sim signoff/cdac6.toml linearity -j 2 --out
        build/signoff/cdac6.sim.linearity``
@@ -1518,7 +1524,9 @@ Excess at the release (mV)                0.12    1.42    1.43     0
 
 The whole excess comes from the release of the second event, where the
 plates rise from 0 to VREFP and the gate feedthrough of the VIN gates
-lifts TOP by about a millivolt past VDD. On the schematic with the
+lifts TOP by about a millivolt past VDD. With the slices of Section 4.1
+(run R4) the excess is 0.46 mV at ss and 0 at the other three corners,
+again from the release, and the lowest TOP is 10.8 mV (ss_cold). On the schematic with the
 earlier 5.5 ns delay (run R1) the excess was 34 mV to 52 mV, worst at ff,
 again from the release.
 
@@ -1776,6 +1784,7 @@ S11  ``switch_order``, 4 corners at two inputs          15 min 35 s       28 min
 S12  ``signoff run --only drc,lvs,pex``                 41.9 s            1 min 7 s
 S13  ``switch_order``, extracted cells, 2 corners       4 min 29 s        8 min 46 s
 S14  ``switch_order``, extracted cells, 2 corners       4 min 30 s        8 min 16 s
+R4   ``range``, 4 corners                               14 min 18 s       27 min 27 s
 D3   ``.ci/run`` with the noise bench                   40 min 39 s       207 min
 N1   ``noise``, 4 corners, ff stopped at 60 min         35 to 60 min      about 3 h 10 min
 N3   ``noise`` without noise, tt                        42 min            42 min
