@@ -80,9 +80,9 @@ def test_gate_to_source_of_negative_sense(tmp_path):
     assert "worst device XFIRST, gate nb to" in text
 
 
-def test_time_of_least_value_inside_window(tmp_path):
+def test_window_starts_on_the_pulse(tmp_path):
     found, _ = figures(run(tmp_path, pulse(2.0, 400, at_ns=6.0), 0, 0))
-    assert 6.0 <= found["stress_t_ns"] <= 6.41
+    assert 6.0 <= found["stress_t_ns"] <= 6.302
 
 
 def test_startup_interval_left_out(tmp_path):
@@ -141,7 +141,7 @@ def test_held_triangle():
     # A triangle from 0 to 2 V and back over 400 ps holds 1.5 V for 100 ps.
     time = np.array([0.0, 200e-12, 400e-12])
     values = np.array([0.0, 2.0, 0.0])
-    level, start, _ = stress.held(time, values)
+    level, start = stress.held(time, values)
     assert level == pytest.approx(1.5, abs=1e-4)
     assert start == pytest.approx(150e-12, abs=1e-15)
 

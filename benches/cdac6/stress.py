@@ -35,7 +35,6 @@ class Pair:
 class Worst:
     volts: float
     start: float
-    at: float
     pair: Pair
 
 
@@ -193,7 +192,7 @@ def longest_run(time, values, level):
 
 def held(time, values, hold=HOLD_S, floor=0.0):
     """Largest V that VALUES hold for HOLD or longer, with the start of that
-    window and the instant of its least value; None below FLOOR."""
+    window, where VALUES cross V; None below FLOOR."""
     peak = float(values.max())
     if peak < floor or time[-1] - time[0] < hold:
         return None
@@ -206,11 +205,8 @@ def held(time, values, hold=HOLD_S, floor=0.0):
             low = middle
         else:
             high = middle
-    _, start, end = longest_run(time, values, low)
-    window = (time >= start) & (time <= start + hold)
-    inside = np.flatnonzero(window)
-    at = float(time[inside[np.argmin(values[inside])]]) if inside.size else start
-    return low, start, at
+    _, start, _ = longest_run(time, values, low)
+    return low, start
 
 
 def worst(time, columns, candidates, hold=HOLD_S):
@@ -229,7 +225,7 @@ def worst(time, columns, candidates, hold=HOLD_S):
         for values in (difference, -difference):
             found = held(time, values, hold, best.volts if best else 0.0)
             if found and (best is None or found[0] > best.volts):
-                best = Worst(found[0], found[1], found[2], pair)
+                best = Worst(found[0], found[1], pair)
     return best
 
 
@@ -308,9 +304,9 @@ def main(argv=None):
         return 1
     pair = found.pair
     print(f"stress_v = {found.volts:.5f}")
-    print(f"stress_t_ns = {found.at * 1e9:.4f}")
+    print(f"stress_t_ns = {found.start * 1e9:.6f}")
     print(f"stress worst device {pair.device}, {pair.first} {pair.nodes[0]} to {pair.second} {pair.nodes[1]}, "
-          f"window from {found.start * 1e9:.4f} ns, least at {found.at * 1e9:.4f} ns")
+          f"held for {HOLD_S * 1e12:.0f} ps from {found.start * 1e9:.6f} ns")
     if not args.keep:
         raw.unlink()
     return 0
