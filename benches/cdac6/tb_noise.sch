@@ -33,14 +33,11 @@ C {devices/vsource.sym} -720 -400 0 0 {name=VSUB value="0"}
 C {devices/lab_pin.sym} -720 -430 0 0 {name=lp3 lab=VSUB}
 C {devices/gnd.sym} -720 -370 0 0 {name=lg3}
 C {devices/vsource.sym} -560 -400 0 0 {name=VCMS value="\{vdd/2\}"}
-C {devices/lab_pin.sym} -560 -430 0 0 {name=lp4 lab=VCMS}
-C {devices/gnd.sym} -560 -370 0 0 {name=lg4}
+C {devices/lab_pin.sym} -560 -430 0 0 {name=lp4 lab=VCM}
+C {devices/lab_pin.sym} -560 -370 0 0 {name=lp6 lab=VCMS}
 C {devices/vsource.sym} -400 -400 0 0 {name=VIN value="dc \{vdd/2\} ac 0"}
 C {devices/lab_pin.sym} -400 -430 0 0 {name=lp5 lab=VIN}
 C {devices/gnd.sym} -400 -370 0 0 {name=lg5}
-C {devices/vsource.sym} -240 -400 0 0 {name=VNTOP value="dc 0 pwl(0 0 1 0)"}
-C {devices/lab_pin.sym} -240 -430 0 0 {name=lp6 lab=VCM}
-C {devices/lab_pin.sym} -240 -370 0 0 {name=lp7 lab=VCMS}
 C {devices/vsource.sym} -1200 -200 0 0 {name=VSAMPLE_TOP value="dc 0 pwl(0 0 1 0)"}
 C {devices/lab_pin.sym} -1200 -230 0 0 {name=lp8 lab=SAMPLE_TOP}
 C {devices/gnd.sym} -1200 -170 0 0 {name=lg6}
@@ -56,74 +53,155 @@ C {devices/gnd.sym} -720 -170 0 0 {name=lg9}
 C {devices/vsource.sym} -560 -200 0 0 {name=VDL[14:0] value="0"}
 C {devices/lab_pin.sym} -560 -230 0 0 {name=lp12 lab=DL[14:0]}
 C {devices/gnd.sym} -560 -170 0 0 {name=lg10}
-C {devices/code_shown.sym} 300 -1100 0 0 {name=sources only_toplevel=false value="* Noise of the VIN gates. The extracted block leaves no place for a source
+C {devices/code_shown.sym} 300 -1100 0 0 {name=sources only_toplevel=false value="* Test currents across the VIN gates for the sizing analyses
+IN0 VIN xdut.b[0] dc 0 ac 0
+IN1 VIN xdut.b[1] dc 0 ac 0
+IN2 VIN xdut.b[2] dc 0 ac 0
+IN3 VIN xdut.b[3] dc 0 ac 0
+IN4 VIN xdut.b[4] dc 0 ac 0
+IN5 VIN xdut.b[5] dc 0 ac 0
+IN6 VIN xdut.b[6] dc 0 ac 0
+IN7 VIN xdut.b[7] dc 0 ac 0
+IN8 VIN xdut.b[8] dc 0 ac 0
+IN9 VIN xdut.b[9] dc 0 ac 0
+IN10 VIN xdut.b[10] dc 0 ac 0
+IN11 VIN xdut.b[11] dc 0 ac 0
+IN12 VIN xdut.b[12] dc 0 ac 0
+IN13 VIN xdut.b[13] dc 0 ac 0
+IN14 VIN xdut.b[14] dc 0 ac 0
+IN15 VIN xdut.b[15] dc 0 ac 0
+IN16 VIN xdut.b[16] dc 0 ac 0
+IN17 VIN xdut.b[17] dc 0 ac 0
+IN18 VIN xdut.b[18] dc 0 ac 0
+IN19 VIN xdut.b[19] dc 0 ac 0
+IN20 VIN xdut.b[20] dc 0 ac 0
+IN21 VIN xdut.b[21] dc 0 ac 0
+IN22 VIN xdut.b[22] dc 0 ac 0
+IN23 VIN xdut.b[23] dc 0 ac 0
+IN24 VIN xdut.b[24] dc 0 ac 0
+IN25 VIN xdut.b[25] dc 0 ac 0
+IN26 VIN xdut.b[26] dc 0 ac 0
+IN27 VIN xdut.b[27] dc 0 ac 0
+IN28 VIN xdut.b[28] dc 0 ac 0
+IN29 VIN xdut.b[29] dc 0 ac 0
+IN30 VIN xdut.b[30] dc 0 ac 0
+IN31 VIN xdut.b[31] dc 0 ac 0
+IN32 VIN xdut.b[32] dc 0 ac 0
+IN33 VIN xdut.b[33] dc 0 ac 0
+IN34 VIN xdut.b[34] dc 0 ac 0
+IN35 VIN xdut.b[35] dc 0 ac 0
+IN36 VIN xdut.b[36] dc 0 ac 0
+IN37 VIN xdut.b[37] dc 0 ac 0
+IN38 VIN xdut.b[38] dc 0 ac 0
+IN39 VIN xdut.b[39] dc 0 ac 0
+IN40 VIN xdut.b[40] dc 0 ac 0
+IN41 VIN xdut.b[41] dc 0 ac 0
+IN42 VIN xdut.b[42] dc 0 ac 0
+IN43 VIN xdut.b[43] dc 0 ac 0
+IN44 VIN xdut.b[44] dc 0 ac 0
+IN45 VIN xdut.b[45] dc 0 ac 0
+IN46 VIN xdut.b[46] dc 0 ac 0
+IN47 VIN xdut.b[47] dc 0 ac 0
+IN48 VIN xdut.b[48] dc 0 ac 0
+IN49 VIN xdut.b[49] dc 0 ac 0
+IN50 VIN xdut.b[50] dc 0 ac 0
+IN51 VIN xdut.b[51] dc 0 ac 0
+IN52 VIN xdut.b[52] dc 0 ac 0
+IN53 VIN xdut.b[53] dc 0 ac 0
+IN54 VIN xdut.b[54] dc 0 ac 0
+IN55 VIN xdut.b[55] dc 0 ac 0
+IN56 VIN xdut.b[56] dc 0 ac 0
+IN57 VIN xdut.b[57] dc 0 ac 0
+IN58 VIN xdut.b[58] dc 0 ac 0
+IN59 VIN xdut.b[59] dc 0 ac 0
+IN60 VIN xdut.b[60] dc 0 ac 0
+IN61 VIN xdut.b[61] dc 0 ac 0
+IN62 VIN xdut.b[62] dc 0 ac 0
+IN63 VIN xdut.b[63] dc 0 ac 0
+* Noise of the VIN gates. The extracted block leaves no place for a source
 * in series with a gate, so each is its Norton form, a current across the
-* gate from VIN to its plate. The gates stay closed while the sources run.
-* The top switch gets its source in series, VNTOP in its VCM line.
-IN0 VIN xdut.b[0] dc 0 ac 0 pwl(0 0 1 0)
-IN1 VIN xdut.b[1] dc 0 ac 0 pwl(0 0 1 0)
-IN2 VIN xdut.b[2] dc 0 ac 0 pwl(0 0 1 0)
-IN3 VIN xdut.b[3] dc 0 ac 0 pwl(0 0 1 0)
-IN4 VIN xdut.b[4] dc 0 ac 0 pwl(0 0 1 0)
-IN5 VIN xdut.b[5] dc 0 ac 0 pwl(0 0 1 0)
-IN6 VIN xdut.b[6] dc 0 ac 0 pwl(0 0 1 0)
-IN7 VIN xdut.b[7] dc 0 ac 0 pwl(0 0 1 0)
-IN8 VIN xdut.b[8] dc 0 ac 0 pwl(0 0 1 0)
-IN9 VIN xdut.b[9] dc 0 ac 0 pwl(0 0 1 0)
-IN10 VIN xdut.b[10] dc 0 ac 0 pwl(0 0 1 0)
-IN11 VIN xdut.b[11] dc 0 ac 0 pwl(0 0 1 0)
-IN12 VIN xdut.b[12] dc 0 ac 0 pwl(0 0 1 0)
-IN13 VIN xdut.b[13] dc 0 ac 0 pwl(0 0 1 0)
-IN14 VIN xdut.b[14] dc 0 ac 0 pwl(0 0 1 0)
-IN15 VIN xdut.b[15] dc 0 ac 0 pwl(0 0 1 0)
-IN16 VIN xdut.b[16] dc 0 ac 0 pwl(0 0 1 0)
-IN17 VIN xdut.b[17] dc 0 ac 0 pwl(0 0 1 0)
-IN18 VIN xdut.b[18] dc 0 ac 0 pwl(0 0 1 0)
-IN19 VIN xdut.b[19] dc 0 ac 0 pwl(0 0 1 0)
-IN20 VIN xdut.b[20] dc 0 ac 0 pwl(0 0 1 0)
-IN21 VIN xdut.b[21] dc 0 ac 0 pwl(0 0 1 0)
-IN22 VIN xdut.b[22] dc 0 ac 0 pwl(0 0 1 0)
-IN23 VIN xdut.b[23] dc 0 ac 0 pwl(0 0 1 0)
-IN24 VIN xdut.b[24] dc 0 ac 0 pwl(0 0 1 0)
-IN25 VIN xdut.b[25] dc 0 ac 0 pwl(0 0 1 0)
-IN26 VIN xdut.b[26] dc 0 ac 0 pwl(0 0 1 0)
-IN27 VIN xdut.b[27] dc 0 ac 0 pwl(0 0 1 0)
-IN28 VIN xdut.b[28] dc 0 ac 0 pwl(0 0 1 0)
-IN29 VIN xdut.b[29] dc 0 ac 0 pwl(0 0 1 0)
-IN30 VIN xdut.b[30] dc 0 ac 0 pwl(0 0 1 0)
-IN31 VIN xdut.b[31] dc 0 ac 0 pwl(0 0 1 0)
-IN32 VIN xdut.b[32] dc 0 ac 0 pwl(0 0 1 0)
-IN33 VIN xdut.b[33] dc 0 ac 0 pwl(0 0 1 0)
-IN34 VIN xdut.b[34] dc 0 ac 0 pwl(0 0 1 0)
-IN35 VIN xdut.b[35] dc 0 ac 0 pwl(0 0 1 0)
-IN36 VIN xdut.b[36] dc 0 ac 0 pwl(0 0 1 0)
-IN37 VIN xdut.b[37] dc 0 ac 0 pwl(0 0 1 0)
-IN38 VIN xdut.b[38] dc 0 ac 0 pwl(0 0 1 0)
-IN39 VIN xdut.b[39] dc 0 ac 0 pwl(0 0 1 0)
-IN40 VIN xdut.b[40] dc 0 ac 0 pwl(0 0 1 0)
-IN41 VIN xdut.b[41] dc 0 ac 0 pwl(0 0 1 0)
-IN42 VIN xdut.b[42] dc 0 ac 0 pwl(0 0 1 0)
-IN43 VIN xdut.b[43] dc 0 ac 0 pwl(0 0 1 0)
-IN44 VIN xdut.b[44] dc 0 ac 0 pwl(0 0 1 0)
-IN45 VIN xdut.b[45] dc 0 ac 0 pwl(0 0 1 0)
-IN46 VIN xdut.b[46] dc 0 ac 0 pwl(0 0 1 0)
-IN47 VIN xdut.b[47] dc 0 ac 0 pwl(0 0 1 0)
-IN48 VIN xdut.b[48] dc 0 ac 0 pwl(0 0 1 0)
-IN49 VIN xdut.b[49] dc 0 ac 0 pwl(0 0 1 0)
-IN50 VIN xdut.b[50] dc 0 ac 0 pwl(0 0 1 0)
-IN51 VIN xdut.b[51] dc 0 ac 0 pwl(0 0 1 0)
-IN52 VIN xdut.b[52] dc 0 ac 0 pwl(0 0 1 0)
-IN53 VIN xdut.b[53] dc 0 ac 0 pwl(0 0 1 0)
-IN54 VIN xdut.b[54] dc 0 ac 0 pwl(0 0 1 0)
-IN55 VIN xdut.b[55] dc 0 ac 0 pwl(0 0 1 0)
-IN56 VIN xdut.b[56] dc 0 ac 0 pwl(0 0 1 0)
-IN57 VIN xdut.b[57] dc 0 ac 0 pwl(0 0 1 0)
-IN58 VIN xdut.b[58] dc 0 ac 0 pwl(0 0 1 0)
-IN59 VIN xdut.b[59] dc 0 ac 0 pwl(0 0 1 0)
-IN60 VIN xdut.b[60] dc 0 ac 0 pwl(0 0 1 0)
-IN61 VIN xdut.b[61] dc 0 ac 0 pwl(0 0 1 0)
-IN62 VIN xdut.b[62] dc 0 ac 0 pwl(0 0 1 0)
-IN63 VIN xdut.b[63] dc 0 ac 0 pwl(0 0 1 0)
+* gate from VIN to its plate. The top switch gets its source in series,
+* ENTOP under VCMS in its VCM line.
+GN0 VIN xdut.b[0] NZ0 0 1
+GN1 VIN xdut.b[1] NZ1 0 1
+GN2 VIN xdut.b[2] NZ2 0 1
+GN3 VIN xdut.b[3] NZ3 0 1
+GN4 VIN xdut.b[4] NZ4 0 1
+GN5 VIN xdut.b[5] NZ5 0 1
+GN6 VIN xdut.b[6] NZ6 0 1
+GN7 VIN xdut.b[7] NZ7 0 1
+GN8 VIN xdut.b[8] NZ8 0 1
+GN9 VIN xdut.b[9] NZ9 0 1
+GN10 VIN xdut.b[10] NZ10 0 1
+GN11 VIN xdut.b[11] NZ11 0 1
+GN12 VIN xdut.b[12] NZ12 0 1
+GN13 VIN xdut.b[13] NZ13 0 1
+GN14 VIN xdut.b[14] NZ14 0 1
+GN15 VIN xdut.b[15] NZ15 0 1
+GN16 VIN xdut.b[16] NZ16 0 1
+GN17 VIN xdut.b[17] NZ17 0 1
+GN18 VIN xdut.b[18] NZ18 0 1
+GN19 VIN xdut.b[19] NZ19 0 1
+GN20 VIN xdut.b[20] NZ20 0 1
+GN21 VIN xdut.b[21] NZ21 0 1
+GN22 VIN xdut.b[22] NZ22 0 1
+GN23 VIN xdut.b[23] NZ23 0 1
+GN24 VIN xdut.b[24] NZ24 0 1
+GN25 VIN xdut.b[25] NZ25 0 1
+GN26 VIN xdut.b[26] NZ26 0 1
+GN27 VIN xdut.b[27] NZ27 0 1
+GN28 VIN xdut.b[28] NZ28 0 1
+GN29 VIN xdut.b[29] NZ29 0 1
+GN30 VIN xdut.b[30] NZ30 0 1
+GN31 VIN xdut.b[31] NZ31 0 1
+GN32 VIN xdut.b[32] NZ32 0 1
+GN33 VIN xdut.b[33] NZ33 0 1
+GN34 VIN xdut.b[34] NZ34 0 1
+GN35 VIN xdut.b[35] NZ35 0 1
+GN36 VIN xdut.b[36] NZ36 0 1
+GN37 VIN xdut.b[37] NZ37 0 1
+GN38 VIN xdut.b[38] NZ38 0 1
+GN39 VIN xdut.b[39] NZ39 0 1
+GN40 VIN xdut.b[40] NZ40 0 1
+GN41 VIN xdut.b[41] NZ41 0 1
+GN42 VIN xdut.b[42] NZ42 0 1
+GN43 VIN xdut.b[43] NZ43 0 1
+GN44 VIN xdut.b[44] NZ44 0 1
+GN45 VIN xdut.b[45] NZ45 0 1
+GN46 VIN xdut.b[46] NZ46 0 1
+GN47 VIN xdut.b[47] NZ47 0 1
+GN48 VIN xdut.b[48] NZ48 0 1
+GN49 VIN xdut.b[49] NZ49 0 1
+GN50 VIN xdut.b[50] NZ50 0 1
+GN51 VIN xdut.b[51] NZ51 0 1
+GN52 VIN xdut.b[52] NZ52 0 1
+GN53 VIN xdut.b[53] NZ53 0 1
+GN54 VIN xdut.b[54] NZ54 0 1
+GN55 VIN xdut.b[55] NZ55 0 1
+GN56 VIN xdut.b[56] NZ56 0 1
+GN57 VIN xdut.b[57] NZ57 0 1
+GN58 VIN xdut.b[58] NZ58 0 1
+GN59 VIN xdut.b[59] NZ59 0 1
+GN60 VIN xdut.b[60] NZ60 0 1
+GN61 VIN xdut.b[61] NZ61 0 1
+GN62 VIN xdut.b[62] NZ62 0 1
+GN63 VIN xdut.b[63] NZ63 0 1
+* Noise samples read from files that the control block writes. filesource
+* sets no breakpoints, where a PWL source cuts the step after every corner.
+* Its lines are read into 512 characters, so each file holds 22 columns.
+ENTOP VCMS 0 NZTOP 0 1
+ANOISEA [NZTOP NZ0 NZ1 NZ2 NZ3 NZ4 NZ5 NZ6 NZ7 NZ8 NZ9 NZ10 NZ11 NZ12 NZ13 NZ14 NZ15 NZ16 NZ17 NZ18 NZ19 NZ20] noise_a
+ANOISEB [NZ21 NZ22 NZ23 NZ24 NZ25 NZ26 NZ27 NZ28 NZ29 NZ30 NZ31 NZ32 NZ33 NZ34 NZ35 NZ36 NZ37 NZ38 NZ39 NZ40 NZ41 NZ42] noise_b
+ANOISEC [NZ43 NZ44 NZ45 NZ46 NZ47 NZ48 NZ49 NZ50 NZ51 NZ52 NZ53 NZ54 NZ55 NZ56 NZ57 NZ58 NZ59 NZ60 NZ61 NZ62 NZ63] noise_c
+.model noise_a filesource (file=\\"noise_a.txt\\" amplstep=false
++ amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
++ amplscale=[1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1])
+.model noise_b filesource (file=\\"noise_b.txt\\" amplstep=false
++ amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
++ amplscale=[1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1])
+.model noise_c filesource (file=\\"noise_c.txt\\" amplstep=false
++ amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
++ amplscale=[1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1])
 * Test current into TOP, the forced gate of the top switch and the
 * temperature, for the sizing analyses
 ITOP 0 TOP dc 0 ac 0
@@ -139,8 +217,23 @@ C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false valu
 .csparam scale_c=\{noise_scale\}
 .control
 set num_threads=1
+* The A devices would lower trtol to 1 for the whole circuit, and xtrtol
+* keeps the default of 7.
+set xtrtol=7
 setplot new
 set sizing = $curplot
+
+* Noise files of zeros, so that filesource finds them, with all their
+* columns, at the first analysis
+let idle = vector(2)
+let quiet = idle * 0
+setscale idle
+set wr_singlescale
+wrdata noise_a.txt quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
+wrdata noise_b.txt quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
+wrdata noise_c.txt quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
+unset wr_singlescale
+unlet quiet
 let supply = vdd_c
 let common = supply / 2
 let units = 64
@@ -275,32 +368,42 @@ let r = corners - 8 * k
 let origin = start + k * period
 let times = origin + (r eq 2) * edge + (r eq 4) * track + (r eq 6) * (track + edge)
 let levels = supply * ((r eq 3) + (r eq 5))
-let wave = (r - 2 * floor(r / 2) eq 0) * times + (r - 2 * floor(r / 2) eq 1) * levels
-alter @vsample_top[pwl] = wave
-alter @vsample[pwl] = [ 0 $&supply 1 $&supply ]
-alter vsample_top dc = 0
-alter vsample dc = $&supply
-alter rgate = 1e15
+let strobe = (r - 2 * floor(r / 2) eq 0) * times + (r - 2 * floor(r / 2) eq 1) * levels
 
 * Noise samples on a grid of NT inside each event's window, zero at both
 * ends of it and outside, from the run's seed
-let slots = vector(2 * total * (steps + 1))
-let n = floor(slots / 2)
-let odd = slots - 2 * n
-let k = floor(n / (steps + 1))
-let j = n - k * (steps + 1)
-let grid = (1 - odd) * (start + k * period + j * nt)
-let mask = odd * (j gt 0) * (j lt steps)
-let wave = grid + mask * sgauss(slots) * sigma_top
-alter @vntop[pwl] = wave
+let rows = vector(total * (steps + 1))
+let k = floor(rows / (steps + 1))
+let j = rows - k * (steps + 1)
+let grid = start + k * period + j * nt
+let mask = (j gt 0) * (j lt steps)
+let nz_top = mask * sgauss(rows) * sigma_top
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let wave = grid + mask * sgauss(slots) * sigma_vin[$i]
-  alter @in\{$i\}[pwl] = wave
+  let nz\{$i\} = mask * sgauss(rows) * sigma_vin[$i]
 end
-unlet corners k r origin times levels slots n odd j grid mask wave
+setscale grid
+set wr_singlescale
+wrdata noise_a.txt nz_top nz0 nz1 nz2 nz3 nz4 nz5 nz6 nz7 nz8 nz9 nz10 nz11 nz12 nz13 nz14 nz15 nz16 nz17 nz18 nz19 nz20
+wrdata noise_b.txt nz21 nz22 nz23 nz24 nz25 nz26 nz27 nz28 nz29 nz30 nz31 nz32 nz33 nz34 nz35 nz36 nz37 nz38 nz39 nz40 nz41 nz42
+wrdata noise_c.txt nz43 nz44 nz45 nz46 nz47 nz48 nz49 nz50 nz51 nz52 nz53 nz54 nz55 nz56 nz57 nz58 nz59 nz60 nz61 nz62 nz63
+unset wr_singlescale
+unlet corners k r origin times levels rows j grid mask nz_top
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  unlet nz\{$i\}
+end
 
+* The filesource instances opened their files at the first analysis, so
+* the circuit is read again to open the new ones. That also undoes every
+* alter of the sizing steps.
+reset
+alter @vsample_top[pwl] = strobe
+alter @vsample[pwl] = [ 0 $&supply 1 $&supply ]
+alter vsample_top dc = 0
+alter vsample dc = $&supply
+
+* The step may not exceed NT, so that every sample of the sources is seen
 save top xdut.xtop_g
-tran 0.1n $&stop 0 1n
+tran 0.1n $&stop 0 $&nt
 set last = $curplot
 
 * Held top plate at the end of each counted event, and G when the
@@ -332,6 +435,8 @@ wrdata held.txt held
 * source was sized.
 let held_events = counted
 print held_events
+let time_points = length(time)
+print time_points
 let sized = \{$sizing\}.sized
 if (counted eq wanted) & (sized gt 0.5) & (wanted gt 1)
   let average = mean(held)
