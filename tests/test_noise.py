@@ -104,6 +104,62 @@ def test_step_follows_the_fastest_vin_gate(tmp_path, bench, first, others):
 
 
 # ----------------------------------------------------------------------
+#  Noise files
+# ----------------------------------------------------------------------
+# filesource reads a line into 512 characters, and a longer line would
+# shift the columns of every later sample.
+FILES = {"noise_a.txt": 23, "noise_b.txt": 23, "noise_c.txt": 22}
+
+
+@pytest.fixture(scope="module")
+def four(bench, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("four")
+    figures = run(folder, with_events(bench, 4))
+    samples = {name: [[float(value) for value in line.split()]
+                      for line in (folder / name).read_text().splitlines()] for name in FILES}
+    return figures, samples
+
+
+def test_noise_files_hold_every_source(four):
+    figures, samples = four
+    lengths = {len(rows) for rows in samples.values()}
+    assert len(lengths) == 1 and lengths.pop() > 6 * 4
+    for name, columns in FILES.items():
+        assert {len(row) for row in samples[name]} == {columns}
+        times = [row[0] for row in samples[name]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        steps = [round((later - earlier) * 1e12, 3) for earlier, later in zip(times, times[1:])]
+        assert max(set(steps), key=steps.count) == pytest.approx(figures["nt_ps"])
+        # Rows of zeros reach past both ends of the run, six events and the
+        # start at 2 ns.
+        assert times[0] < 0
+        assert times[-1] > 6 * figures["period_ns"] * 1e-9 + 2e-9
+
+
+def test_noise_file_lines_fit_filesource(bench, tmp_path):
+    run(tmp_path, with_events(bench, 2))
+    for name in FILES:
+        assert max(len(line) for line in (tmp_path / name).read_text().splitlines()) < 511
+
+
+def test_samples_have_the_variance_of_the_density(four):
+    # A source linear between samples spaced NT has the density S of
+    # samples with the variance S/(2 NT). About 500 samples leave 3 % of
+    # spread on their standard deviation.
+    figures, samples = four
+    sigma = figures["top_density_nv"] * 1e-9 / math.sqrt(2 * figures["nt_ps"] * 1e-12)
+    drawn = [row[1] for row in samples["noise_a.txt"] if row[1] != 0]
+    assert len(drawn) > 400
+    spread = math.sqrt(sum(value ** 2 for value in drawn) / len(drawn))
+    assert spread == pytest.approx(sigma, rel=0.12)
+
+
+def test_step_is_held_to_nt(four):
+    figures, _ = four
+    assert figures["time_points"] >= 6 * figures["period_ns"] * 1e3 / figures["nt_ps"]
+
+
+# ----------------------------------------------------------------------
 #  The limit
 # ----------------------------------------------------------------------
 # The stand-in is linear in its sources, so scaling them scales the

@@ -224,8 +224,9 @@ setplot new
 set sizing = $curplot
 
 * Noise files of zeros, so that filesource finds them, with all their
-* columns, at the first analysis
-let idle = vector(2)
+* columns, at the first analysis. filesource reads its file again at the
+* start of every analysis.
+let idle = vector(2) * 2 - 1
 let quiet = idle * 0
 setscale idle
 set wr_singlescale
@@ -371,12 +372,14 @@ let levels = supply * ((r eq 3) + (r eq 5))
 let strobe = (r - 2 * floor(r / 2) eq 0) * times + (r - 2 * floor(r / 2) eq 1) * levels
 
 * Noise samples on a grid of NT inside each event's window, zero at both
-* ends of it and outside, from the run's seed
-let rows = vector(total * (steps + 1))
-let k = floor(rows / (steps + 1))
-let j = rows - k * (steps + 1)
+* ends of it and outside, from the run's seed. filesource reads memory
+* outside its rows when the time leaves them, so a quiet event before the
+* first and one after the last take the rows past both ends of the run.
+let rows = vector((total + 2) * (steps + 1))
+let k = floor(rows / (steps + 1)) - 1
+let j = rows - (k + 1) * (steps + 1)
 let grid = start + k * period + j * nt
-let mask = (j gt 0) * (j lt steps)
+let mask = (j gt 0) * (j lt steps) * (k ge 0) * (k lt total)
 let nz_top = mask * sgauss(rows) * sigma_top
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let nz\{$i\} = mask * sgauss(rows) * sigma_vin[$i]
@@ -392,14 +395,11 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   unlet nz\{$i\}
 end
 
-* The filesource instances opened their files at the first analysis, so
-* the circuit is read again to open the new ones. That also undoes every
-* alter of the sizing steps.
-reset
 alter @vsample_top[pwl] = strobe
 alter @vsample[pwl] = [ 0 $&supply 1 $&supply ]
 alter vsample_top dc = 0
 alter vsample dc = $&supply
+alter rgate = 1e15
 
 * The step may not exceed NT, so that every sample of the sources is seen
 save top xdut.xtop_g
