@@ -1412,8 +1412,8 @@ at once.
 The row ktc_noise holds the standard deviation of the held top-plate
 voltage about its mean to 50 µV, over at least 60 sampling events. It is
 measured on the extracted block by the bench ``noise`` of
-``signoff/cdac6.toml``, and it is met at every corner in run D3, with a
-margin of 1.54 times at ff.
+``signoff/cdac6.toml``, and it is met at every corner in runs D3 and N6,
+with a margin of 1.51 times at ss in run N6.
 
 
 10.1 Noise bench
@@ -1438,16 +1438,17 @@ and runs in three steps.
    plate, for plate 0 (a data slice) and plate 63 (the terminating
    slice). The 63 data slices are one cell, so every other data gate
    takes the density of plate 0 scaled by its own resistance.
-3. **Events.** Every source is a PWL source whose samples are spaced NT
-   and drawn from the run's seed, linear between samples as trnoise
-   draws them, with the variance S/(2 NT) of its density S. trnoise
-   itself draws anew in every run whatever the seed, so it is not used.
-   NT is a fifth of the smallest RC of the block, the top switch with
-   TOP or a VIN gate with its plate, rounded down to 1 ps. The top
-   switch has its source in series, in its VCM line, so it acts only
-   while the switch is closed. The extracted block leaves no place in
-   series with a VIN gate, so each gate has the Norton form of its
-   source, a current from VIN to its plate.
+3. **Events.** The samples of every source are spaced NT and drawn
+   from the run's seed, with the variance S/(2 NT) of its density S,
+   and each source is linear between its samples as trnoise draws them.
+   trnoise itself draws anew in every run whatever the seed, so it is
+   not used. NT is a fifth of the smallest RC of the block, the top
+   switch with TOP or a VIN gate with its plate, rounded down to 1 ps.
+   The top switch has its source in series, in its VCM line (ENTOP
+   under VCMS), so it acts only while the switch is closed. The
+   extracted block leaves no place in series with a VIN gate, so each
+   gate has the Norton form of its source, a current GN from VIN to its
+   plate.
 
 Each event closes the top switch for three tracking time constants,
 rounded up to NT, with the sources on from its start until 1 ns after
@@ -1461,6 +1462,25 @@ the same amount in every event through the linear MIM capacitors, so
 the spread is the same without that step and the run is shorter. This
 follows from charge conservation; a run with the plates moved to the
 references was not made.
+
+The control block writes the samples to three files of 22 columns
+(``noise_a.txt`` to ``noise_c.txt`` in the run's folder), which the
+XSPICE ``filesource`` instances ANOISEA to ANOISEC read during the
+transient. A PWL source makes ngspice cut the step to a tenth after each
+of its corners, which cost four to five time points a step NT in the
+bench of run D3. filesource sets no breakpoints, and the transient's
+largest step is NT, so that every sample is seen (Section 10.5). The
+following properties of filesource shape the bench.
+
+- It reads its file again at the start of every analysis, so the bench
+  writes files of zeros before the sizing runs and the samples just
+  before the transient.
+- It reads each line into 512 characters, which allows 22 columns a file.
+- Outside its first and last rows it reads memory past its data. The
+  files therefore begin one quiet event before the run and end one after
+  it.
+- With XSPICE devices in the circuit ngspice lowers trtol to 1 for the
+  whole circuit, and ``set xtrtol=7`` keeps the default of 7.
 
 ``sampled_uv`` is the standard deviation of the 60 held levels about
 their mean, with N - 1, so the charge-injection pedestal (``pedestal_mv``)
@@ -1479,40 +1499,61 @@ value.
 10.2 Results at the corners
 ---------------------------
 
-The figures of the four corners on the extracted block (run D3) are
-listed below.
+The figures of the four corners on the extracted block are listed
+below. Run N6 is ``signoff sim signoff/cdac6.toml noise --corner
+tt,ss,ss_cold,ff -j 3 --out build/signoff/sim.noise.N6`` at 784a21b, and
+the sampled noise and run times of run D3 (186973b) are given beside it.
+The sizing figures are the same in both runs.
 
-=============================================  ======  ======  =======  ======
-Figure                                         tt      ss      ss_cold  ff
-=============================================  ======  ======  =======  ======
-Sampled noise (``sampled_uv``, µV)             28.29   31.33   25.63    32.56
-kT/C of the corner's TOP (``ktc_uv``, µV)      33.59   36.16   27.67    31.78
-Ratio of the two                               0.842   0.866   0.926    1.024
-Capacitance of TOP (pF)                        3.672   4.204   4.204    3.188
-Top switch on-resistance (Ω)                   366     703     515      208
-VIN gate on-resistance at VCM (kΩ)             6.39    11.66   18.06    3.36
-Plate capacitance (fF)                         82.8    91.6    88.7     75.1
-Top switch RC, VIN gate RC (ns)                1.35,   2.96,   2.17,    0.66,
-                                               0.53    1.07    1.60     0.25
-Step NT (ps)                                   105     213     320      50
-Tracking time constant of TOP (ns)             1.88    4.04    3.75     0.92
-Tracking time, event period (ns)               5.67,   12.14,  11.52,   2.80,
-                                               11.03   21.30   24.64    6.30
-Density against 4kTR, top switch               0.861   0.878   0.855    0.818
-Density against 4kTR, VIN gates                0.843   0.837   0.822    0.847
-Pedestal (mV)                                  -1.20   -0.92   -0.86    -1.57
-G when the sources stop (mV)                   2.2     4.8     1.9      1.3
-Run time of the corner (min)                   28.1    27.5    23.6     31.5
-=============================================  ======  ======  =======  ======
+==========================================  ======  ======  =======  ======
+Figure                                      tt      ss      ss_cold  ff
+==========================================  ======  ======  =======  ======
+Sampled noise, run N6 (``sampled_uv``, µV)  32.76   33.13   27.80    30.55
+Sampled noise, run D3 (µV)                  28.29   31.33   25.63    32.56
+kT/C of the corner's TOP (``ktc_uv``, µV)   33.59   36.16   27.67    31.78
+Ratio of N6 to kT/C                         0.975   0.916   1.004    0.961
+Capacitance of TOP (pF)                     3.672   4.204   4.204    3.188
+Top switch on-resistance (Ω)                366     703     515      208
+VIN gate on-resistance at VCM (kΩ)          6.39    11.66   18.06    3.36
+Plate capacitance (fF)                      82.8    91.6    88.7     75.1
+Top switch RC, VIN gate RC (ns)             1.35,   2.96,   2.17,    0.66,
+                                            0.53    1.07    1.60     0.25
+Step NT (ps)                                105     213     320      50
+Tracking time constant of TOP (ns)          1.88    4.04    3.75     0.92
+Tracking time, event period (ns)            5.67,   12.14,  11.52,   2.80,
+                                            11.03   21.30   24.64    6.30
+Density against 4kTR, top switch            0.861   0.878   0.855    0.818
+Density against 4kTR, VIN gates             0.843   0.837   0.822    0.847
+Pedestal, run N6 (mV)                       -1.20   -0.92   -0.85    -1.57
+G when the sources stop, run N6 (mV)        1.8     4.2     1.9      1.3
+Time points of the transient, run N6        9450    9260    8131     10147
+Wall time of the corner, run N6 (min)       18.6    17.5    16.6     21.8
+CPU time of the corner, run N6 (min)        18.5    17.4    16.5     20.6
+Wall time of the corner, run D3 (min)       28.1    27.5    23.6     31.5
+==========================================  ======  ======  =======  ======
 
-Every corner reads all 60 events. The figure is largest at ff, where
-the capacitance is lowest, and smallest at ss_cold, where the
-temperature is lowest. The plate capacitance is the unit and about 25 fF
+Every corner reads all 60 events in both runs. In run D3 the figure is
+largest at ff, where the capacitance is lowest, and in both runs it is
+smallest at ss_cold, where the temperature is lowest. The plate capacitance is the unit and about 25 fF
 to 28 fF of bottom-plate wiring and switch diffusion, so the VIN gates
 set the step at every corner. G is within 5 mV of ground when the
-sources stop, so the top switch is open by then. Each run time is the
-wall time of the corner within run D3, where the machine's 8 cores were
-shared with the other benches and with runs outside it.
+sources stop, so the top switch is open by then. The run times of D3
+are wall times of the corners within run D3, where the machine's 8 cores
+were shared with the other benches and with runs outside it. In run N6
+three corners ran at a time, with up to seven other simulations on the
+8 cores, and the CPU time of each corner was read from ``/proc`` every
+5 s. The four corners took 73 minutes of CPU time in all. In run D3 they
+took 111 minutes of wall time, which bounds their CPU time there, because
+each runs on one thread.
+
+The figures of run N6 lie 15.8 %, 5.7 % and 8.5 % above those of run D3
+at tt, ss and ss_cold and 6.2 % below at ff. The bench of N6 draws its
+samples in another count and order, so the two runs hold different
+samples. Each figure spreads by about 9 % about its true value, so two
+draws differ by about 13 % rms, and the change at tt is 1.2 times that.
+With the same samples, the sources of run D3 and those of run N6 gave
+figures 1.6 % apart (runs N7 and N8, Section 10.5). The change is
+therefore that of the draw and not of the bench.
 
 
 10.3 Second method
@@ -1540,7 +1581,9 @@ At the four corners of run D3 the figure lies between 0.84 and 1.02
 times ``ktc_uv``. Against sqrt(kT/C_top) scaled by the mean of the two
 density ratios it lies 9 % below at tt, 6 % below at ss, 1 % above at
 ss_cold and 12 % above at ff, each within about 1.3 times the 9 %
-spread of 60 events. A factor of 2 in the capacitance would move the
+spread of 60 events. In run N6 it lies 6 % above at tt, 1 % below at ss,
+10 % above at ss_cold and 5 % above at ff, between 0.92 and 1.00 times
+``ktc_uv``. A factor of 2 in the capacitance would move the
 figure by 29 % or 41 %, and a variance taken as S/NT or S/(4 NT) in
 place of S/(2 NT) by the same, so either would show. The architecture's
 hand values (Section 3.3 there: 34.9, 38.1, 29.2 and 32.6 µV) use the
@@ -1566,7 +1609,7 @@ capacitance for the step. The method is otherwise the same.
   ff run did not finish within its 60 minutes, with 8 simulations on the
   8 cores. Against kT/C scaled as in Section 10.3, the figure at ss lay
   20 % below, 2.2 times the spread of 60 events. Run D3 draws anew with the
-  present bench and lies 6 % below at ss.
+  bench of that run and lies 6 % below at ss.
 - **Hot, low-capacitance crossing (run N2).** 250 events at ff and
   125 °C, where the architecture's hand value is 42.7 µV, did not finish
   within the bench's 60 minutes and gave no figure.
@@ -1575,6 +1618,52 @@ The crossing was started again as run N4 with the present bench and
 the bench ``noise_long`` (time-out 240 minutes). It had not finished
 when this datasheet was written, so the crossing has no figure yet and
 stands in the crossings row of ``signoff/pending``.
+
+
+10.5 Time step
+--------------
+
+The step of the transient was chosen on the block at tt with four
+counted events, every run drawing the same samples (runs N7 to N11 and
+N15, variants of the deck of 7c370e0 run by batch ngspice in a local
+folder).
+The held levels were compared event by event with run N10, which feeds
+the samples through PWL sources at a largest step of NT/8. The
+differences are listed below as their rms about their own mean, because
+an offset common to all events does not change the figure.
+
+===  ==========================  ============  ===========  ===========  =========  ===========
+Run  Sources                     Largest step  Time points  CPU time     rms (µV)   Figure (µV)
+===  ==========================  ============  ===========  ===========  =========  ===========
+N7   PWL, as in run D3           1 ns          1977         7 min 21 s   0.59       44.29
+N8   filesource                  NT            938          5 min 48 s   1.21       43.56
+N9   filesource                  NT/2          1523         6 min 50 s   0.62       43.36
+N10  PWL                         NT/8          6466         11 min 31 s  reference  43.75
+N11  filesource, reltol = 1e-3   NT/2          1320         6 min 7 s               none
+N15  filesource, abstol = 1e-10  NT            938          4 min 48 s   1.21       43.56
+===  ==========================  ============  ===========  ===========  =========  ===========
+
+The figures of four events lie within 2.1 % of each other. At the step
+NT that the bench uses, the held levels differ from N10 by 1.2 µV rms,
+twice as much as with the PWL sources of run D3 (N7). Added in
+quadrature to a figure of 30 µV that is 0.08 %, far inside the 9 %
+spread of 60 events. A step of NT/2 halves the difference for 60 % more
+time points. The transient took 70 s in N8 and 133 s in N7, read from
+ngspice's rusage, with 3.4 and 3.1 Newton iterations a point. With
+reltol = 1e-3 the transient stopped with a time step too small in the
+fourth event (N11), so reltol stays at 1e-4. abstol = 1e-10 in place of
+1e-12 (N15) moved no held level by more than 2 nV and saved 1 % of the
+Newton iterations, so it was not kept. chgtol was not tried.
+
+Reading the netlist and the models takes most of the rest of each run.
+In a run at tt with two events and time stamps in the control block
+(run N12), reading took 208 s of wall time, the gate-level transient
+22 s, the five AC runs 21 s, the three noise runs 10 s and a reset of the
+circuit 88 s. The bench of 7c370e0 read the circuit again that way
+before the transient, to make filesource open the new files; the bench
+of 784a21b does without it, because filesource reads its file at the
+start of every analysis. Every run of this section shared the 8 cores
+with up to nine other simulations, which lengthens its times.
 
 11. Run time and CI budget
 ==========================
@@ -1608,6 +1697,12 @@ S8   terminal differences, 8 corner runs and 3 at ff    11 min 55 s       18 min
 D3   ``.ci/run`` with the noise bench                   40 min 39 s       207 min
 N1   ``noise``, 4 corners, ff stopped at 60 min         35 to 60 min      about 3 h 10 min
 N3   ``noise`` without noise, tt                        42 min            42 min
+N5   ``noise``, 4 corners (7c370e0), no figure          18 min 26 s (tt)  15 min 50 s (tt)
+N6   ``noise``, 4 corners (784a21b)                     38 min 32 s       73 min 27 s
+N7   ``noise`` at tt, N7 to N12, N15 (Section 10.5)     4 min 49 s to     4 min 48 s to
+                                                        11 min 34 s       11 min 31 s
+N13  ``noise``, tt and 4 events (76a2c65)               5 min 13 s        5 min 15 s
+N14  ``noise``, tt and 4 events (7c370e0)               2 min 57 s        2 min 58 s
 ===  =================================================  ================  ================
 
 Run M ends with the error at the range deck described at the start of
@@ -1647,11 +1742,32 @@ lvs, pex and the faults together about 70 s. The four noise runs took
 bench at ff and ss_cold comes next. The run fits the 60 minutes, but
 the cdac6 step is at 97 % of its share, so a machine with fewer free
 cores would pass 60 minutes, and the strongarm sign-off has 10 minutes
-left. Inside each window the noise bench takes four to five time points
-a step NT, because ngspice shortens the first step after every corner
-of a PWL source. In a trial of three events at tt on the bench before
-its first commit, 1883 time points took 91 s of transient, about 48 ms
-each, three Newton iterations a point.
+left. The noise bench of run D3 took four to five time points a step NT
+inside each window, because ngspice cuts the first step after every
+corner of a PWL source.
+
+The noise bench now reads its samples through filesource (Section 10.1).
+Run N6 is the four corners of that bench at 784a21b, and it took
+16.5 to 20.6 minutes of CPU time a corner, against 23.6 to 31.5 minutes
+of wall time in run D3, so the bench is about 1.5 times cheaper, not
+several times. Of a corner's time, reading the netlist and the models
+takes 2 to 3.5 minutes (105 s in the rusage of run N8, 208 s of wall
+time in run N12) and the sizing runs 1 minute, and the transient takes
+the rest. It makes 1.3 to 1.7 time points a step NT, at about 90 ms a
+point on the loaded machine of run N6 and 3.4 Newton iterations a point
+(run N8). ``.ci/run`` was not run again.
+Taking run D3 and replacing its noise runs by those of N6 gives about
+170 minutes of CPU time, which is still above the 90 minutes of two
+cores for 45 minutes, and that figure is an estimate, not a measurement.
+
+Run N5, the first run of the filesource bench (7c370e0), gave no figure.
+At tt and ss the transient stopped with a time step too small in the
+last event, where filesource read past its last row, and ss_cold and ff
+were stopped unfinished after that. Its times in the table are those of
+tt, whose transient ran to its last event. Runs N13 and N14 are the
+bench of run D3 and the filesource bench at tt with four counted events
+through ``signoff sim --at events=4``, extraction included, on a less
+loaded machine.
 
 
 12. Planted faults

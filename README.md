@@ -57,7 +57,7 @@ The own rule deck for matched arrays runs as `make check-matching`. The datashee
 
 Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
 
-CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 24 to 60 minutes of one core. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 16 to 21 minutes of one core (run N6). It reads its noise samples through the XSPICE code model `filesource` of ngspice, from `analog.cm`, which ngspice's own `spinit` loads. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
 
 ## 5. Repository
 
