@@ -1614,7 +1614,22 @@ capacitance for the step. The method is otherwise the same.
   125 °C, where the architecture's hand value is 42.7 µV, did not finish
   within the bench's 60 minutes and gave no figure.
 
-The crossing was started again as run N4 with the present bench and
+The noiseless events were run again with the bench of 784a21b (run N16,
+``signoff sim signoff/cdac6.toml noise --corner tt --at noise_scale=0
+-j 1 --out build/signoff/sim.noise.N16``). The 60 held levels spread by
+10.11 µV, and all of it comes from the first two counted events, which
+lie 76.9 µV and 2.8 µV below the mean of the others. From the third
+counted event on, the levels stay within 0.5 µV of each other. The two
+events that settle the block are therefore too few, and the first
+counted event still carries the settling. With noise it adds about
+100 µV² to the variance of 60 events, about 5 % on a figure of 30 µV,
+inside the 9 % spread. This was found after run N6, so N6 and the
+bench of 784a21b keep two settling events; four would remove it for
+3 % more run time, and were not run. The bench of run D3 settles the
+block with the same two events, and whether its first counted event
+carries the same offset was not checked.
+
+The crossing was started again as run N4 with the bench of run D3 and
 the bench ``noise_long`` (time-out 240 minutes). It had not finished
 when this datasheet was written, so the crossing has no figure yet and
 stands in the crossings row of ``signoff/pending``.
@@ -1703,6 +1718,7 @@ N7   ``noise`` at tt, N7 to N12, N15 (Section 10.5)     4 min 49 s to     4 min 
                                                         11 min 34 s       11 min 31 s
 N13  ``noise``, tt and 4 events (76a2c65)               5 min 13 s        5 min 15 s
 N14  ``noise``, tt and 4 events (7c370e0)               2 min 57 s        2 min 58 s
+N16  ``noise`` without noise, tt (784a21b)              20 min 15 s       20 min 17 s
 ===  =================================================  ================  ================
 
 Run M ends with the error at the range deck described at the start of
