@@ -38,7 +38,8 @@ def spice_value(word):
     return float(found.group(1)) * _SCALE.get((found.group(2) or "").lower(), 1.0)
 
 
-def _cards(text):
+def cards(text):
+    """Numbered netlist cards, continuation lines joined and comments dropped."""
     cards = []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -58,7 +59,7 @@ def read_capacitors(path, cell):
         raise MiltileError(f"netlist unreadable: {error}") from None
 
     ports, capacitors, inside = None, [], False
-    for number, card in _cards(text):
+    for number, card in cards(text):
         words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():

@@ -12,6 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
+# The checkout's own library comes first, as in linearity.py.
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from miltile.linearity import cards  # noqa: E402
+
 HOLD_S = 100e-12
 TOLERANCE_V = 1e-5
 TERMINALS = (("gate", "source", 1, 2), ("gate", "drain", 1, 0), ("drain", "source", 0, 2))
@@ -41,25 +47,10 @@ class Worst:
 # ----------------------------------------------------------------------
 #  Netlists
 # ----------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise StressError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuit(text, cell):
     """Ports and transistors (name, drain, gate, source) of subcircuit CELL."""
     ports, devices, inside = None, [], False
-    for line in logical_lines(text):
+    for _, line in cards(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
@@ -82,7 +73,7 @@ def subcircuit(text, cell):
 def instance(text, cell):
     """Instance name and the nets on the ports of the one instance of CELL."""
     found = []
-    for line in logical_lines(text):
+    for _, line in cards(text):
         words = line.split()
         if words[0][0] in "xX" and len(words) > 2 and words[-1].lower() == cell.lower():
             found.append((words[0], words[1:-1]))
