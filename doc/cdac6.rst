@@ -15,28 +15,38 @@ so the SAR logic can give any unit to any bit.
 The unit capacitor array ``cdac6_array``, the bottom-plate slices
 ``cdac6_slice`` and ``cdac6_slice_term``, the bootstrapped top switch
 ``cdac6_topswitch`` and the whole block ``cdac6`` are drawn and pass drc,
-lvs and pex. Every row is met on the extracted block at every corner,
-and run D3 ended SIGNOFF PASS for the block. The switches are sized on
-the schematic netlists (Section 4).
+lvs and pex (run X13). The specification gained the corner ff_hot and
+the rows ``hold_droop_hot``, ``tracking_hot``, ``stress_range`` and
+``stress_settling`` after run D3, which ended SIGNOFF PASS. Of these,
+``hold_droop_hot`` and both stress rows are missed and stand on the
+pending list (Section 13). The switches are sized on the schematic
+netlists (Section 4).
 
 The rows of the specification stand as listed below, each the worst over
-the four corners or the 40 samples of the run named.
+the corners that the row names or the 40 samples of the run named. The
+linearity, parasitic and Monte Carlo rows were not rerun after the
+slices and the VREFP switch changed, because the change touched no
+capacitor or plate route.
 
-=============  ===========================  ============  ======  =======
-Row            Worst                        Limit         State   Run
-=============  ===========================  ============  ======  =======
-dnl            0.0061 LSB (ff)              0.1 LSB       met     D2, D3
-dnl_mc         0.0211 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
-inl            0.0054 LSB (ff)              0.1 LSB       met     D2, D3
-inl_mc         0.0124 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
-top_parasitic  3.31 % (ff)                  15 %          met     D2, D3
-area           86 114 µm²                   100 000 µm²   met     D2, D3
-settling       3.94 ns (ss)                 100 ns        met     D2, D3
-tracking       47.7 ns (ss)                 100 ns        met     D2, D3
-top_range      1.43 mV (ss_cold)            100 mV        met     D2, D3, R3
-ktc_noise      32.6 µV (ff)                 50 µV         met     D3
-hold_droop     7.11 µV (ss)                 49 µV         met     D2, D3
-=============  ===========================  ============  ======  =======
+===============  ===========================  ============  ======  ===========
+Row              Worst                        Limit         State   Run
+===============  ===========================  ============  ======  ===========
+dnl              0.0061 LSB (ff)              0.1 LSB       met     D2, D3
+dnl_mc           0.0211 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
+inl              0.0054 LSB (ff)              0.1 LSB       met     D2, D3
+inl_mc           0.0124 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
+top_parasitic    3.31 % (ff)                  15 %          met     D2, D3
+area             94 430 µm²                   100 000 µm²   met     X13
+settling         6.50 ns (ss)                 100 ns        met     X7, X12
+tracking         47.7 ns (ss)                 100 ns        met     X7, X12
+tracking_hot     16.6 ns (ff_hot)             100 ns        met     X3, X6
+top_range        41.0 mV (ss_cold)            100 mV        met     X8, X12
+ktc_noise        33.13 µV (ss)                50 µV         met     N6
+hold_droop       7.11 µV (ss)                 49 µV         met     X6
+hold_droop_hot   69.1 µV (ff_hot)             49 µV         missed  X6
+stress_range     2.605 V (ff)                 1.98 V        missed  X8, X10, X12
+stress_settling  2.604 V (ff)                 1.98 V        missed  X7, X12
+===============  ===========================  ============  ======  ===========
 
 Every measured figure of this datasheet is tagged with the run that made
 it. The runs are listed below. Each was made from the project's root on a
@@ -2029,3 +2039,357 @@ Their results are listed below.
      - ``signoff sim signoff/cdac6.toml hold --corner ss,tt`` on 9cabe48
        with the patch: hold droop 32.8 µV at ss (met). No row catches
        this change, so it stays on the pending list as a blind spot.
+
+
+13. Device voltage stress and the fast, hot crossing
+====================================================
+
+No transistor of the block may hold more than 1.98 V between any two of
+its gate, source and drain for 100 ps or longer. The rows
+``stress_range`` and ``stress_settling`` hold the range and settling
+benches to that at tt, ss, ss_cold and ff. The corner ff_hot (ff,
+1.98 V, 125 °C, low R and C) holds the rows ``hold_droop_hot`` and
+``tracking_hot``.
+
+
+13.1 Stress figure
+------------------
+
+The range and settling benches write every node of the run to
+``stress.raw`` right after their transient, and ``benches/cdac6/stress.py``
+runs as the bench's ``post`` script in the run folder. It reads the
+extracted netlist that the run simulated (``cells.spice``), takes every
+``nfet`` and ``pfet`` of the block with the nets on its drain, gate and
+source, maps the block's ports to the deck's nets through the one
+instance of ``cdac6``, and forms the three differences of each device.
+For each difference, in either sense, the held value is the largest V
+such that the difference stays at V or above for 100 ps, with the
+waveform taken as linear between the simulator's points. The figure
+``stress_v`` is the largest held value of all devices, and
+``stress_t_ns`` the start of that device's 100 ps window, where its
+difference crosses the held value. A line beside them names the device (its number in the
+extracted netlist) and its two nets. The run's first part is left out
+as start-up, up to the first edge of SAMPLE_TOP (2 ns in the range
+bench and 10 ns in the settling bench), and no edge of SAMPLE_TOP,
+SAMPLE or D falls inside it. A missing raw file, a node of the netlist
+with no vector, a header without its counts, data shorter than the
+header states or a time that does not rise end the script with an
+error and no figure.
+
+The held value of each difference is found by bisection to 10 µV on the
+length of the longest interval above a level. Differences whose peak
+lies below the best held value found so far are skipped, so a run of
+the whole block reads in about 20 s. The raw file of the settling bench
+is about 250 MB, and the script deletes it once read.
+
+``tests/test_stress.py`` runs ngspice on a stand-in cell of two devices
+whose terminals are set by sources. The cases are listed below.
+
+======================================================  ==================================
+Case                                                    Expected
+======================================================  ==================================
+1.982 V held for 101 ps                                 figure just above 1.98 V
+2.18 V for 90 ps on a 1.5 V level                       1.5 V, below the limit
+Two devices, 1.99 V and 1.985 V, in both orders         1.99 V and the device that holds it
+Gate driven to -2.1 V                                   2.1 V, gate to source
+Start-up interval holding a 2.5 V pulse                 pulse left out
+Node without a vector, truncated data, garbled header   error, no figure
+Missing raw file, missing cell, two instances           error, no figure
+======================================================  ==================================
+
+
+13.2 Stress at the corners
+--------------------------
+
+The stress figures of the present block are listed below with the device
+that holds each. "MREFP, start of sampling" is the VREFP switch of a
+unit on VREFN, from its gate PG at VDD to its plate, and "MSW, input
+step" is the top switch from its gate G to TOP.
+
+=========  ========================  ========================  ========================  ========================
+Bench      tt                        ss                        ss_cold                   ff
+=========  ========================  ========================  ========================  ========================
+range      2.404 V, MREFP, start     2.154 V, MREFP, start     2.305 V, MREFP, start     2.605 V, MREFP, start
+           of sampling (X12)         of sampling (X12)         of sampling (X8, X12)     of sampling (X10, X11)
+settling   2.414 V, MSW, input       2.229 V, MSW, input       2.302 V, MREFP, start     2.604 V, MREFP, start
+           step (X12)                step (X12)                of sampling (X12)         of sampling (X7)
+=========  ========================  ========================  ========================  ========================
+
+Both rows are missed at every corner, and the worst cases are of two
+kinds. When sampling starts, the reference devices open before the VIN
+gate closes. The plates that reach VIN first kick TOP down through the
+array faster than the top switch holds it, and the plates on VREFN,
+floating in that interval, follow TOP below ground (-0.63 V at ff)
+while the gate of their VREFP switch stays at VDD. In the falling
+full-scale input step of the settling bench TOP goes below ground while
+G is boosted to about VCM + 0.85 VDD, and MSW holds 2.41 V from gate to
+drain at tt (design review row W1). Before the slices changed, the
+rising plates of the step from 100000 to 010000 floated and were the
+worst case, 2.598 V (range) and 2.658 V (settling) at ff (run X1), and
+with the new slices the plates held on VREFN in that step still reach
+2.11 V at ff (run S13). The settling bench at ff_hot gave 2.652 V on the
+earlier slices (run X6) and was not rerun. The fix of the start of
+sampling (make-before-break there as well, or a reference device held
+until the VIN gate is on) and the top switch of Section 13.4 are open.
+
+
+The second method reads the worst device at ff directly in the same run.
+The range bench measures the gate and the drain of MREFP of unit 26 with
+``meas ... FIND ... AT`` at both ends of the 100 ps window that
+``stress.py`` reported there, and prints their differences as
+``stress_check_start_v`` and ``stress_check_end_v``. The comparison is
+listed below (run X11). Both ends agree with the figure within 0.02 mV,
+against the 1 mV allowed. The bench's check lines name that device and
+instant, so they must follow the worst case when the design changes.
+
+============================================  ==========
+Figure at ff (V)                              Run X11
+============================================  ==========
+``stress_v`` from ``stress.py``               2.60452
+Gate less drain at the window start, meas     2.604522
+Gate less drain at the window end, meas       2.604533
+============================================  ==========
+
+
+13.3 Fast, hot crossing
+-----------------------
+
+The figures at ff_hot are listed below.
+
+==========================================  ===========  ===========  ======
+Figure at ff_hot                            Value        Limit        Run
+==========================================  ===========  ===========  ======
+Tracking, TOP and every plate (ns)          16.6         100          X3, X6
+Hold droop, worst of the three levels (µV)  69.1         49           X6
+Drift at the VIN = 0 level (µV)             -9.41                     X6
+Drift at mid-code (µV)                      -9.40                     X6
+Drift at the VIN = VDD level (µV)           69.1                      X6
+TOP at the VIN = VDD level (mV)             30.1                      X6
+Leakage of TOP at the VIN = VDD level (pA)  -220.7                    X6
+Conversion settling (ns)                    2.28                      X6
+==========================================  ===========  ===========  ======
+
+At ff_hot the off VREFP switch of the first slices (2 fingers of 2 µm at
+L = 0.15 µm) leaked 0.76 µA into each plate. While sampling at VIN = 0
+that current flowed through the closed VIN gate, and every plate stood
+1.77 mV above VIN, so the tracking figure was never reached (run X2).
+The leakage of a single 2 µm ``pfet_01v8`` with no gate drive and
+1.98 V across it at ff_hot falls with L as listed below (run K1).
+
+=======  ===========
+L (µm)   Off current
+=======  ===========
+0.15     381 nA
+0.18     7.81 nA
+0.20     0.817 nA
+0.25     28.4 pA
+0.50     0.275 pA
+=======  ===========
+
+The VREFP switch is therefore drawn at L = 0.25 µm, two fingers of 2 µm
+as before. The VSUB PMOS of the terminating slice, a 2 µm
+``pfet_01v8_lvt`` at L = 0.75 µm that leaked 55.7 nA (run K1), held the
+terminating plate 234 µV below VIN, and it is now a regular-Vt
+``pfet_01v8`` of 2 µm at L = 0.5 µm. The VSUB gate carries VSUB = VREFN
+in every bench, so its NMOS conducts and the PMOS only matters near
+VREFP. With both changes ``tracking_hot`` is met (run X3), and the
+settling and tracking figures at ss and ss_cold moved by less than 0.4 ns
+(run X6). With these switches and the new slice logic together, the
+excess of ``top_range`` rose from at most 0.46 mV (run R4, slices alone)
+to 41.0 mV at ss_cold and 18.8 mV at ff (runs X8 and X12), in the step
+to mid-code after the conversion at VIN = VDD, where TOP ends near
+ground. The row is still met, and the cause of the rise was not
+analysed. The conversion settling at ss rose from 4.31 ns to 6.50 ns,
+because a rising unit's PMOS now turns on later.
+
+The plate errors in hold at ff_hot, from ``switch_unit`` on the extracted
+cells (design review row W4), are listed below. Each is the error of a
+plate 49 ns after VIN was moved to the far rail, with its reference
+switch on.
+
+==================================================  ================  ================
+Plate error at ff_hot (µV)                          VREFP L 0.15 (X4)  VREFP L 0.25 (X5)
+==================================================  ================  ================
+Plate on VREFP, VIN = 0                             -41.0             -66.9
+Plate on VREFN, VIN = VDD                           697               48.5
+Terminating plate on VSUB = 0, VIN = VDD            132               132
+==================================================  ================  ================
+
+With the present slices and the mid-code state of the first conversion
+step, these errors move TOP by about -33 µV at VIN = 0 (32 plates on
+VREFP) and +26 µV at VIN = VDD (31 plates on VREFN and the terminating
+plate), a gain error near 0.5 LSB of 14 bits at 1.98 V. No row holds it,
+and it is listed here and in the design review.
+
+The row ``hold_droop_hot`` is missed. At the VIN = 0 and mid-code
+levels TOP drifts by the drain junction current of MSW, about 30 pA.
+At the VIN = VDD level TOP sits 30 mV above ground with VCM across the
+off MSW, whose channel carries about 220 pA into TOP, and TOP drifts
+69.1 µV in 1 µs (design review row W3). The schematic gave 156 µV at
+the same conditions (``make datasheet`` at d95a85b). The row stays on
+the pending list until the top switch is changed for it. The probe
+``topswitch_lvt`` (an lvt MSW) drifts 982 µV at the same level
+(run P1), so the row will catch that change once it is met.
+
+
+13.4 Attempts on the top switch
+-------------------------------
+
+Design review rows W1 and W3 need a top switch whose gate follows TOP on
+the low side, because a gate held at a fixed boost above VCM stands
+VCM + 0.84 VDD above a TOP kicked to ground, and whose off channel leaks
+little with TOP near ground. The attempts so far are listed below. They
+were made on a branch outside the block, with lumped decks of the cell
+(runs TS1 and TS2) and with the extracted block (runs TS3 to TS7), on
+the slices of run D3. None of them is in the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Present switch, MSW boosted from VCM
+     - 2.39 V (range) and 2.64 V (settling) at ff on the block schematic
+   * - 2
+     - Lower boot plate CN pulled to TOP by MT, whose gate VX sits one
+       regular-Vt threshold above VCM, weak MN4 to VCM, cascoded MP4
+     - 2.05 V to 2.06 V on MP1 to MP3 as SAMPLE_TOP rises, because VX is
+       slow and G stays below ground for about 200 ps
+   * - 3
+     - As 2, with VX lifted fast from SAMPLE_TOP
+     - at most 1.986 V at ff in the lumped deck
+   * - 4
+     - MSW length swept at W = 4 µm to 8 µm
+     - channel leakage at ff_hot with TOP at 20 mV: -160 pA
+       (L = 0.15 µm), -14 pA (0.25 µm), -68 pA (0.35 µm), -87 pA
+       (0.5 µm); tracking at ss_cold 37.0 ns to 49.3 ns
+   * - 5
+     - Weak MT (0.42 µm wide, L = 1 µm to 4 µm)
+     - CN lags TOP, MSW 2.03 V to 2.36 V
+   * - 6
+     - Strong MT with a regular-Vt diode setting VX
+     - MT gate to source 2.00 V to 2.13 V at tt and ff
+   * - 7
+     - Strong MT with an lvt diode setting VX
+     - within 1.98 V at every corner in the lumped deck
+   * - 8
+     - MP3 removed, because the range bench's operating point latched
+       through it with G low; MSW at L = 0.25 µm
+     - on the extracted block: MSW 1.96 V (range) and 1.79 V (settling)
+       at ff, but MP1 and MP2 2.014 V at the rising edge of SAMPLE_TOP
+       and MT 2.001 V in the falling input step; hold droop 36.2 µV at
+       ff_hot and 20.6 µV at ss (met); tracking 69.3 ns at ss (met);
+       ``top_range`` 323.5 mV at ss (missed), because MT lifts CN before
+       G is up and the boost ends at 0.70 VDD in place of 0.84 VDD
+   * - 9
+     - Boot capacitor twice as long, a delayed gate for MT, a stronger
+       MSW, a weaker MP1
+     - each worse than 8 on stress or on the turn-on at ss
+
+The stress figures of these attempts come from a reader of the same
+definition as ``stress.py`` run on copies of the decks, not from the
+committed benches. Attempt 8 shows that following the lower of TOP and
+VCM solves the gate stress of MSW and the hold droop at ff_hot, and that
+the order of the boost at turn-on is what remains: the boot plate may
+follow TOP only once G is up.
+
+
+13.5 Runs
+---------
+
+The runs of this section are listed below. Each was made from the
+project's root after ``make``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 18 12
+
+   * - Run
+     - Command
+     - Commit
+     - Date
+   * - X1
+     - ``signoff sim signoff/cdac6.toml range settling --corner ff -j 2
+       --out build/signoff/stress_ff``
+     - work tree of 9fd5a34 before its commit, same files
+     - 2026-12-24
+   * - X2
+     - ``signoff sim signoff/cdac6.toml hold settling --corner ff_hot -j 2
+       --out build/signoff/hot``
+     - 9fd5a34
+     - 2026-12-24
+   * - X3
+     - ``signoff sim signoff/cdac6.toml settling --corner ff_hot -j 1 --out
+       build/signoff/fix1``
+     - work tree of fabdbe5 before its commit, same files
+     - 2026-12-24
+   * - X4
+     - ``signoff sim signoff/cdac6.toml switch_unit --corner ff_hot,ff -j 2
+       --out build/signoff/unit_hot``
+     - 9fd5a34
+     - 2026-12-24
+   * - X5
+     - ``signoff sim signoff/cdac6.toml switch_unit --corner ff_hot -j 1
+       --out build/signoff/unit_hot2``
+     - fabdbe5
+     - 2026-12-24
+   * - X6
+     - ``signoff sim signoff/cdac6.toml settling hold --corner
+       ss_cold,ss,ff_hot -j 2 --out build/signoff/fix2``
+     - fabdbe5
+     - 2026-12-24
+   * - X7
+     - ``signoff sim signoff/cdac6.toml range settling --corner ff -j 2
+       --out build/signoff/x7`` (the range run was stopped to free
+       memory, and only settling gave figures)
+     - 2087aa8
+     - 2026-12-24
+   * - X8
+     - ``signoff sim signoff/cdac6.toml range --corner ff,ss_cold -j 2
+       --out build/signoff/x8``
+     - 3df34c3
+     - 2026-12-24
+   * - X10
+     - ``signoff sim signoff/cdac6.toml range --corner ff -j 1 --out
+       build/signoff/x10``, ``stress.py`` printing the window start
+     - work tree of c116331 before its commit, same ``stress.py``
+     - 2026-12-24
+   * - X11
+     - ``signoff sim signoff/cdac6.toml range --corner ff -j 1 --out
+       build/signoff/x11``, with the check lines of the second method
+     - c116331
+     - 2026-12-24
+   * - X12
+     - ``signoff sim signoff/cdac6.toml range settling --corner
+       tt,ss,ss_cold -j 4 --out build/signoff/x12``
+     - d4eff41
+     - 2026-12-24
+   * - X13
+     - ``signoff run signoff/cdac6.toml --only drc,lvs,pex -j 3``
+     - 2087aa8
+     - 2026-12-24
+   * - TS1 to TS7
+     - Runs of the top-switch attempts on a branch outside this
+       repository (its commit 70067c3, slices of run D3): ``ngspice -b``
+       on lumped decks of the cell (TS1, TS2), ``signoff sim
+       signoff/cdac6.toml range settling hold --corner
+       ff,ff_hot,ss,ss_cold,tt -j 2``, stopped after 8 of 15 runs (TS3),
+       ``signoff sim signoff/cdac6.toml hold --corner
+       ff_hot,ss,ff,tt,ss_cold -j 1`` (TS4), ``ngspice -b`` on copies of
+       the extracted range and settling decks at ff (TS5, TS6) and
+       ``signoff sim signoff/cdac6.toml range --corner ss`` (TS7)
+     - none in this repository
+     - 2026-12-24
+   * - K1
+     - ``ngspice -b`` on two operating-point decks of single devices at
+       ff_hot with the kit's ff models (not committed)
+     - none
+     - 2026-12-24
+   * - P1
+     - ``signoff sim signoff/cdac6.toml hold --corner ff_hot -j 1``, on a
+       clone of 9fd5a34 with ``tests/probes/topswitch_lvt.patch`` applied
+     - 9fd5a34 and the probe
+     - 2026-12-24

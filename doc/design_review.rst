@@ -451,7 +451,121 @@ here.
      - Not covered yet. The comparator offset rows.
 
 
-6. Open rows by part of the work
+6. Findings of the review of the built switches
+===============================================
+
+The bootstrapped top switch and the make-before-break slices changed the
+architecture, so the built switches were reviewed once more. The review
+read the plan, the earlier rounds and the block's datasheets, and ran
+short ngspice decks of its own on the schematic netlists. The CI budget
+finding comes from the run times of the ``cdac6`` datasheet. The rows
+below give each finding with the verdict taken here and the run that
+covers it, with the runs named as in the ``cdac6`` datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Verdict and fix
+     - Covered by
+   * - W1
+     - With TOP near ground while the top switch is on (sampling after a
+       conversion at VIN = VDD, and the falling full-scale input step),
+       the boosted gate G of MSW stands 2.5 V to 2.73 V above TOP at ff.
+       The edges of SAMPLE_TOP take seven more devices of the top switch
+       to 2.12 V. No row held device voltages.
+     - serious
+     - Taken. The specification gained the rows ``stress_range`` and
+       ``stress_settling`` (1.98 V held for 100 ps). The range and
+       settling benches print ``stress_v`` from every transistor of the
+       extracted block (``benches/cdac6/stress.py``).
+       The top switch is not changed yet. A redesign in which the lower
+       boot plate follows the lower of TOP and VCM, with MSW at
+       L = 0.25 µm, kept MSW within 1.98 V on the extracted block at ff
+       and met ``hold_droop_hot`` (36.2 µV), but missed ``top_range`` at
+       ss (323.5 mV) through a race at turn-on, and three other devices
+       still reached 2.00 V to 2.01 V. It was not taken into the block
+       (``cdac6`` datasheet, Section 13.4).
+     - ``stress_range`` and ``stress_settling`` at every corner, with the
+       tests of ``tests/test_stress.py``. The attempts are recorded in
+       the ``cdac6`` datasheet, Section 13.4.
+   * - W2
+     - In the step 100000 to 010000 at VIN = 0 the 16 rising plates float
+       between their NMOS turning off and their PMOS turning on, and
+       follow TOP to about -0.64 V at ff, which puts 2.62 V across MREFP
+       and MVINP.
+     - serious
+     - Taken.A rising unit now holds VREFN until the falling units'
+       NMOS are on (DBL, a slow-fall inverter of D, gates NG), so its
+       plate no longer floats while TOP falls. On the extracted cells
+       the rising plate dips to -0.11 V at ss_cold and -0.13 V at ff
+       (run S13) in place of -0.69 V and -0.62 V (run S14). The plates
+       held on VREFN still dip below ground while they carry the
+       falling units' charge, and MREFP still holds 2.11 V at ff
+       (run S13). At the start of sampling the plates on VREFN float
+       between NG falling and their VIN gate closing, and follow TOP
+       below ground, which gives 2.60 V from PG to the plate at ff
+       (run X7). Both stress rows stay on the pending list.
+     - ``stress_range`` and ``stress_settling``, and the
+       ``switch_order`` bench, runs S9 to S14 and X7.
+   * - W3
+     - The hold droop at ff and 125 °C is 128 µV (1.62 V) and 156 µV
+       (1.98 V) on the schematic, three times the row, because the off
+       channel of MSW leaks with TOP near ground.
+     - serious
+     - Taken. The specification gained the corner ``ff_hot`` with the
+       rows ``hold_droop_hot`` and ``tracking_hot``. On the extracted
+       block the tracking plates at ff_hot stood 1.77 mV off VIN,
+       because the open VREFP switch (L = 0.15 µm) leaked 0.76 µA into
+       them, so ``tracking_hot`` gave no figure. The VREFP switch moved to
+       L = 0.25 µm (28 pA for 2 µm at ff_hot in place of 381 nA) and the
+       VSUB PMOS to a regular-Vt device at L = 0.5 µm, and
+       ``tracking_hot`` is met (run X3).
+       ``hold_droop_hot`` is missed on the extracted block (69.1 µV,
+       run X6), and stays on the pending list.
+     - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3 and X6.
+   * - W4
+     - At ff and 125 °C the open gates of each slice leak into its plate
+       through the reference switch that is on, a gain error near
+       1.5 LSB of 14 bits that the linearity rows cannot see.
+     - minor
+     - Listed, not mended. The errors on the extracted block at ff_hot
+       are given in the ``cdac6`` datasheet, Section 13.3.
+     - Run X4 (``switch_unit`` on the extracted cells at ff_hot).
+   * - W5
+     - The switch-order figures of the datasheet predate the
+       make-before-break slices, and the overlap at the end of sampling
+       was never measured.
+     - minor
+     - Taken. Runs S9 to S11 repeat run S2 on the present slices,
+       and the datasheet's Section 4.5 gives the measured overlaps at
+       both ends of sampling on both references. Run S8 was not
+       repeated. The stress of the slices is read by the
+       ``switch_order`` bench and by ``stress.py``.
+     - The ``switch_order`` bench, runs S9 to S14.
+   * - W6
+     - ``.ci/run`` took 207 CPU minutes (run D3), 120 of them in the noise
+       bench, so on a machine of two cores it would pass its 60 minutes,
+       and eight extracted-block transients at once come near the 24 GB
+       of the machine.
+     - serious
+     - Taken in part. ``.ci/run`` and ``make signoff`` give ``signoff
+       run`` at most six simulations at a time (``make signoff-jobs``),
+       because one extracted-block transient peaks at 2.85 GB (run X1).
+       The noise bench now reads its samples through ``filesource``,
+       which does not cut the time step at every sample, and its four
+       runs took 73 CPU minutes in run N6 against about 111 minutes of
+       wall time in run D3. Counted from those runs, ``.ci/run`` still
+       needs about 170 CPU minutes against the 90 of the budget.
+     - Not covered yet. The row ``miltile:ci_budget`` stays on the
+       pending list, and the run-time section of the ``cdac6``
+       datasheet (Section 11) holds the measured times.
+
+
+7. Open rows by part of the work
 ================================
 
 The parts of the order of work that will close the open rows are listed
@@ -476,3 +590,6 @@ below.
      - R7
    * - Behavioural study
      - R2
+   * - Top switch and slices after the review of the built switches
+     - W1 and W3 (the top switch), W2 (the plates at the start of
+       sampling), W6

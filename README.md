@@ -22,34 +22,40 @@ The project needs the `signoff` command that is installed on the machine. It run
 
 The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` includes them.
 
+`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One transient of the extracted block peaked at 2.85 GB (run X1 of `doc/cdac6.rst`), so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system.
+
 ## 3. Blocks
 
-The state of each cell is listed below. Figures come from the sign-off run of 2026-12-24 within `.ci/run` (`signoff run signoff/cdac6.toml`, signoff 1.6c) on commit 186973b, in a clean clone (run D3 of `doc/cdac6.rst`).
+The state of each cell is listed below, from `signoff run signoff/cdac6.toml --only drc,lvs,pex -j 3` on commit 2087aa8 (run X13 of `doc/cdac6.rst`), the slices of which are the present ones.
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass, 100 devices and 66 ports | 13 714 | 665.1 |
-| `cdac6_slice` | bottom-plate slice, sized at ss_cold, make-before-break at the end of sampling | pass | pass, 40 devices and 8 ports | 686.4 | 120.3 |
-| `cdac6_slice_term` | terminating-unit slice | pass | pass, 18 devices and 6 ports | 298.3 | 50.8 |
-| `cdac6_topswitch` | bootstrapped top-plate switch to VCM, its gate switch in an n-well of its own | pass | pass, 13 devices and 5 ports | 398.5 | 45.6 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch; every row met | pass | pass, 2 651 devices and 73 ports | 86 114 | 11 180 |
+| `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass | 13 714 | 665.1 |
+| `cdac6_slice` | bottom-plate slice, sized at ss_cold, make-before-break at the end of sampling, a rising unit held on VREFN until the falling units' NMOS are on | pass | pass | 774.3 | 132.7 |
+| `cdac6_slice_term` | terminating-unit slice | pass | pass | 295.0 | 50.6 |
+| `cdac6_topswitch` | bootstrapped top-plate switch to VCM, its gate switch in an n-well of its own | pass | pass | 398.5 | 45.6 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 2 814 devices | 94 430 | 12 013 |
 | `strongarm` | not started | | | | |
 
-The block's rows from the same run are listed below, each the worst over the four corners or the 40 samples.
+The block's rows are listed below, each the worst over the corners that the row names or the 40 samples. The slices and the VREFP switch changed after run D3, so the rows that depend on them were rerun with `signoff sim` (runs X3 to X12 of `doc/cdac6.rst`; X3 and X6 were made with the new VREFP switch before the slice logic of 2087aa8), and the noise figures come from the cheaper noise bench (run N6). The linearity, parasitic and Monte Carlo rows were not rerun since D3, because the change touched no capacitor or plate route.
 
-| Row | Figure | Limit | State |
-|---|---|---|---|
-| dnl | 0.0061 LSB6 (ff) | 0.1 | met |
-| dnl_mc | 0.0211 LSB6 (tt, sample 8) | 0.1 | met |
-| inl | 0.0054 LSB6 (ff) | 0.1 | met |
-| inl_mc | 0.0124 LSB6 (tt, sample 8) | 0.1 | met |
-| top_parasitic | 3.31 % (ff) | 15 % | met |
-| settling | 3.94 ns (ss) | 100 ns | met |
-| tracking | 47.7 ns (ss) | 100 ns | met |
-| hold_droop | 7.11 µV (ss) | 49 µV | met |
-| top_range | 1.43 mV (ss_cold) | 100 mV | met |
-| area | 86 114 µm² | 100 000 µm² | met |
-| ktc_noise | 32.6 µV (ff) | 50 µV | met |
+| Row | Figure | Limit | State | Run |
+|---|---|---|---|---|
+| dnl | 0.0061 LSB6 (ff) | 0.1 | met | D3 |
+| dnl_mc | 0.0211 LSB6 (tt, sample 8) | 0.1 | met | D3 |
+| inl | 0.0054 LSB6 (ff) | 0.1 | met | D3 |
+| inl_mc | 0.0124 LSB6 (tt, sample 8) | 0.1 | met | D3 |
+| top_parasitic | 3.31 % (ff) | 15 % | met | D3 |
+| settling | 6.50 ns (ss) | 100 ns | met | X7, X12 |
+| tracking | 47.7 ns (ss) | 100 ns | met | X7, X12 |
+| tracking_hot | 16.6 ns (ff_hot) | 100 ns | met | X3, X6 |
+| hold_droop | 7.11 µV (ss) | 49 µV | met | X6 |
+| hold_droop_hot | 69.1 µV (ff_hot) | 49 µV | missed, pending | X6 |
+| top_range | 41.0 mV (ss_cold) | 100 mV | met | X8, X12 |
+| stress_range | 2.605 V (ff) | 1.98 V | missed, pending | X8, X10, X12 |
+| stress_settling | 2.604 V (ff) | 1.98 V | missed, pending | X7, X12 |
+| area | 94 430 µm² | 100 000 µm² | met | X13 |
+| ktc_noise | 33.13 µV (ss) | 50 µV | met | N6 |
 
 The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, whose block is the one signed off here. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
