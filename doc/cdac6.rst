@@ -26,26 +26,26 @@ The rows of the specification stand as listed below, each the worst over
 the corners that the row names or the 40 samples of the run named. The
 linearity, parasitic and Monte Carlo rows were not rerun after the
 slices and the VREFP switch changed, because the change touched no
-capacitor or plate route.
+capacitor or plate route, and run C4 confirmed them.
 
 ===============  ===========================  ============  ======  ===========
 Row              Worst                        Limit         State   Run
 ===============  ===========================  ============  ======  ===========
-dnl              0.0061 LSB (ff)              0.1 LSB       met     D2, D3
-dnl_mc           0.0211 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
-inl              0.0054 LSB (ff)              0.1 LSB       met     D2, D3
-inl_mc           0.0124 LSB (tt, sample 8)    0.1 LSB       met     D2, D3
-top_parasitic    3.31 % (ff)                  15 %          met     D2, D3
-area             94 430 µm²                   100 000 µm²   met     X13
-settling         6.50 ns (ss)                 100 ns        met     X7, X12
-tracking         47.7 ns (ss)                 100 ns        met     X7, X12
-tracking_hot     16.6 ns (ff_hot)             100 ns        met     X3, X6
-top_range        41.0 mV (ss_cold)            100 mV        met     X8, X12
-ktc_noise        33.13 µV (ss)                50 µV         met     N6
-hold_droop       7.11 µV (ss)                 49 µV         met     X6
-hold_droop_hot   69.1 µV (ff_hot)             49 µV         missed  X6
-stress_range     2.605 V (ff)                 1.98 V        missed  X8, X10, X12
-stress_settling  2.604 V (ff)                 1.98 V        missed  X7, X12
+dnl              0.0061 LSB (ff)              0.1 LSB       met     C4
+dnl_mc           0.0147 LSB (tt, sample 11)   0.1 LSB       met     C4
+inl              0.0054 LSB (ff)              0.1 LSB       met     C4
+inl_mc           0.0124 LSB (tt, sample 11)   0.1 LSB       met     C4
+top_parasitic    3.31 % (ff)                  15 %          met     C4
+area             94 430 µm²                   100 000 µm²   met     C4, X13
+settling         6.50 ns (ss)                 100 ns        met     C4, X12
+tracking         47.7 ns (ss)                 100 ns        met     C4, X12
+tracking_hot     16.6 ns (ff_hot)             100 ns        met     C4, X3
+top_range        41.0 mV (ss_cold)            100 mV        met     C4, X12
+ktc_noise        37.1 µV (tt)                 50 µV         met     C4
+hold_droop       7.12 µV (ss), see below      49 µV         open    C4, X16
+hold_droop_hot   69.1 µV (ff_hot)             49 µV         missed  C4, X6
+stress_range     2.605 V (ff)                 1.98 V        missed  C4, X10
+stress_settling  2.604 V (ff)                 1.98 V        missed  C4, X7
 ===============  ===========================  ============  ======  ===========
 
 Every measured figure of this datasheet is tagged with the run that made
@@ -1966,6 +1966,38 @@ Taking run D3 and replacing its noise runs by those of N6 gives about
 170 minutes of CPU time, which is still above the 90 minutes of two
 cores for 45 minutes, and that figure is an estimate, not a measurement.
 
+Run C4 is ``.ci/run`` on a clean clone of 82bfc6b with an empty HOME,
+started under ``taskset -c 2-5``, so ``signoff run`` took four
+simulations at a time. Run C2 is the same on cores 0 and 1 with two at a
+time, started a minute later. Their times are listed below.
+
+==================================  ===================  ===================
+Step                                C4, four cores       C2, two cores
+==================================  ===================  ===================
+``make``                            16 s                 16 s
+``make test``, 476 tests            52 s                 59 s
+``signoff run`` and the whole run   72 min 40 s,         not finished after 104 min
+                                    261 CPU minutes
+==================================  ===================  ===================
+
+Run C4 ended SIGNOFF FAIL, not OPEN, because two hold runs (ss_cold and
+ff) had not finished after signoff's 30-minute time-out. The hold bench
+now has a time-out of 60 minutes. Run X16 repeated those two corners
+and had not finished after 28 minutes, when this section was written.
+At -40 °C the operating points of the hold bench (the one before the
+transient and the three of the second method) fail gmin and source
+stepping, which makes these runs slow. Whether they end within the new
+time-out is not shown, and the hold droop at ss_cold and ff of the
+present block has no figure. At tt and ss run C4 gave 0.078 µV and
+7.12 µV.
+Its CPU time rose from the 207 minutes of run D3 to 261 minutes, with the
+cheaper noise bench, because the ff_hot corner adds a hold and a
+settling run, the hold runs took longer, and every range and settling
+run now writes its waveforms for ``stress.py``. On two cores the run
+takes more than twice the 45 minutes of the budget, so the row
+``miltile:ci_budget`` stays open. The largest resident size of one
+transient in run C4 was 2.93 GB, in the noise bench.
+
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
 At tt and ss the transient stopped with a time step too small in the
 last event, where filesource read past its last row, and ss_cold and ff
@@ -2202,6 +2234,12 @@ ground. The row is still met, and the cause of the rise was not
 analysed. The conversion settling at ss rose from 4.31 ns to 6.50 ns,
 because a rising unit's PMOS now turns on later.
 
+The SAMPLE_TOP-to-SAMPLE delay was searched again on the present block
+at ss, the slowest corner of run R2, and at ff_hot (runs X14 and X15).
+The least delay is 7.16 ns at ss (7.63 ns in run R2) and 1.44 ns at
+ff_hot, so the published 11.5 ns, 1.5 times the largest found and rounded
+up to 0.5 ns, stands. The search was not repeated at tt, ss_cold and ff.
+
 The plate errors in hold at ff_hot, from ``switch_unit`` on the extracted
 cells (design review row W4), are listed below. Each is the error of a
 plate 49 ns after VIN was moved to the far rail, with its reference
@@ -2370,6 +2408,32 @@ project's root after ``make``.
    * - X13
      - ``signoff run signoff/cdac6.toml --only drc,lvs,pex -j 3``
      - 2087aa8
+     - 2026-12-24
+   * - X14
+     - ``signoff sim signoff/cdac6.toml range_delay --corner ss,ff_hot -j 2
+       --out build/signoff/x14`` (the ff_hot run was stopped to free
+       memory)
+     - 82bfc6b
+     - 2026-12-24
+   * - X15
+     - ``signoff sim signoff/cdac6.toml range_delay --corner ff_hot -j 1
+       --out build/signoff/x15``
+     - 82bfc6b
+     - 2026-12-24
+   * - X16
+     - ``signoff sim signoff/cdac6.toml hold --corner ss_cold,ff -j 2 --out
+       build/signoff/x16``
+     - be8d220
+     - 2026-12-24
+   * - C4
+     - ``.ci/run`` in a clean clone with an empty HOME, under
+       ``taskset -c 2-5``
+     - 82bfc6b
+     - 2026-12-24
+   * - C2
+     - ``.ci/run`` in a clean clone with an empty HOME, under
+       ``taskset -c 0,1``
+     - 82bfc6b
      - 2026-12-24
    * - TS1 to TS7
      - Runs of the top-switch attempts on a branch outside this

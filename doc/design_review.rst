@@ -554,7 +554,7 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
      - serious
      - Taken in part. ``.ci/run`` and ``make signoff`` give ``signoff
        run`` at most six simulations at a time (``make signoff-jobs``),
-       because one extracted-block transient peaks at 2.85 GB (run X1).
+       because one extracted-block transient peaks at 2.93 GB (the noise bench in run C4).
        The noise bench now reads its samples through ``filesource``,
        which does not cut the time step at every sample, and its four
        runs took 73 CPU minutes in run N6 against about 111 minutes of

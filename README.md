@@ -22,7 +22,7 @@ The project needs the `signoff` command that is installed on the machine. It run
 
 The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` includes them.
 
-`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One transient of the extracted block peaked at 2.85 GB (run X1 of `doc/cdac6.rst`), so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system.
+`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One transient of the extracted block peaked at 2.93 GB (the noise bench in run C4 of `doc/cdac6.rst`), so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system.
 
 ## 3. Blocks
 
@@ -37,25 +37,25 @@ The state of each cell is listed below, from `signoff run signoff/cdac6.toml --o
 | `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 2 814 devices | 94 430 | 12 013 |
 | `strongarm` | not started | | | | |
 
-The block's rows are listed below, each the worst over the corners that the row names or the 40 samples. The slices and the VREFP switch changed after run D3, so the rows that depend on them were rerun with `signoff sim` (runs X3 to X12 of `doc/cdac6.rst`; X3 and X6 were made with the new VREFP switch before the slice logic of 2087aa8), and the noise figures come from the cheaper noise bench (run N6). The linearity, parasitic and Monte Carlo rows were not rerun since D3, because the change touched no capacitor or plate route.
+The block's rows are listed below, each the worst over the corners that the row names or the 40 samples. They come from `.ci/run` on a clean clone of 82bfc6b with an empty HOME, pinned to four cores (run C4 of `doc/cdac6.rst`, Section 11). In that run two hold runs (ss_cold and ff) passed signoff's 30-minute time-out and gave no figure, so the hold bench now has a time-out of 60 minutes. Run X16 repeated those two corners, and it had not finished after 28 minutes: at -40 °C the operating points of the hold bench fail gmin and source stepping, which makes the runs slow. Whether they finish within the new time-out is not shown yet.
 
 | Row | Figure | Limit | State | Run |
 |---|---|---|---|---|
-| dnl | 0.0061 LSB6 (ff) | 0.1 | met | D3 |
-| dnl_mc | 0.0211 LSB6 (tt, sample 8) | 0.1 | met | D3 |
-| inl | 0.0054 LSB6 (ff) | 0.1 | met | D3 |
-| inl_mc | 0.0124 LSB6 (tt, sample 8) | 0.1 | met | D3 |
-| top_parasitic | 3.31 % (ff) | 15 % | met | D3 |
-| settling | 6.50 ns (ss) | 100 ns | met | X7, X12 |
-| tracking | 47.7 ns (ss) | 100 ns | met | X7, X12 |
-| tracking_hot | 16.6 ns (ff_hot) | 100 ns | met | X3, X6 |
-| hold_droop | 7.11 µV (ss) | 49 µV | met | X6 |
-| hold_droop_hot | 69.1 µV (ff_hot) | 49 µV | missed, pending | X6 |
-| top_range | 41.0 mV (ss_cold) | 100 mV | met | X8, X12 |
-| stress_range | 2.605 V (ff) | 1.98 V | missed, pending | X8, X10, X12 |
-| stress_settling | 2.604 V (ff) | 1.98 V | missed, pending | X7, X12 |
-| area | 94 430 µm² | 100 000 µm² | met | X13 |
-| ktc_noise | 33.13 µV (ss) | 50 µV | met | N6 |
+| dnl | 0.0061 LSB6 (ff) | 0.1 | met | C4 |
+| dnl_mc | 0.0147 LSB6 (tt, sample 11) | 0.1 | met | C4 |
+| inl | 0.0054 LSB6 (ff) | 0.1 | met | C4 |
+| inl_mc | 0.0124 LSB6 (tt, sample 11) | 0.1 | met | C4 |
+| top_parasitic | 3.31 % (ff) | 15 % | met | C4 |
+| settling | 6.50 ns (ss) | 100 ns | met | C4 |
+| tracking | 47.7 ns (ss) | 100 ns | met | C4 |
+| tracking_hot | 16.6 ns (ff_hot) | 100 ns | met | C4 |
+| hold_droop | 7.12 µV (ss); ss_cold and ff gave no figure | 49 µV | met at tt and ss; ss_cold and ff open | C4, X16 |
+| hold_droop_hot | 69.1 µV (ff_hot) | 49 µV | missed, pending | C4 |
+| top_range | 41.0 mV (ss_cold) | 100 mV | met | C4 |
+| stress_range | 2.605 V (ff) | 1.98 V | missed, pending | C4 |
+| stress_settling | 2.604 V (ff) | 1.98 V | missed, pending | C4 |
+| area | 94 430 µm² | 100 000 µm² | met | C4 |
+| ktc_noise | 37.1 µV (tt) | 50 µV | met | C4 |
 
 The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, whose block is the one signed off here. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
