@@ -57,6 +57,9 @@ C {devices/res.sym} 400 -200 0 0 {name=RFORCE value=1e15 m=1}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=lr1 lab=TOP}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=lr2 lab=TOPF}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".option reltol=1e-5 abstol=1e-15 gmin=1e-15
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .control
 set num_threads=1
 tran 0.1n 3900n 0 2n

@@ -54,6 +54,9 @@ C {devices/vsource.sym} -560 -200 0 0 {name=VFORCE value="dc \{vdd/2\} ac 1"}
 C {devices/lab_pin.sym} -560 -230 0 0 {name=lp10 lab=TOP}
 C {devices/gnd.sym} -560 -170 0 0 {name=lg10}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".option reltol=1e-6 abstol=1e-16 gmin=1e-15
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .csparam vdd_c=\{vdd\}
 .control
 set num_threads=1

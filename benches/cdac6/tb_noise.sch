@@ -212,6 +212,9 @@ C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false valu
 * every source, and 0 gives the spread of noiseless events.
 .param events=60 noise_scale=1
 .option reltol=1e-4
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .csparam events_c=\{events\}
 .csparam vdd_c=\{vdd\}
 .csparam scale_c=\{noise_scale\}

@@ -65,6 +65,9 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 * 11.5 ns.
 .param delay=11.5n
 .option reltol=1e-4
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .control
 set num_threads=1
 tran 0.01n 260n 0 0.1n

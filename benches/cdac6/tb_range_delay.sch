@@ -61,6 +61,9 @@ C {devices/lab_pin.sym} 400 -230 0 0 {name=lr1 lab=TOP}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=lr2 lab=TOPF}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".param delay=20n
 .option reltol=1e-4
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .control
 set num_threads=1
 save top vdd

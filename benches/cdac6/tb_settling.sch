@@ -63,6 +63,9 @@ C {devices/vsource.sym} -1040 0 0 0 {name=VDB0 value="PWL(0 0 950n 0 950.1n \{vd
 C {devices/lab_pin.sym} -1040 -30 0 0 {name=lp13 lab=DB0}
 C {devices/gnd.sym} -1040 30 0 0 {name=lg13}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".option reltol=1e-5
+* KLU factors the extracted block's matrix many times faster than
+* the default sparse solver, with the same tolerances.
+.option klu
 .csparam vdd_c=\{vdd\}
 .control
 set num_threads=1
