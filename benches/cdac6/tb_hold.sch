@@ -62,7 +62,9 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 .option klu
 .control
 set num_threads=1
-tran 0.1n 3900n 0 2n
+* The largest step only bounds the quiet intervals, and the truncation
+* error sets the step at every edge.
+tran 0.1n 3900n 0 10n
 
 * Drift of TOP over one conversion after each sampling event
 let index = vector(length(time))
