@@ -70,9 +70,7 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 .option klu
 .control
 set num_threads=1
-* The largest step only bounds the quiet intervals, and the truncation
-* error sets the step at every edge.
-tran 0.01n 260n 0 0.5n
+tran 0.01n 260n 0 0.1n
 
 * Every node goes to stress.py, which reads the held terminal differences
 * of every transistor from 2 ns on, the first edge of SAMPLE_TOP.
