@@ -217,7 +217,7 @@ def test_gate_device_takes_the_length_of_its_side():
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("name=MREFP\n", "name=MREFX\n"), "no size in the table for MREFX"),
-    (lambda text: text.replace("name=MSB_P\n", "name=MQQ_P\n"), "no size in the table for MQQ_P"),
+    (lambda text: text.replace("name=MREN_P1\n", "name=MQQ_P1\n"), "no size in the table for MQQ_P1"),
     (lambda text: text.replace("sky130_fd_pr/pfet_01v8.sym} 240 -300", "sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300"),
      "drawn as pfet_01v8_lvt"),
     (lambda text: re.sub(r"(name=MREFN\n)W=\S+\n", r"\1", text), "0 lines of W"),
@@ -227,3 +227,68 @@ def test_schematic_the_table_cannot_size_fails(edit, message):
     text = edit((ROOT / "xschem" / "cdac6_slice.sch").read_text())
     with pytest.raises(MiltileError, match=message):
         schematic.sized("cdac6_slice", text)
+
+
+# ----------------------------------------------------------------------
+#  Slice sequence, one gate delay a step
+# ----------------------------------------------------------------------
+FUNCTIONS = {
+    "inv":  lambda values: not values[0],
+    "nand": lambda values: not all(values),
+    "nor":  lambda values: not any(values),
+}
+
+
+def slice_steps(nets, changes, steps=40):
+    """Nets of the slice after each gate delay, from a settled state."""
+    nets = dict(nets)
+    nets.update(changes)
+    trace = []
+    for _ in range(steps):
+        nets = {**nets, **{output: FUNCTIONS[function]([nets[name] for name in inputs])
+                           for function, inputs, output, *_ in switches.SLICE_GATES}}
+        trace.append(dict(nets))
+    return trace
+
+
+def settled(sample, d):
+    nets = {output: False for _, _, output, *_ in switches.SLICE_GATES}
+    nets.update(SAMPLE=sample, D=d)
+    return slice_steps(nets, {})[-1]
+
+
+def drives(nets):
+    return {"VIN": nets["TGN"] or not nets["TGP"], "VREFP": not nets["PG"], "VREFN": nets["NG"]}
+
+
+@pytest.mark.parametrize("d", [False, True])
+def test_settled_slice_drives_one_source(d):
+    assert [name for name, on in drives(settled(True, d)).items() if on] == ["VIN"]
+    assert [name for name, on in drives(settled(False, d)).items() if on] == ["VREFP" if d else "VREFN"]
+
+
+@pytest.mark.parametrize("d", [False, True])
+@pytest.mark.parametrize("sample", [False, True])
+def test_plate_is_driven_through_either_edge_of_sample(sample, d):
+    trace = slice_steps(settled(not sample, d), {"SAMPLE": sample})
+    for nets in trace:
+        on = drives(nets)
+        assert any(on.values())
+        assert not (on["VREFP"] and on["VREFN"])
+    assert drives(trace[-1]) == drives(settled(sample, d))
+
+
+@pytest.mark.parametrize("d", [False, True])
+def test_vin_gate_closes_before_the_reference_opens(d):
+    reference = "VREFP" if d else "VREFN"
+    trace = slice_steps(settled(False, d), {"SAMPLE": True})
+    closed = next(step for step, nets in enumerate(trace) if drives(nets)["VIN"])
+    opened = next(step for step, nets in enumerate(trace) if not drives(nets)[reference])
+    assert opened - closed >= 2
+
+
+@pytest.mark.parametrize("d", [False, True])
+def test_conversion_step_never_shorts_the_references(d):
+    for nets in slice_steps(settled(False, d), {"D": not d}):
+        assert drives(nets)["VIN"] is False
+        assert not (drives(nets)["VREFP"] and drives(nets)["VREFN"])

@@ -65,79 +65,7 @@ C {devices/lab_pin.sym} 220 -180 0 0 {name=l21 lab=NG}
 C {devices/lab_pin.sym} 260 -210 0 1 {name=l22 lab=B}
 C {devices/lab_pin.sym} 260 -150 0 1 {name=l23 lab=VREFN}
 C {devices/lab_pin.sym} 260 -180 0 1 {name=l24 lab=VSS}
-T {Break-before-make sequencing} -400 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MEN_P1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -400 80 0 0 {name=l25 lab=SAMPLE}
-C {devices/lab_pin.sym} -360 50 0 1 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} -360 110 0 1 {name=l27 lab=EN_P1}
-C {devices/lab_pin.sym} -360 80 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -260 80 0 0 {name=MEN_P2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -280 80 0 0 {name=l29 lab=TGN}
-C {devices/lab_pin.sym} -240 50 0 1 {name=l30 lab=EN_P1}
-C {devices/lab_pin.sym} -240 110 0 1 {name=l31 lab=EN}
-C {devices/lab_pin.sym} -240 80 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=MEN_N1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -400 200 0 0 {name=l33 lab=SAMPLE}
-C {devices/lab_pin.sym} -360 170 0 1 {name=l34 lab=EN}
-C {devices/lab_pin.sym} -360 230 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} -360 200 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MEN_N2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -280 200 0 0 {name=l37 lab=TGN}
-C {devices/lab_pin.sym} -240 170 0 1 {name=l38 lab=EN}
-C {devices/lab_pin.sym} -240 230 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} -240 200 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -60 80 0 0 {name=MENB_P
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 80 0 0 {name=l41 lab=EN}
-C {devices/lab_pin.sym} -40 50 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} -40 110 0 1 {name=l43 lab=ENB}
-C {devices/lab_pin.sym} -40 80 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -60 200 0 0 {name=MENB_N
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 200 0 0 {name=l45 lab=EN}
-C {devices/lab_pin.sym} -40 170 0 1 {name=l46 lab=ENB}
-C {devices/lab_pin.sym} -40 230 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} -40 200 0 1 {name=l48 lab=VSS}
+T {Switch sequencing} -400 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 80 0 0 {name=MPG_P1
 W=0.84
 L=0.15
@@ -158,7 +86,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=SB}
+C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=REN}
 C {devices/lab_pin.sym} 280 50 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 280 110 0 1 {name=l55 lab=PG}
 C {devices/lab_pin.sym} 280 80 0 1 {name=l56 lab=VDD}
@@ -194,7 +122,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=SB}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=REN}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l66 lab=PG_N2}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l67 lab=PG_N1}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l68 lab=VSS}
@@ -282,78 +210,6 @@ C {devices/lab_pin.sym} 0 540 0 0 {name=l125 lab=NGB2}
 C {devices/lab_pin.sym} 40 510 0 1 {name=l126 lab=NGBD}
 C {devices/lab_pin.sym} 40 570 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 40 540 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 220 420 0 0 {name=MTGP_P1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 200 420 0 0 {name=l129 lab=ENB}
-C {devices/lab_pin.sym} 240 390 0 1 {name=l130 lab=VDD}
-C {devices/lab_pin.sym} 240 450 0 1 {name=l131 lab=TGP}
-C {devices/lab_pin.sym} 240 420 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 340 420 0 0 {name=MTGP_P2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 420 0 0 {name=l133 lab=PG}
-C {devices/lab_pin.sym} 360 390 0 1 {name=l134 lab=VDD}
-C {devices/lab_pin.sym} 360 450 0 1 {name=l135 lab=TGP}
-C {devices/lab_pin.sym} 360 420 0 1 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 420 0 0 {name=MTGP_P3
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 420 0 0 {name=l137 lab=NGBD}
-C {devices/lab_pin.sym} 480 390 0 1 {name=l138 lab=VDD}
-C {devices/lab_pin.sym} 480 450 0 1 {name=l139 lab=TGP}
-C {devices/lab_pin.sym} 480 420 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 220 540 0 0 {name=MTGP_N1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 200 540 0 0 {name=l141 lab=ENB}
-C {devices/lab_pin.sym} 240 510 0 1 {name=l142 lab=TGP_N1}
-C {devices/lab_pin.sym} 240 570 0 1 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 240 540 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 340 540 0 0 {name=MTGP_N2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 540 0 0 {name=l145 lab=PG}
-C {devices/lab_pin.sym} 360 510 0 1 {name=l146 lab=TGP_N2}
-C {devices/lab_pin.sym} 360 570 0 1 {name=l147 lab=TGP_N1}
-C {devices/lab_pin.sym} 360 540 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 540 0 0 {name=MTGP_N3
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 540 0 0 {name=l149 lab=NGBD}
-C {devices/lab_pin.sym} 480 510 0 1 {name=l150 lab=TGP}
-C {devices/lab_pin.sym} 480 570 0 1 {name=l151 lab=TGP_N2}
-C {devices/lab_pin.sym} 480 540 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 660 420 0 0 {name=MTGN_P
 W=0.84
 L=0.15
@@ -378,30 +234,6 @@ C {devices/lab_pin.sym} 640 540 0 0 {name=l157 lab=TGP}
 C {devices/lab_pin.sym} 680 510 0 1 {name=l158 lab=TGN}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 680 540 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=MSB_P
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 420 0 0 {name=l161 lab=SAMPLE}
-C {devices/lab_pin.sym} 820 450 0 1 {name=l162 lab=SB}
-C {devices/lab_pin.sym} 820 390 0 1 {name=l163 lab=VDD}
-C {devices/lab_pin.sym} 820 420 0 1 {name=l164 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=MSB_N
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 540 0 0 {name=l165 lab=SAMPLE}
-C {devices/lab_pin.sym} 820 510 0 1 {name=l166 lab=SB}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 820 540 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 80 0 0 {name=MNG_P
 W=0.84
 L=0.15
@@ -446,7 +278,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 80 0 0 {name=l181 lab=SB}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l181 lab=REN}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l182 lab=VDD}
 C {devices/lab_pin.sym} 920 110 0 1 {name=l183 lab=NGB}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l184 lab=VDD}
@@ -482,7 +314,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 200 0 0 {name=l193 lab=SB}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l193 lab=REN}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l194 lab=NGB_N2}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l195 lab=NGB_N1}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l196 lab=VSS}
@@ -522,3 +354,195 @@ C {devices/lab_pin.sym} 980 540 0 0 {name=l205 lab=D}
 C {devices/lab_pin.sym} 1020 510 0 1 {name=l206 lab=DBL}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1020 540 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MHOLDB_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 80 0 0 {name=l301 lab=TGN}
+C {devices/lab_pin.sym} -360 50 0 1 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} -360 110 0 1 {name=l303 lab=HOLDB}
+C {devices/lab_pin.sym} -360 80 0 1 {name=l304 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -260 80 0 0 {name=MHOLDB_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 80 0 0 {name=l305 lab=PG}
+C {devices/lab_pin.sym} -240 50 0 1 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} -240 110 0 1 {name=l307 lab=HOLDB}
+C {devices/lab_pin.sym} -240 80 0 1 {name=l308 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -140 80 0 0 {name=MHOLDB_P3
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -160 80 0 0 {name=l309 lab=NGBD}
+C {devices/lab_pin.sym} -120 50 0 1 {name=l310 lab=VDD}
+C {devices/lab_pin.sym} -120 110 0 1 {name=l311 lab=HOLDB}
+C {devices/lab_pin.sym} -120 80 0 1 {name=l312 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=MHOLDB_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -400 200 0 0 {name=l313 lab=TGN}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l314 lab=HOLDB_N1}
+C {devices/lab_pin.sym} -360 230 0 1 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} -360 200 0 1 {name=l316 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MHOLDB_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 200 0 0 {name=l317 lab=PG}
+C {devices/lab_pin.sym} -240 170 0 1 {name=l318 lab=HOLDB_N2}
+C {devices/lab_pin.sym} -240 230 0 1 {name=l319 lab=HOLDB_N1}
+C {devices/lab_pin.sym} -240 200 0 1 {name=l320 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -140 200 0 0 {name=MHOLDB_N3
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -160 200 0 0 {name=l321 lab=NGBD}
+C {devices/lab_pin.sym} -120 170 0 1 {name=l322 lab=HOLDB}
+C {devices/lab_pin.sym} -120 230 0 1 {name=l323 lab=HOLDB_N2}
+C {devices/lab_pin.sym} -120 200 0 1 {name=l324 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -20 80 0 0 {name=MHOLD_P
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 80 0 0 {name=l325 lab=HOLDB}
+C {devices/lab_pin.sym} 0 50 0 1 {name=l326 lab=VDD}
+C {devices/lab_pin.sym} 0 110 0 1 {name=l327 lab=HOLD}
+C {devices/lab_pin.sym} 0 80 0 1 {name=l328 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -20 200 0 0 {name=MHOLD_N
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -40 200 0 0 {name=l329 lab=HOLDB}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l330 lab=HOLD}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 0 200 0 1 {name=l332 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 220 420 0 0 {name=MTGP_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l333 lab=SAMPLE}
+C {devices/lab_pin.sym} 240 390 0 1 {name=l334 lab=VDD}
+C {devices/lab_pin.sym} 240 450 0 1 {name=l335 lab=TGP_P1}
+C {devices/lab_pin.sym} 240 420 0 1 {name=l336 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 340 420 0 0 {name=MTGP_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l337 lab=HOLD}
+C {devices/lab_pin.sym} 360 390 0 1 {name=l338 lab=TGP_P1}
+C {devices/lab_pin.sym} 360 450 0 1 {name=l339 lab=TGP}
+C {devices/lab_pin.sym} 360 420 0 1 {name=l340 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 220 540 0 0 {name=MTGP_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 540 0 0 {name=l341 lab=SAMPLE}
+C {devices/lab_pin.sym} 240 510 0 1 {name=l342 lab=TGP}
+C {devices/lab_pin.sym} 240 570 0 1 {name=l343 lab=VSS}
+C {devices/lab_pin.sym} 240 540 0 1 {name=l344 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 340 540 0 0 {name=MTGP_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 540 0 0 {name=l345 lab=HOLD}
+C {devices/lab_pin.sym} 360 510 0 1 {name=l346 lab=TGP}
+C {devices/lab_pin.sym} 360 570 0 1 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 360 540 0 1 {name=l348 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 420 0 0 {name=MREN_P1
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 420 0 0 {name=l349 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 390 0 1 {name=l350 lab=VDD}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l351 lab=REN}
+C {devices/lab_pin.sym} 800 420 0 1 {name=l352 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 880 420 0 0 {name=MREN_P2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 420 0 0 {name=l353 lab=TGN}
+C {devices/lab_pin.sym} 900 390 0 1 {name=l354 lab=VDD}
+C {devices/lab_pin.sym} 900 450 0 1 {name=l355 lab=REN}
+C {devices/lab_pin.sym} 900 420 0 1 {name=l356 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 540 0 0 {name=MREN_N1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 540 0 0 {name=l357 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 510 0 1 {name=l358 lab=REN_N1}
+C {devices/lab_pin.sym} 800 570 0 1 {name=l359 lab=VSS}
+C {devices/lab_pin.sym} 800 540 0 1 {name=l360 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 540 0 0 {name=MREN_N2
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 540 0 0 {name=l361 lab=TGN}
+C {devices/lab_pin.sym} 900 510 0 1 {name=l362 lab=REN}
+C {devices/lab_pin.sym} 900 570 0 1 {name=l363 lab=REN_N1}
+C {devices/lab_pin.sym} 900 540 0 1 {name=l364 lab=VSS}

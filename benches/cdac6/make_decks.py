@@ -382,10 +382,11 @@ def order():
     lines += [""]
 
     # Each margin is the later event less the earlier one of the intended
-    # order, so every margin is positive when the order holds. At the end
-    # of sampling the intended order is make-before-break, and the margin
-    # is the overlap of the reference device and the VIN gate.
-    margins = [("sample_refp", "s_gate1_on", "s_refp_off"), ("sample_refn", "s_gate0_on", "s_refn_off"),
+    # order, so every margin is positive when the order holds. A slice is
+    # make-before-break at both ends of sampling, and the margin is the
+    # overlap of the reference device and the VIN gate. The terminating
+    # slice opens its VSUB gate first as sampling starts.
+    margins = [("sample_refp", "s_refp_off", "s_gate1_on"), ("sample_refn", "s_refn_off", "s_gate0_on"),
                ("sample_term", "s_vin_on", "s_sub_off"),
                ("release_refp", "r_gate1_off", "r_refp_on"), ("release_refn", "r_gate0_off", "r_refn_on"),
                ("release_term", "r_vin_off", "r_sub_on"),

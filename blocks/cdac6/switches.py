@@ -77,18 +77,21 @@ def columns(gates):
 # ----------------------------------------------------------------------
 #  Cells
 # ----------------------------------------------------------------------
+# The VIN gate closes on SAMPLE alone, and REN keeps the reference device
+# on until the gate is closed, so no plate floats as sampling starts. HOLD
+# keeps the gate closed after sampling until a reference device is on.
 SLICE_GATES = [
     ("inv",  ["D"],                    "DBL",  D_LATE),
-    ("nand", ["D", "SB", "NGBD"],      "PG"),
-    ("inv",  ["SAMPLE"],               "SB"),
+    ("nand", ["D", "REN", "NGBD"],     "PG"),
+    ("nand", ["SAMPLE", "TGN"],        "REN"),
     ("inv",  ["NGB"],                  "NG"),
-    ("nand", ["DBL", "SB", "PG"],      "NGB",  NAND3_NGB),
+    ("nand", ["DBL", "REN", "PG"],     "NGB",  NAND3_NGB),
     ("inv",  ["NGB1"],                 "NGB2"),
     ("inv",  ["NGB2"],                 "NGBD"),
-    ("nor",  ["SAMPLE", "TGN"],        "EN"),
-    ("inv",  ["EN"],                   "ENB"),
+    ("nand", ["TGN", "PG", "NGBD"],    "HOLDB"),
+    ("inv",  ["HOLDB"],                "HOLD"),
     ("inv",  ["NG"],                   "NGB1"),
-    ("nand", ["ENB", "PG", "NGBD"],    "TGP"),
+    ("nor",  ["SAMPLE", "HOLD"],       "TGP"),
     ("inv",  ["TGP"],                  "TGN"),
 ]
 
