@@ -12,7 +12,10 @@ P_KIND = "pfet_01v8"
 
 @dataclass(frozen=True)
 class Sizes:
-    """Widths and lengths of a gate's devices; n_l or p_l overrides l on one side."""
+    """Widths and lengths of a gate's devices; n_l or p_l overrides l on one side.
+
+    cascode tops the NMOS stack of a NAND with a device whose gate is on VDD.
+    """
 
     n_w: float = 0.42
     p_w: float = 0.84
@@ -21,6 +24,7 @@ class Sizes:
     fingers: int = 1
     n_l: float = None
     p_l: float = None
+    cascode: bool = False
 
     @property
     def n_length(self):
@@ -46,20 +50,24 @@ def gate(function, inputs, output, sizes=Sizes(), vdd="VDD", vss="VSS"):
         raise MiltileError("a gate needs at least one input")
     if sizes.fingers != 1 and function != "inv":
         raise MiltileError("only an inverter is drawn with fingers")
+    if sizes.cascode and function != "nand":
+        raise MiltileError("only a NAND takes a cascode")
+    n_inputs = list(inputs)
     if function == "inv":
         if len(inputs) != 1:
             raise MiltileError("an inverter has one input")
-        inputs = list(inputs) * sizes.fingers
+        inputs = n_inputs = list(inputs) * sizes.fingers
         p_regions = _parallel(inputs, output, vdd)
         n_regions = _parallel(inputs, output, vss)
     elif function == "nand":
+        n_inputs += [vdd] if sizes.cascode else []
         p_regions = _parallel(inputs, output, vdd)
-        n_regions = _series(inputs, output, vss)
+        n_regions = _series(n_inputs, output, vss)
     elif function == "nor":
         p_regions = _series(inputs, output, vdd)
         n_regions = _parallel(inputs, output, vss)
     else:
         raise MiltileError(f"unknown gate function {function!r}")
     p = Strip(P_KIND, sizes.p_w, sizes.p_length, list(inputs), p_regions, sizes.region)
-    n = Strip(N_KIND, sizes.n_w, sizes.n_length, list(inputs), n_regions, sizes.region)
+    n = Strip(N_KIND, sizes.n_w, sizes.n_length, n_inputs, n_regions, sizes.region)
     return p, n

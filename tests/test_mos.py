@@ -111,6 +111,14 @@ def test_gate_lengths_per_side():
     assert (p.l, n.l) == (1.0, 0.5)
 
 
+def test_nand_cascode_tops_the_nmos_stack():
+    p, n = logic.gate("nand", ["A", "B"], "Y", logic.Sizes(cascode=True))
+    assert (p.gates, p.regions) == (["A", "B"], ["VDD", "Y", "VDD"])
+    assert (n.gates, n.regions) == (["A", "B", "VDD"], ["VSS", None, None, "Y"])
+    with pytest.raises(MiltileError, match="only a NAND takes a cascode"):
+        logic.gate("nor", ["A", "B"], "Y", logic.Sizes(cascode=True))
+
+
 def test_strip_needs_matching_nets():
     with pytest.raises(MiltileError, match="needs 3 source and drain nets"):
         mos.Strip("nfet_01v8", 1.0, 0.15, ["A", "B"], ["S", "D"])

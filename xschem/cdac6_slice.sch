@@ -74,7 +74,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 80 0 0 {name=l49 lab=D}
+C {devices/lab_pin.sym} 120 80 0 0 {name=l49 lab=REN}
 C {devices/lab_pin.sym} 160 50 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 160 110 0 1 {name=l51 lab=PG}
 C {devices/lab_pin.sym} 160 80 0 1 {name=l52 lab=VDD}
@@ -86,7 +86,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=REN}
+C {devices/lab_pin.sym} 240 80 0 0 {name=l53 lab=D}
 C {devices/lab_pin.sym} 280 50 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 280 110 0 1 {name=l55 lab=PG}
 C {devices/lab_pin.sym} 280 80 0 1 {name=l56 lab=VDD}
@@ -110,7 +110,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 200 0 0 {name=l61 lab=D}
+C {devices/lab_pin.sym} 120 200 0 0 {name=l61 lab=REN}
 C {devices/lab_pin.sym} 160 170 0 1 {name=l62 lab=PG_N1}
 C {devices/lab_pin.sym} 160 230 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 160 200 0 1 {name=l64 lab=VSS}
@@ -122,7 +122,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=REN}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l65 lab=D}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l66 lab=PG_N2}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l67 lab=PG_N1}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l68 lab=VSS}
@@ -266,7 +266,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 80 0 0 {name=l177 lab=DBL}
+C {devices/lab_pin.sym} 760 80 0 0 {name=l177 lab=REN}
 C {devices/lab_pin.sym} 800 50 0 1 {name=l178 lab=VDD}
 C {devices/lab_pin.sym} 800 110 0 1 {name=l179 lab=NGB}
 C {devices/lab_pin.sym} 800 80 0 1 {name=l180 lab=VDD}
@@ -278,7 +278,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 80 0 0 {name=l181 lab=REN}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l181 lab=DBL}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l182 lab=VDD}
 C {devices/lab_pin.sym} 920 110 0 1 {name=l183 lab=NGB}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l184 lab=VDD}
@@ -302,7 +302,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 200 0 0 {name=l189 lab=DBL}
+C {devices/lab_pin.sym} 760 200 0 0 {name=l189 lab=REN}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l190 lab=NGB_N1}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l191 lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l192 lab=VSS}
@@ -314,7 +314,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 200 0 0 {name=l193 lab=REN}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l193 lab=DBL}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l194 lab=NGB_N2}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l195 lab=NGB_N1}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l196 lab=VSS}
@@ -423,7 +423,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -160 200 0 0 {name=l321 lab=NGBD}
-C {devices/lab_pin.sym} -120 170 0 1 {name=l322 lab=HOLDB}
+C {devices/lab_pin.sym} -120 170 0 1 {name=l322 lab=HOLDB_N3}
 C {devices/lab_pin.sym} -120 230 0 1 {name=l323 lab=HOLDB_N2}
 C {devices/lab_pin.sym} -120 200 0 1 {name=l324 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -20 80 0 0 {name=MHOLD_P
@@ -546,3 +546,15 @@ C {devices/lab_pin.sym} 860 540 0 0 {name=l361 lab=TGN}
 C {devices/lab_pin.sym} 900 510 0 1 {name=l362 lab=REN}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l363 lab=REN_N1}
 C {devices/lab_pin.sym} 900 540 0 1 {name=l364 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -140 320 0 0 {name=MHOLDB_N4
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -160 320 0 0 {name=l400 lab=VDD}
+C {devices/lab_pin.sym} -120 290 0 1 {name=l401 lab=HOLDB}
+C {devices/lab_pin.sym} -120 350 0 1 {name=l402 lab=HOLDB_N3}
+C {devices/lab_pin.sym} -120 320 0 1 {name=l403 lab=VSS}

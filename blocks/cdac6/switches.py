@@ -11,6 +11,12 @@ from miltile.tech import MiltileError
 LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
 NAND3_NGB    = logic.Sizes(n_w=0.84, p_w=0.84, l=0.15, region=0.9)
 
+# The NMOS stack of HOLDB is topped by a device with its gate on VDD. The
+# inputs fall in either order after sampling, and a node left floating
+# between two off devices is kicked below ground; the cascode keeps such a
+# node from standing a full VDD below the output.
+HOLD_STACK   = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, cascode=True)
+
 # DBL falls through a 3 um NMOS and rises through a short PMOS. A rising D
 # therefore turns the unit's NMOS off only after the falling units' NMOS
 # have turned on, while a falling D reaches NG as fast as before.
@@ -80,19 +86,21 @@ def columns(gates):
 # The VIN gate closes on SAMPLE alone, and REN keeps the reference device
 # on until the gate is closed, so no plate floats as sampling starts. HOLD
 # keeps the gate closed after sampling until a reference device is on.
+# REN sits at the foot of the PG and NGB stacks, so that its fall as
+# sampling starts kicks only the node next to VSS below ground.
 SLICE_GATES = [
-    ("inv",  ["D"],                    "DBL",  D_LATE),
-    ("nand", ["D", "REN", "NGBD"],     "PG"),
     ("nand", ["SAMPLE", "TGN"],        "REN"),
-    ("inv",  ["NGB"],                  "NG"),
-    ("nand", ["DBL", "REN", "PG"],     "NGB",  NAND3_NGB),
-    ("inv",  ["NGB1"],                 "NGB2"),
+    ("inv",  ["D"],                    "DBL",  D_LATE),
+    ("nand", ["REN", "D", "NGBD"],     "PG"),
+    ("nand", ["REN", "DBL", "PG"],     "NGB",  NAND3_NGB),
+    ("nand", ["TGN", "PG", "NGBD"],    "HOLDB", HOLD_STACK),
     ("inv",  ["NGB2"],                 "NGBD"),
-    ("nand", ["TGN", "PG", "NGBD"],    "HOLDB"),
-    ("inv",  ["HOLDB"],                "HOLD"),
-    ("inv",  ["NG"],                   "NGB1"),
-    ("nor",  ["SAMPLE", "HOLD"],       "TGP"),
+    ("inv",  ["NGB"],                  "NG"),
     ("inv",  ["TGP"],                  "TGN"),
+    ("inv",  ["NG"],                   "NGB1"),
+    ("inv",  ["NGB1"],                 "NGB2"),
+    ("inv",  ["HOLDB"],                "HOLD"),
+    ("nor",  ["SAMPLE", "HOLD"],       "TGP"),
 ]
 
 TERM_GATES = [
