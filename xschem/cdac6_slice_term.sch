@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 220 -300 0 0 {name=l15 lab=SUBP}
 C {devices/lab_pin.sym} 260 -330 0 1 {name=l16 lab=VSUB}
 C {devices/lab_pin.sym} 260 -270 0 1 {name=l17 lab=B}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -180 0 0 {name=MSUBN
+C {sky130_fd_pr/nfet_01v8.sym} 240 -180 0 0 {name=MSUBN
 W=1
-L=0.5
+L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l19 lab=SUBN}

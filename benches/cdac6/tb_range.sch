@@ -77,12 +77,12 @@ tran 0.01n 260n 0 0.1n
 write stress.raw
 
 * Second method of stress_v at ff: the gate and drain of the worst device
-* that stress.py named there (MREFP of unit 26), read by meas at both
+* that stress.py named there (MREFN of unit 52), read by meas at both
 * ends of its 100 ps window
-meas tran check_gate_start FIND v(xdut.xs[26].pg) AT=147.341924n
-meas tran check_drain_start FIND v(xdut.b[26]) AT=147.341924n
-meas tran check_gate_end FIND v(xdut.xs[26].pg) AT=147.441924n
-meas tran check_drain_end FIND v(xdut.b[26]) AT=147.441924n
+meas tran check_gate_start FIND v(xdut.xs[52].ng) AT=22.354100n
+meas tran check_drain_start FIND v(xdut.b[52]) AT=22.354100n
+meas tran check_gate_end FIND v(xdut.xs[52].ng) AT=22.454100n
+meas tran check_drain_end FIND v(xdut.b[52]) AT=22.454100n
 let stress_check_start_v = abs(check_gate_start - check_drain_start)
 let stress_check_end_v = abs(check_gate_end - check_drain_end)
 print stress_check_start_v stress_check_end_v

@@ -19,7 +19,7 @@ NAMED = {
     "cdac6_slice":      {"MVINP": switches.TG_P, "MVINN": switches.TG_N,
                          "MREFP": switches.REF_P, "MREFN": switches.REF_N},
     "cdac6_slice_term": {"MVINP": switches.TG_P, "MVINN": switches.TG_N,
-                         "MSUBP": switches.SUB_P, "MSUBN": switches.TG_N},
+                         "MSUBP": switches.SUB_P, "MSUBN": switches.SUB_N},
     "cdac6_topswitch":  switches.TOP,
 }
 GATES = {

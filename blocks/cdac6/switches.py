@@ -25,6 +25,7 @@ TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
 REF_P        = ("pfet_01v8",     2.0, 0.25, 2)
 SUB_P        = ("pfet_01v8",     2.0, 0.5,  1)
+SUB_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
 
@@ -122,7 +123,7 @@ def draw_slice(canvas):
 def draw_slice_term(canvas):
     pairs = columns(TERM_GATES)
     pairs += [(switch(TG_P, "VP", "VIN", "B"), switch(TG_N, "VN", "VIN", "B")),
-              (switch(SUB_P, "SUBP", "VSUB", "B"), switch(TG_N, "SUBN", "VSUB", "B"))]
+              (switch(SUB_P, "SUBP", "VSUB", "B"), switch(SUB_N, "SUBN", "VSUB", "B"))]
     ports = ["B", "VIN", "VSUB", "SAMPLE"]
     return switchcell.build(canvas, "cdac6_slice_term", pairs, ports, order=ports)
 
