@@ -414,15 +414,15 @@ below.
 =====  ==================================================
 Net    Function
 =====  ==================================================
-SB     INV(SAMPLE)
+REN    NAND2(SAMPLE, TGN), enable of the reference devices
 DBL    INV(D) with a 3 µm pull-down, slow to fall
-PG     NAND3(D, SB, NGBD)
-NGB    NAND3(DBL, SB, PG)
+PG     NAND3(REN, D, NGBD)
+NGB    NAND3(REN, DBL, PG)
 NG     INV(NGB)
 NGBD   NG through three inverters (NGB1, NGB2, NGBD)
-EN     NOR2(SAMPLE, TGN)
-ENB    INV(EN)
-TGP    NAND3(ENB, PG, NGBD), gate of the VIN PMOS
+HOLDB  NAND3(TGN, PG, NGBD), NMOS stack topped by a cascode on VDD
+HOLD   INV(HOLDB)
+TGP    NOR2(SAMPLE, HOLD), gate of the VIN PMOS
 TGN    INV(TGP), gate of the VIN NMOS
 =====  ==================================================
 
@@ -444,18 +444,26 @@ NMOS off one gate delay after D, and those plates then floated while the
 falling units pulled TOP down and followed it below ground (design
 review, row W2). Section 4.5 gives the measured order.
 
-At the start of sampling the references open first and the VIN gate
-closes only when both are off. TOP is held at VCM by the top switch
-then, so the short interval with the plate floating does no harm.
+Both ends of sampling are make-before-break, so every plate is driven
+at every instant. When SAMPLE rises, the VIN gate closes on SAMPLE
+alone, and REN falls only once TGN is high. The VREFP device then turns
+off one gate delay after REN and the VREFN device two, so each reference
+device overlaps the closed VIN gate by two to four gate delays. In the
+slices of run D3 the reference devices opened first, and the plates
+on VREFN floated while the plates that reached VIN first kicked TOP
+below ground through the array. Those plates followed TOP to -0.63 V at
+ff, with the gate of their VREFP switch at VDD (Section 13.2).
 
-The end of sampling is make-before-break. The reference devices are
-enabled by SAMPLE alone, and the VIN gate stays closed until the selected
-reference device is on. ENB holds the VIN gate through that interval, as
-a latch set by SAMPLE and cleared once the gate has opened. The VREFP
+When SAMPLE falls, REN rises at once, and the VIN gate stays closed
+until the selected reference device is on. HOLD keeps the gate closed
+through that interval, as a latch set by TGN and cleared once PG has
+fallen or NG has been high for three gate delays. The VREFP
 device turns on two gate delays after SAMPLE falls and the VREFN device
-three. The VIN gate opens one to two gate delays after the VREFP device
-has turned on and four to five after the VREFN device, and Section 4.5
-gives the measured overlaps. During the overlap the plate sits between
+three. The VIN gate opens three to four gate delays after the VREFP
+device has turned on and six to seven after the VREFN device. Section
+4.5 gives the overlaps measured on the slices of run S11, which opened
+the VIN gate two gate delays sooner and have not been measured on the
+present slices. During the overlap the plate sits between
 VIN and its reference, and a short current flows from the reference
 into the input source. TOP floats at that moment, and a plate left
 floating while the other plates are driven follows TOP, so the whole
@@ -468,8 +476,23 @@ plate driven at every instant, TOP moves between its held value and its
 final value, and only the gate feedthrough of the switches adds to that
 (Section 9).
 
-``cdac6_slice_term`` has two lvt transmission gates, VIN to B and VSUB to
-B. The VIN gate is driven by VN and VP and the VSUB gate by SUBN and
+The order of the inputs in each NMOS stack is set by the voltage stress
+of Section 13. A node between two off devices floats, and an input that
+falls next to it kicks it about 0.47 V below ground, where the junction
+clamps it. If the device above that node has the output at VDD on its
+drain, it then holds VDD plus 0.47 V from drain to source (2.45 V at ff,
+run SO1). REN therefore sits at the foot of the PG and NGB stacks, where
+its fall as sampling starts kicks only the node next to VSS, and the
+node above it stays at least one threshold below VDD. In the HOLDB stack
+PG or NGBD falls first, depending on D, and TGN last, so no order of the
+three inputs is safe, and an NMOS with its gate on VDD tops the stack. It
+holds the node below it within one threshold of HOLDB whenever HOLDB is
+high.
+
+``cdac6_slice_term`` has two transmission gates, VIN to B of lvt devices
+and VSUB to B of regular-Vt devices. The VSUB NMOS is sized as the VREFN
+switch of a slice, so that the plate on VSUB holds as firmly as the
+plates on VREFN while TOP moves in a conversion step. The VIN gate is driven by VN and VP and the VSUB gate by SUBN and
 SUBP, with SUBN = INV(SAMPLE), SUBP = INV(SUBN), VN = NOR2(SUBN, Y),
 VP = INV(VN) and Y = NOR2(SAMPLE, VN). The VSUB gate closes as SAMPLE
 falls, and the VIN gate opens one gate delay later, so this slice is
@@ -528,8 +551,11 @@ slice       MREFP              pfet_01v8              4           0.15   2   VRE
 slice       MREFN              nfet_01v8              1           0.15   1   VREFN switch
 slice       MDBL_N             nfet_01v8              0.42        3      1   pull-down of DBL, the slow fall of D
 slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pull-down of the NAND3 that makes NGB
-slice_term  MVINN, MSUBN       nfet_01v8_lvt          1           0.5    1   VIN and VSUB gates, NMOS
-slice_term  MVINP, MSUBP       pfet_01v8_lvt          2           0.75   1   VIN and VSUB gates, PMOS
+slice       MHOLDB_N4          nfet_01v8              0.42        0.15   1   cascode on VDD atop the HOLDB stack
+slice_term  MVINN              nfet_01v8_lvt          1           0.5    1   VIN gate, NMOS
+slice_term  MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
+slice_term  MSUBN              nfet_01v8              1           0.15   1   VSUB gate, NMOS
+slice_term  MSUBP              pfet_01v8              2           0.5    1   VSUB gate, PMOS
 topswitch   MSW                nfet_01v8              4           0.15   2   TOP to VCM
 topswitch   MCB                nfet_01v8              6           2      2   boot capacitor, gate CP, source/drain CN
 topswitch   MN4                nfet_01v8              1           0.15   1   CN to VCM, gate G
@@ -554,11 +580,10 @@ places, for the reasons below. The runs on the starting sizes are not
 repeated by the committed decks, so only the figures of the sized cells
 are given (Sections 4.4 to 4.6).
 
-- The VIN and VSUB gates use L = 0.5 µm for the NMOS and a 2 µm by
-  0.75 µm PMOS. The shorter lvt PMOS leaks with no gate drive at ss and
-  125 °C, and the open VSUB gate then pulls the terminating plate away
-  from VIN during tracking. The lvt NMOS conducts better at L = 0.5 µm
-  than at 0.15 µm at ss_cold.
+- The VIN gates use L = 0.5 µm for the NMOS and a 2 µm by 0.75 µm PMOS.
+  The shorter lvt PMOS leaks with no gate drive at ss and 125 °C. The lvt
+  NMOS conducts better at L = 0.5 µm than at 0.15 µm at ss_cold. The
+  VSUB gate is of regular-Vt devices (Sections 4.1 and 13.3).
 - The VREFP switch is two fingers of 2 µm at L = 0.15 µm, so that it
   holds its plate against the falling units of a SAR step about as well
   as the VREFN switch holds its own against the rising ones
@@ -765,6 +790,12 @@ Falling unit's NMOS on before rising unit's NMOS off  327      568      403     
 ====================================================  =======  =======  =======  =======  ===
 
 Every ordering holds at half swing and at the thresholds at every corner.
+
+The two tables are of the slices of run S11. The present slices are
+make-before-break as sampling starts, and ``switch_order`` now reports
+the first two rows of each table as the overlap of the reference device
+and the VIN gate. The bench was not rerun on the present slices.
+
 A rising unit now stays on VREFN for 170 ps (ff) to 556 ps (ss) after
 the falling units' NMOS have turned on, where the slices of D3 turned it
 off 114 ps to 250 ps before them. The delay from D to a falling unit's
@@ -2134,52 +2165,70 @@ Missing raw file, missing cell, two instances           error, no figure
 --------------------------
 
 The stress figures of the present block are listed below with the device
-that holds each. "MREFP, start of sampling" is the VREFP switch of a
-unit on VREFN, from its gate PG at VDD to its plate, and "MSW, input
+that holds each. "MREFN, start of sampling" is the VREFN switch of a
+unit on VREFP, from its gate NG at ground to its plate, "MDBL_N, D edge"
+is the slow pull-down of DBL from its drain to VSS, and "MSW, input
 step" is the top switch from its gate G to TOP.
 
 =========  ========================  ========================  ========================  ========================
 Bench      tt                        ss                        ss_cold                   ff
 =========  ========================  ========================  ========================  ========================
-range      2.404 V, MREFP, start     2.154 V, MREFP, start     2.305 V, MREFP, start     2.605 V, MREFP, start
-           of sampling (X12)         of sampling (X12)         of sampling (X8, X12)     of sampling (X10, X11)
-settling   2.414 V, MSW, input       2.229 V, MSW, input       2.302 V, MREFP, start     2.604 V, MREFP, start
-           step (X12)                step (X12)                of sampling (X12)         of sampling (X7)
+range      2.105 V, MREFN, start     1.945 V, MDBL_N, D edge   1.914 V, MDBL_N, D edge   2.318 V, MREFN, start
+           of sampling (SO6)         (SO8)                     (SO8)                     of sampling (SO6)
+settling   2.419 V, MSW, input       2.231 V, MSW, input       2.247 V, MSW, input       2.510 V, MSW, input
+           step (SO9)                step (SO9)                step (SO7)                step (SO7)
 =========  ========================  ========================  ========================  ========================
 
-Both rows are missed at every corner, and the worst cases are of two
-kinds. When sampling starts, the reference devices open before the VIN
-gate closes. The plates that reach VIN first kick TOP down through the
-array faster than the top switch holds it, and the plates on VREFN,
-floating in that interval, follow TOP below ground (-0.63 V at ff)
-while the gate of their VREFP switch stays at VDD. In the falling
-full-scale input step of the settling bench TOP goes below ground while
-G is boosted to about VCM + 0.85 VDD, and MSW holds 2.41 V from gate to
-drain at tt (design review row W1). Before the slices changed, the
-rising plates of the step from 100000 to 010000 floated and were the
-worst case, 2.598 V (range) and 2.658 V (settling) at ff (run X1), and
-with the new slices the plates held on VREFN in that step still reach
-2.11 V at ff (run S13). The settling bench at ff_hot gave 2.652 V on the
-earlier slices (run X6) and was not rerun. The fix of the start of
-sampling (make-before-break there as well, or a reference device held
-until the VIN gate is on) and the top switch of Section 13.4 are open.
+Both ends of sampling are make-before-break in the present slices
+(Section 4.1), so no plate floats as sampling starts. In the slices of
+run X12 the plates on VREFN floated while the plates that reached VIN
+first kicked TOP below ground, and MREFP held 2.404 V (tt), 2.154 V
+(ss), 2.305 V (ss_cold) and 2.605 V (ff). The row ``stress_range`` is
+now met at ss and ss_cold. It is still missed at tt and ff, at the
+first sampling event of the range bench, where VIN = VDD and the code is
+100000. Once its NMOS has opened, each plate on VREFN moves up to VIN
+and kicks TOP up through the array. The plates that stay at VDD are then
+held by their VIN gate alone, because MREFP opens one gate delay before
+MREFN, and they are pushed 0.30 V (tt) and 0.33 V (ff) above VDD. At ff
+VDD is 1.98 V itself, so a plate held outside the supplies for 100 ps
+misses the row there however little it overshoots. The mirror case, the
+plates on VREFN at VIN = 0, reaches 2.136 V at ff (check lines of run
+SO5 at 147.34 ns).
 
+In the step from 100000 to 010000 at VIN = 0 the plates held on VREFN
+dip below ground while the falling units discharge TOP. The plate of
+the terminating slice, held on VSUB by a weaker lvt NMOS, dipped to
+-0.31 V at tt (2.109 V on its VIN PMOS, run SO4). With the VSUB NMOS
+sized as a VREFN switch it is no longer the worst case (run SO6), and
+the step was not read on its own.
+
+The row ``stress_settling`` is held by MSW in the falling full-scale
+input step at every corner (design review row W1), and Section 13.4
+covers the top switch. The first version of the present slices put
+REN in the middle of the PG stack, and its fall as sampling started
+kicked the stack node below it to -0.47 V with PG at VDD, 2.453 V at ff
+(run SO1). Section 4.1 gives the stack order that removed it. The slow
+pull-down of DBL holds 1.914 V to 1.945 V at ss_cold and ss when D
+changes (run SO8), so DBL leaves the supplies briefly there. That case
+was not read from the waveforms, and at ff it is hidden by the larger
+figure. The settling bench at ff_hot gave 2.652 V on
+earlier slices (run X6) and was not rerun.
 
 The second method reads the worst device at ff directly in the same run.
-The range bench measures the gate and the drain of MREFP of unit 26 with
+The range bench measures the gate and the drain of MREFN of unit 52 with
 ``meas ... FIND ... AT`` at both ends of the 100 ps window that
-``stress.py`` reported there, and prints their differences as
+``stress.py`` reported there in run SO5, and prints their differences as
 ``stress_check_start_v`` and ``stress_check_end_v``. The comparison is
-listed below (run X11). Both ends agree with the figure within 0.02 mV,
+listed below (run SO6). Both ends agree with the figure within 0.1 mV,
 against the 1 mV allowed. The bench's check lines name that device and
 instant, so they must follow the worst case when the design changes.
 
 ============================================  ==========
-Figure at ff (V)                              Run X11
+Figure at ff (V)                              Run SO6
 ============================================  ==========
-``stress_v`` from ``stress.py``               2.60452
-Gate less drain at the window start, meas     2.604522
-Gate less drain at the window end, meas       2.604533
+``stress_v`` from ``stress.py``               2.31832
+Gate less drain at the window start, meas     2.318427
+Gate less drain at the window end, meas       2.318265
 ============================================  ==========
 
 
@@ -2456,4 +2505,50 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml hold --corner ff_hot -j 1``, on a
        clone of 9fd5a34 with ``tests/probes/topswitch_lvt.patch`` applied
      - 9fd5a34 and the probe
+     - 2026-12-24
+   * - SO1
+     - ``signoff sim signoff/cdac6.toml range --corner ff,ss_cold -j 2
+       --out build/signoff/SO1``, REN in the middle of the PG stack
+     - 1808acc
+     - 2026-12-24
+   * - SO2
+     - ``signoff sim signoff/cdac6.toml range settling --corner ff -j 2
+       --out build/signoff/SO2``
+     - work tree of a27bdf5 before the gate columns were reordered, same
+       circuit
+     - 2026-12-24
+   * - SO3
+     - ``signoff sim signoff/cdac6.toml range settling --corner ss_cold -j 2
+       --out build/signoff/SO3``
+     - a27bdf5
+     - 2026-12-24
+   * - SO4
+     - ``signoff sim signoff/cdac6.toml range settling --corner tt -j 2
+       --out build/signoff/SO4``
+     - a27bdf5
+     - 2026-12-24
+   * - SO5
+     - ``signoff sim signoff/cdac6.toml range settling --corner ff,ss -j 2
+       --out build/signoff/SO5``
+     - a27bdf5
+     - 2026-12-24
+   * - SO6
+     - ``signoff sim signoff/cdac6.toml range --corner ff,tt -j 2 --out
+       build/signoff/SO6``
+     - work tree of 2f3539d before its commit, same files
+     - 2026-12-24
+   * - SO7
+     - ``signoff sim signoff/cdac6.toml settling --corner ff,ss_cold -j 2
+       --out build/signoff/SO7``
+     - 2f3539d
+     - 2026-12-24
+   * - SO8
+     - ``signoff sim signoff/cdac6.toml range --corner ss_cold,ss -j 1
+       --out build/signoff/SO8``
+     - 2f3539d
+     - 2026-12-24
+   * - SO9
+     - ``signoff sim signoff/cdac6.toml settling --corner tt,ss -j 1 --out
+       build/signoff/SO9``
+     - 2f3539d
      - 2026-12-24

@@ -505,10 +505,16 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        (run S13) in place of -0.69 V and -0.62 V (run S14). The plates
        held on VREFN still dip below ground while they carry the
        falling units' charge, and MREFP still holds 2.11 V at ff
-       (run S13). At the start of sampling the plates on VREFN float
-       between NG falling and their VIN gate closing, and follow TOP
-       below ground, which gives 2.60 V from PG to the plate at ff
-       (run X7). Both stress rows stay on the pending list.
+       (run S13). At the start of sampling the plates on VREFN floated
+       between NG falling and their VIN gate closing, and followed TOP
+       below ground, which gave 2.60 V from PG to the plate at ff
+       (run X7). The slices are now make-before-break there as well
+       (REN holds the reference device until the VIN gate is closed),
+       and the terminating plate is held on VSUB by a regular-Vt NMOS.
+       The plates held at a rail while the others move are still pushed
+       0.30 V (tt) and 0.33 V (ff) past it through their on-resistance
+       (runs SO6 to SO9, ``cdac6`` datasheet, Section 13.2). Both stress
+       rows stay on the pending list.
      - ``stress_range`` and ``stress_settling``, and the
        ``switch_order`` bench, runs S9 to S14 and X7.
    * - W3
