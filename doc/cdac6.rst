@@ -794,7 +794,11 @@ Every ordering holds at half swing and at the thresholds at every corner.
 The two tables are of the slices of run S11. The present slices are
 make-before-break as sampling starts, and ``switch_order`` now reports
 the first two rows of each table as the overlap of the reference device
-and the VIN gate. The bench was not rerun on the present slices.
+and the VIN gate. On the present slices (run SO11, VIN = VDD/2) every
+margin is positive at ff and ss_cold. The overlap as sampling starts is
+at least 195 ps at ff and 357 ps at ss_cold at the device thresholds,
+and the least margin of all is 57 ps at ff and 125 ps at ss_cold, both
+of the terminating slice. The bench was not run at tt and ss.
 
 A rising unit now stays on VREFN for 170 ps (ff) to 556 ps (ss) after
 the falling units' NMOS have turned on, where the slices of D3 turned it
@@ -2551,4 +2555,10 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml settling --corner tt,ss -j 1 --out
        build/signoff/SO9``
      - 2f3539d
+     - 2026-12-24
+   * - SO11
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       ff,ss_cold --at input=0.5 -j 2 --out build/signoff/SO11``
+     - work tree of 339ec13 with the threshold reads of the regular-Vt
+       VSUB devices, as committed next
      - 2026-12-24
