@@ -269,8 +269,8 @@ def order():
                      (f"{unit}_vinn", "n", f"{unit}.tgn", plate, "VIN", f"{unit}.xmvinn", "nfet_01v8_lvt")]
     switches += [("term_vinp", "p", "xterm.vp", "B63", "VIN", "xterm.xmvinp", "pfet_01v8_lvt"),
                  ("term_vinn", "n", "xterm.vn", "B63", "VIN", "xterm.xmvinn", "nfet_01v8_lvt"),
-                 ("term_subp", "p", "xterm.subp", "B63", "VSUB", "xterm.xmsubp", "pfet_01v8_lvt"),
-                 ("term_subn", "n", "xterm.subn", "B63", "VSUB", "xterm.xmsubn", "nfet_01v8_lvt")]
+                 ("term_subp", "p", "xterm.subp", "B63", "VSUB", "xterm.xmsubp", "pfet_01v8"),
+                 ("term_subn", "n", "xterm.subn", "B63", "VSUB", "xterm.xmsubn", "nfet_01v8")]
 
     lines += [".control", "set num_threads=1", "", "* Thresholds at the operating point", "op"]
     for name, _, _, _, _, instance, model in switches:
@@ -382,10 +382,11 @@ def order():
     lines += [""]
 
     # Each margin is the later event less the earlier one of the intended
-    # order, so every margin is positive when the order holds. At the end
-    # of sampling the intended order is make-before-break, and the margin
-    # is the overlap of the reference device and the VIN gate.
-    margins = [("sample_refp", "s_gate1_on", "s_refp_off"), ("sample_refn", "s_gate0_on", "s_refn_off"),
+    # order, so every margin is positive when the order holds. A slice is
+    # make-before-break at both ends of sampling, and the margin is the
+    # overlap of the reference device and the VIN gate. The terminating
+    # slice opens its VSUB gate first as sampling starts.
+    margins = [("sample_refp", "s_refp_off", "s_gate1_on"), ("sample_refn", "s_refn_off", "s_gate0_on"),
                ("sample_term", "s_vin_on", "s_sub_off"),
                ("release_refp", "r_gate1_off", "r_refp_on"), ("release_refn", "r_gate0_off", "r_refn_on"),
                ("release_term", "r_vin_off", "r_sub_on"),

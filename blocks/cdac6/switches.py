@@ -11,6 +11,12 @@ from miltile.tech import MiltileError
 LOGIC        = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9)
 NAND3_NGB    = logic.Sizes(n_w=0.84, p_w=0.84, l=0.15, region=0.9)
 
+# The NMOS stack of HOLDB is topped by a device with its gate on VDD. The
+# inputs fall in either order after sampling, and a node left floating
+# between two off devices is kicked below ground; the cascode keeps such a
+# node from standing a full VDD below the output.
+HOLD_STACK   = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, cascode=True)
+
 # DBL falls through a 3 um NMOS and rises through a short PMOS. A rising D
 # therefore turns the unit's NMOS off only after the falling units' NMOS
 # have turned on, while a falling D reaches NG as fast as before.
@@ -19,6 +25,7 @@ TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
 REF_P        = ("pfet_01v8",     2.0, 0.25, 2)
 SUB_P        = ("pfet_01v8",     2.0, 0.5,  1)
+SUB_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
 
@@ -77,19 +84,24 @@ def columns(gates):
 # ----------------------------------------------------------------------
 #  Cells
 # ----------------------------------------------------------------------
+# The VIN gate closes on SAMPLE alone, and REN keeps the reference device
+# on until the gate is closed, so no plate floats as sampling starts. HOLD
+# keeps the gate closed after sampling until a reference device is on.
+# REN sits at the foot of the PG and NGB stacks, so that its fall as
+# sampling starts kicks only the node next to VSS below ground.
 SLICE_GATES = [
+    ("nand", ["SAMPLE", "TGN"],        "REN"),
     ("inv",  ["D"],                    "DBL",  D_LATE),
-    ("nand", ["D", "SB", "NGBD"],      "PG"),
-    ("inv",  ["SAMPLE"],               "SB"),
-    ("inv",  ["NGB"],                  "NG"),
-    ("nand", ["DBL", "SB", "PG"],      "NGB",  NAND3_NGB),
-    ("inv",  ["NGB1"],                 "NGB2"),
+    ("nand", ["REN", "D", "NGBD"],     "PG"),
+    ("nand", ["REN", "DBL", "PG"],     "NGB",  NAND3_NGB),
+    ("nand", ["TGN", "PG", "NGBD"],    "HOLDB", HOLD_STACK),
     ("inv",  ["NGB2"],                 "NGBD"),
-    ("nor",  ["SAMPLE", "TGN"],        "EN"),
-    ("inv",  ["EN"],                   "ENB"),
-    ("inv",  ["NG"],                   "NGB1"),
-    ("nand", ["ENB", "PG", "NGBD"],    "TGP"),
+    ("inv",  ["NGB"],                  "NG"),
     ("inv",  ["TGP"],                  "TGN"),
+    ("inv",  ["NG"],                   "NGB1"),
+    ("inv",  ["NGB1"],                 "NGB2"),
+    ("inv",  ["HOLDB"],                "HOLD"),
+    ("nor",  ["SAMPLE", "HOLD"],       "TGP"),
 ]
 
 TERM_GATES = [
@@ -111,7 +123,7 @@ def draw_slice(canvas):
 def draw_slice_term(canvas):
     pairs = columns(TERM_GATES)
     pairs += [(switch(TG_P, "VP", "VIN", "B"), switch(TG_N, "VN", "VIN", "B")),
-              (switch(SUB_P, "SUBP", "VSUB", "B"), switch(TG_N, "SUBN", "VSUB", "B"))]
+              (switch(SUB_P, "SUBP", "VSUB", "B"), switch(SUB_N, "SUBN", "VSUB", "B"))]
     ports = ["B", "VIN", "VSUB", "SAMPLE"]
     return switchcell.build(canvas, "cdac6_slice_term", pairs, ports, order=ports)
 
