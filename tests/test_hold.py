@@ -49,6 +49,13 @@ def test_second_method_agrees(tmp_path, bench):
         assert leak * 1e-6 / TOP_C * 1e6 == pytest.approx(-drift, rel=1e-2)
 
 
+def test_second_method_left_out_below_zero(tmp_path, bench):
+    cold = bench.replace(".control", ".temp -40\n.control", 1)
+    figures = run(tmp_path, cold, [30.0, -20.0, 10.0])
+    assert figures["droop_uv"] == pytest.approx(30.0, rel=2e-3)
+    assert not any(name.startswith("leak_") or name == "c_top_pf" for name in figures)
+
+
 def test_levels_follow_the_input(tmp_path, bench):
     figures = run(tmp_path, bench, [1.0, 1.0, 1.0])
     assert figures["top_vin0_v"] > 1.5 and 0.7 < figures["top_mid_v"] < 0.9 and figures["top_vdd_v"] < 0.1

@@ -60,6 +60,7 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 * KLU factors the extracted block's matrix many times faster than
 * the default sparse solver, with the same tolerances.
 .option klu
+BTEMP TEMPC 0 V = temper
 .control
 set num_threads=1
 * The largest step only bounds the quiet intervals, and the truncation
@@ -99,7 +100,11 @@ set level0 = \\"$&level_vin0\\"
 set level1 = \\"$&level_mid\\"
 set level2 = \\"$&level_vdd\\"
 
-* Second method: leakage at the held levels over the TOP capacitance
+* Second method: leakage at the held levels over the TOP capacitance.
+* Below 0 C the .op converges only through ngspice's transient fallback,
+* which leaves microamperes in the forcing source, so it is not run there.
+let celsius = v(tempc)[0]
+if celsius gt 0
 alter rforce = 1m
 ac lin 1 1meg 1meg
 let c_top = abs(imag(i(vforce))) / (2 * pi * 1meg)
@@ -112,6 +117,7 @@ let leak_mid = -i(vforce)
 alter vforce dc = $level2
 op
 let leak_vdd = -i(vforce)
+end
 
 * Figures
 unlet droop_uv
@@ -135,6 +141,7 @@ print top_mid_v
 unlet top_vdd_v
 let top_vdd_v = tran1.level_vdd
 print top_vdd_v
+if tran1.celsius gt 0
 unlet c_top_pf
 let c_top_pf = ac1.c_top * 1e12
 print c_top_pf
@@ -147,5 +154,6 @@ print leak_mid_pa
 unlet leak_vdd_pa
 let leak_vdd_pa = op3.leak_vdd * 1e12
 print leak_vdd_pa
+end
 .endc
 "}
