@@ -1330,7 +1330,9 @@ other figures of this section were not repeated.
 by ``make`` to ``build/benches/cdac6/hold.spice``. It holds the whole
 block with ideal sources, VREFP = VDD, VREFN = VSUB = 0 and VCM = VDD/2,
 and runs a transient of 3.9 µs with reltol = 1e-5, abstol = 1e-15 and
-gmin = 1e-15.
+gmin = 1e-15, solved with KLU. Its largest step is 10 ns, which bounds
+only the quiet hold intervals. With 2 ns the droop at ss was 7.1151 µV,
+and with 10 ns 7.1116 µV (run Z3).
 
 There are three sampling events, 1.3 µs apart, at VIN = 0, VDD/2 and
 VDD. In each, SAMPLE_TOP is high for 160 ns and SAMPLE falls 10 ns after
@@ -1350,6 +1352,9 @@ from TOP. That current times 1 µs over the capacitance, with its sign
 turned, is the drift that the second method predicts. The bench
 prints the three levels (``top_*_v``), drifts (``drift_*_uv``)
 and currents (``leak_*_pa``) and the capacitance (``c_top_pf``).
+The second method runs only above 0 °C, for the reason given in
+Section 8.4, so at ss_cold and ff the bench prints the levels and
+drifts alone.
 
 
 8.2 Droop against temperature
@@ -1435,9 +1440,11 @@ lowest level and zero at the other two.
 
 At ss_cold and ff (both at -40 °C) the ``.op`` of the second method does
 not converge by gmin or source stepping, and ngspice's transient
-fallback leaves microamperes in the forcing source. The ``leak_*_pa``
-figures of those corners are therefore meaningless and are not given
-here. No row reads them, and the bench drift there is below 0.05 µV.
+fallback leaves microamperes in the forcing source (1.8 µA to 10.9 µA
+in run Y0). Those currents are meaningless, and each such ``.op`` took
+about a minute with KLU and almost four minutes with the sparse solver
+(run Z1). The bench therefore leaves the second method out below 0 °C.
+No row reads it, and the bench drift there is below 0.2 µV.
 
 
 8.5 Leakage by path
@@ -1655,7 +1662,10 @@ and runs in three steps.
    device reaches at that frequency, and that of a VIN gate at its own
    plate, for plate 0 (a data slice) and plate 63 (the terminating
    slice). The 63 data slices are one cell, so every other data gate
-   takes the density of plate 0 scaled by its own resistance.
+   takes the density of plate 0 scaled by its own resistance. The three
+   ``.noise`` runs use the sparse solver, because ngspice has no noise
+   analysis under KLU, the solver of the rest of the bench (run Y1 gave
+   no figure before that).
 3. **Events.** The samples of every source are spaced NT and drawn
    from the run's seed, with the variance S/(2 NT) of its density S,
    and each source is linear between its samples as trnoise draws them.
