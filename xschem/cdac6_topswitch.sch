@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 T {Switch} -40 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSW
 W=4
-L=0.15
+L=0.25
 nf=2
 ad=1.18
 as=2.36
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l14 lab=CN}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN4
-W=1
-L=0.15
+W=0.42
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -117,21 +117,9 @@ C {devices/lab_pin.sym} 760 220 0 0 {name=l29 lab=H}
 C {devices/lab_pin.sym} 800 190 0 1 {name=l30 lab=CP}
 C {devices/lab_pin.sym} 800 250 0 1 {name=l31 lab=G}
 C {devices/lab_pin.sym} 800 220 0 1 {name=l32 lab=CP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MP3
-W=0.42
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l33 lab=G}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l34 lab=CP}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l35 lab=H}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l36 lab=CP}
 T {Gate-switch release} 220 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=MP4
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -140,7 +128,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 440 0 0 {name=l37 lab=SAMPLE_TOP}
 C {devices/lab_pin.sym} 280 410 0 1 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 280 470 0 1 {name=l39 lab=H}
+C {devices/lab_pin.sym} 280 470 0 1 {name=l39 lab=H4}
 C {devices/lab_pin.sym} 280 440 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 440 0 0 {name=MN5
 W=1
@@ -150,7 +138,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 440 0 0 {name=l41 lab=SAMPLE_TOP}
+C {devices/lab_pin.sym} 500 440 0 0 {name=l41 lab=VX}
 C {devices/lab_pin.sym} 540 410 0 1 {name=l42 lab=H}
 C {devices/lab_pin.sym} 540 470 0 1 {name=l43 lab=CN}
 C {devices/lab_pin.sym} 540 440 0 1 {name=l44 lab=VSS}
@@ -179,3 +167,105 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l49 lab=SB}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l50 lab=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=MP4B
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l53 lab=VCM}
+C {devices/lab_pin.sym} 280 630 0 1 {name=l54 lab=H4}
+C {devices/lab_pin.sym} 280 690 0 1 {name=l55 lab=H}
+C {devices/lab_pin.sym} 280 660 0 1 {name=l56 lab=VDD}
+T {Lower-plate follower and its gate bias} 480 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MT
+W=2
+L=0.25
+nf=1
+ad=1.18
+as=1.18
+pd=5.18
+ps=5.18
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 660 0 0 {name=l57 lab=VT}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l58 lab=CN}
+C {devices/lab_pin.sym} 540 690 0 1 {name=l59 lab=TOP}
+C {devices/lab_pin.sym} 540 660 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 660 0 0 {name=MR
+W=4
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 660 0 0 {name=l61 lab=VX}
+C {devices/lab_pin.sym} 800 630 0 1 {name=l62 lab=VX}
+C {devices/lab_pin.sym} 800 690 0 1 {name=l63 lab=VCM}
+C {devices/lab_pin.sym} 800 660 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPR
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l65 lab=SB}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l66 lab=VDD}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l67 lab=VX}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 880 0 0 {name=MXR
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l69 lab=SB}
+C {devices/lab_pin.sym} 280 850 0 1 {name=l70 lab=VX}
+C {devices/lab_pin.sym} 280 910 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 280 880 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MF
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l73 lab=SAMPLE_TOP}
+C {devices/lab_pin.sym} 540 850 0 1 {name=l74 lab=SAMPLE_TOP}
+C {devices/lab_pin.sym} 540 910 0 1 {name=l75 lab=VX}
+C {devices/lab_pin.sym} 540 880 0 1 {name=l76 lab=VSS}
+T {Follower enable, after G} 740 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 880 0 0 {name=ME
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l77 lab=G}
+C {devices/lab_pin.sym} 800 850 0 1 {name=l78 lab=VX}
+C {devices/lab_pin.sym} 800 910 0 1 {name=l79 lab=VT}
+C {devices/lab_pin.sym} 800 880 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MXT
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=SB}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l82 lab=VT}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 lab=VSS}

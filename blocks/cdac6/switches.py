@@ -22,25 +22,33 @@ SUB_P        = ("pfet_01v8",     2.0, 0.5,  1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
 
-# MSW's regions. The channel router lifts every pin straight up on met2, so
-# a region's stub must clear the via pads of the gate contacts beside it.
-# That holds from 0.59 um, where the contact rules alone would allow 0.32 um.
+# Regions of MSW and MT on TOP. The channel router lifts every pin straight
+# up on met2, so a region's stub must clear the via pads of the gate
+# contacts beside it. That holds from 0.59 um, where the contact rules
+# alone would allow 0.32 um.
 TOP_REGION   = 0.59
 
 # ----------------------------------------------------------------------
 #  Top switch devices (W per finger, L, fingers), as in cdac6_topswitch.sch
 # ----------------------------------------------------------------------
 TOP = {
-    "MSW":   ("nfet_01v8",     2.0,  0.15, 2),
+    "MSW":   ("nfet_01v8",     2.0,  0.25, 2),
     "MI1_P": ("pfet_01v8",     0.84, 0.15, 1),
     "MI1_N": ("nfet_01v8",     0.42, 0.15, 1),
     "MCN":   ("nfet_01v8",     1.0,  0.15, 1),
-    "MN4":   ("nfet_01v8",     1.0,  0.15, 1),
+    "MN4":   ("nfet_01v8",     0.42, 1.0,  1),
+    "MT":    ("nfet_01v8",     2.0,  0.25, 1),
+    "MR":    ("nfet_01v8_lvt", 2.0,  0.5,  2),
+    "MPR":   ("pfet_01v8",     0.42, 1.0,  1),
+    "MXR":   ("nfet_01v8",     1.0,  0.15, 1),
+    "MF":    ("nfet_01v8",     1.0,  0.15, 1),
+    "MXT":   ("nfet_01v8",     1.0,  0.15, 1),
+    "ME":    ("nfet_01v8",     1.0,  0.15, 1),
     "MCB":   ("nfet_01v8",     3.0,  2.0,  2),
     "MP1":   ("pfet_01v8",     1.0,  0.15, 1),
     "MP2":   ("pfet_01v8",     2.0,  0.15, 1),
-    "MP3":   ("pfet_01v8",     0.42, 1.0,  1),
-    "MP4":   ("pfet_01v8",     0.42, 0.15, 1),
+    "MP4":   ("pfet_01v8",     1.0,  0.15, 1),
+    "MP4B":  ("pfet_01v8",     1.0,  0.15, 1),
     "MN5":   ("nfet_01v8_lvt", 1.0,  0.15, 1),
     "MN2":   ("nfet_01v8",     1.0,  0.15, 1),
     "MN3":   ("nfet_01v8",     1.0,  0.15, 1),
@@ -118,24 +126,35 @@ def draw_slice_term(canvas):
 
 def topswitch_columns():
     # MSW's TOP region is the shared inner one, as narrow as the router
-    # allows, to keep the drain junction on the held top plate small.
+    # allows, to keep the drain junction on the held top plate small. MT
+    # also touches TOP, so its strip is drawn at the same region width.
+    # This column order needs the fewest channel tracks, which keeps the
+    # cell's rings within the height of the slice beside it.
     return [
         (None,
-         switch(TOP["MSW"], "G", "VCM", "TOP", region=TOP_REGION)),
+         switch(TOP["MR"], "VX", "VCM", "VX")),
         (switch(TOP["MI1_P"], "SAMPLE_TOP", "VDD", "SB"),
          switch(TOP["MI1_N"], "SAMPLE_TOP", "VSS", "SB")),
-        (switch(TOP["MP4"], "SAMPLE_TOP", "VDD", "H"),
-         switch(TOP["MN5"], "SAMPLE_TOP", "CN", "H")),
-        (switch(TOP["MP1"], "G", "VDD", "CP"),
-         chain([TOP["MN4"], TOP["MCN"], TOP["MN3"], TOP["MN2"]], ["G", "SB", "SB", "VDD"],
-               ["VCM", "CN", "VSS", None, "G"]),
-         "CP"),
+        (switch(TOP["MPR"], "SB", "VDD", "VX"),
+         chain([TOP["MXR"], TOP["MF"]], ["SB", "SAMPLE_TOP"], ["VSS", "VX", "SAMPLE_TOP"])),
+        (chain([TOP["MP4"], TOP["MP4B"]], ["SAMPLE_TOP", "VCM"], ["VDD", None, "H"]),
+         None),
+        (None,
+         switch(TOP["MSW"], "G", "VCM", "TOP", region=TOP_REGION)),
         (switch(TOP["MP2"], "H", "CP", "G"),
-         None,
+         switch(TOP["MN4"], "G", "VCM", "CN"),
          "CP"),
-        (switch(TOP["MP3"], "G", "CP", "H"),
+        (switch(TOP["MP1"], "G", "VDD", "CP"),
          switch(TOP["MCB"], "CP", "CN", "CN"),
          "CP"),
+        (None,
+         switch(TOP["MN5"], "VX", "CN", "H")),
+        (None,
+         chain([TOP["MCN"], TOP["MN3"], TOP["MN2"]], ["SB", "SB", "VDD"], ["CN", "VSS", None, "G"])),
+        (None,
+         chain([TOP["MXT"], TOP["ME"]], ["SB", "G"], ["VSS", "VT", "VX"])),
+        (None,
+         switch(TOP["MT"], "VT", "CN", "TOP", region=TOP_REGION)),
     ]
 
 
