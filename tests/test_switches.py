@@ -101,7 +101,7 @@ def test_boosted_well_holds_only_the_boosted_devices(topswitch):
     inner = switch.rings["p2"].inner
     box = kdb.Region(kdb.Box(*(canvas.to_dbu(value) for value in inner)))
     pdiff = region(canvas, switch.cell, "diff") & region(canvas, switch.cell, "psdm")
-    assert (pdiff & box).count() == 3
+    assert (pdiff & box).count() == 2
 
 
 def test_columns_of_two_bodies_are_spread(tech):
@@ -122,7 +122,7 @@ def test_body_without_a_p_strip_fails(tech):
 
 
 # ----------------------------------------------------------------------
-#  MSW junctions against the schematic
+#  Devices on TOP against the schematic
 # ----------------------------------------------------------------------
 SCHEMATIC = ROOT / "xschem" / "cdac6_topswitch.sch"
 
@@ -151,18 +151,56 @@ def junction(tech, strip, net):
     return sum(width * strip.w for width in regions), sum(2 * (width + strip.w) for width in regions)
 
 
-def msw_strip():
-    strips = [pair[1] for pair in switches.topswitch_columns() if pair[1] is not None and "TOP" in pair[1].regions]
+def top_strip(gate):
+    strips = [pair[1] for pair in switches.topswitch_columns()
+              if pair[1] is not None and "TOP" in pair[1].regions and set(pair[1].gates) == {gate}]
     assert len(strips) == 1
     return strips[0]
 
 
-@pytest.mark.parametrize("net, area, perimeter", [("TOP", "ad", "pd"), ("VCM", "as", "ps")])
-def test_msw_junctions_match_the_schematic(tech, net, area, perimeter):
-    parameters = instance_parameters(SCHEMATIC.read_text(), "MSW")
-    drawn_area, drawn_perimeter = junction(tech, msw_strip(), net)
+def msw_strip():
+    return top_strip("G")
+
+
+@pytest.mark.parametrize("name, gate, net, area, perimeter", [
+    ("MSW", "G", "TOP", "ad", "pd"), ("MSW", "G", "VCM", "as", "ps"),
+    ("MT", "VT", "TOP", "as", "ps"), ("MT", "VT", "CN", "ad", "pd"),
+])
+def test_top_junctions_match_the_schematic(tech, name, gate, net, area, perimeter):
+    parameters = instance_parameters(SCHEMATIC.read_text(), name)
+    drawn_area, drawn_perimeter = junction(tech, top_strip(gate), net)
     assert parameters[area] == pytest.approx(drawn_area, abs=1e-6)
     assert parameters[perimeter] == pytest.approx(drawn_perimeter, abs=1e-6)
+
+
+def test_only_msw_and_mt_touch_top():
+    gates = sorted(tuple(sorted(set(pair[1].gates))) for pair in switches.topswitch_columns()
+                   if pair[1] is not None and "TOP" in pair[1].regions)
+    assert gates == [("G",), ("VT",)]
+
+
+def top_devices():
+    """Gate and the two regions of every finger of the top switch."""
+    found = []
+    for pair in switches.topswitch_columns():
+        for strip in pair[:2]:
+            if strip is not None:
+                found += [(gate, strip.regions[i], strip.regions[i + 1]) for i, gate in enumerate(strip.gates)]
+    return found
+
+
+def test_follower_gate_is_passed_only_while_g_is_up():
+    # MT may pull the boot plate only after G has risen, so its gate VT is
+    # reached from VX through a device gated by G and is cleared by SB.
+    touching = sorted((gate, a if b == "VT" else b) for gate, a, b in top_devices() if "VT" in (a, b))
+    assert touching == [("G", "VX"), ("SB", "VSS")]
+    assert [(a, b) for gate, a, b in top_devices() if gate == "VT"] == [("CN", "TOP")]
+
+
+def test_vx_drives_mn5_and_not_mt():
+    gated = sorted((a, b) for gate, a, b in top_devices() if gate == "VX")
+    assert ("CN", "H") in gated
+    assert all("TOP" not in pair for pair in gated)
 
 
 def test_top_sits_on_the_inner_region_only(tech):
@@ -171,7 +209,7 @@ def test_top_sits_on_the_inner_region_only(tech):
 
 
 def test_narrower_top_region_does_not_route(tech, monkeypatch):
-    monkeypatch.setattr(switches, "TOP_REGION", round(switches.TOP_REGION - 2 * tech.grid, 6))
+    monkeypatch.setattr(switches, "TOP_REGION", 0.45)
     with pytest.raises(MiltileError, match="closer than"):
         switches.draw_topswitch(Canvas(tech))
 
