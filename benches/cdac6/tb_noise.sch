@@ -317,7 +317,9 @@ alter @vin[acmag] = 0
 * Noise densities at 1 kHz. At TOP only the top switch reaches the output
 * there, and at a plate only its own VIN gate. The 63 data slices are one
 * cell, so each gate takes the density of plate 0 scaled by its own
-* resistance; plate 63 is the terminating slice.
+* resistance; plate 63 is the terminating slice. The noise analysis
+* does not run with KLU, so these three use the sparse solver.
+option sparse
 noise v(top) vin lin 1 1k 1k
 set last = $curplot
 setplot $sizing
@@ -330,6 +332,7 @@ noise v(xdut.b[63]) vin lin 1 1k 1k
 set last = $curplot
 setplot $sizing
 let s_term = \{$last\}.onoise_spectrum ^ 2
+option klu
 let s_vin = s_slice * r_vin / r_vin[0]
 let s_vin[63] = s_term
 
