@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l18 lab=CN}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l19 lab=VCM}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 220 0 0 {name=MCB
-W=6
+W=12
 L=2
-nf=2
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
