@@ -191,10 +191,19 @@ def top_devices():
 
 def test_follower_gate_is_passed_only_while_g_is_up():
     # MT may pull the boot plate only after G has risen, so its gate VT is
-    # reached from VX through a device gated by G and is cleared by SB.
+    # reached from VX through a device gated by G, and held at CN until H
+    # falls.
     touching = sorted((gate, a if b == "VT" else b) for gate, a, b in top_devices() if "VT" in (a, b))
-    assert touching == [("G", "VX"), ("SB", "VSS")]
+    assert touching == [("G", "VX"), ("H", "CN")]
     assert [(a, b) for gate, a, b in top_devices() if gate == "VT"] == [("CN", "TOP")]
+
+
+def test_gate_pull_down_is_released_by_h():
+    # G is held at CN until H has turned MP2 on, so it never floats at the
+    # rising edge of SAMPLE_TOP.
+    stack = [(gate, a, b) for gate, a, b in top_devices() if "G" in (a, b) and gate == "VDD"]
+    assert stack == [("VDD", None, "G")]
+    assert ("H", "CN", None) in top_devices()
 
 
 def test_vx_drives_mn5_and_not_mt():

@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l14 lab=CN}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN4
-W=0.42
-L=1
+W=1
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -163,9 +163,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 660 0 0 {name=l49 lab=SB}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l49 lab=H}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l50 lab=X}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=CN}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=MP4B
 W=1
@@ -265,7 +265,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=SB}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=H}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l82 lab=VT}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l83 lab=CN}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 lab=VSS}
