@@ -475,10 +475,12 @@ VP = INV(VN) and Y = NOR2(SAMPLE, VN). The VSUB gate closes as SAMPLE
 falls, and the VIN gate opens one gate delay later, so this slice is
 make-before-break at the end of sampling as well.
 
-``cdac6_topswitch`` connects TOP to VCM through one ``nfet_01v8``, MSW,
-whose gate G is bootstrapped to about VCM + 0.85 VDD while SAMPLE_TOP is
-high. The boot capacitor MCB is an ``nfet_01v8`` with its gate on CP and
-its source and drain on CN. The nets of the cell are listed below.
+``cdac6_topswitch`` connects TOP to VCM through one ``nfet_01v8``, MSW.
+While SAMPLE_TOP is high its gate G rides on a boot capacitor whose lower
+plate CN follows the lower of TOP and VCM, so G stands a fixed boost
+above the source of MSW whichever side that is. The boot capacitor MCB
+is an ``nfet_01v8`` with its gate on CP and its source and drain on CN.
+The nets of the cell are listed below.
 
 =====  ==========================================================
 Net    Function
@@ -487,29 +489,50 @@ G      gate of MSW, boosted while SAMPLE_TOP is high and at VSS
        while it is low
 SB     INV(SAMPLE_TOP), made by MI1
 CN     lower plate of the boot capacitor, at VSS through MCN while
-       SAMPLE_TOP is low and at VCM through MN4 while G is high
+       SAMPLE_TOP is low; while it is high, pulled down to TOP
+       through MT and held near VCM through MN4
 CP     upper plate of the boot capacitor, charged to VDD through MP1
        while G is low
-H      gate of MP2, at CN through MN5 while SAMPLE_TOP is high, at
-       VDD through MP4 while it is low, and at CP through MP3 while G
-       is low
+VX     gate of MN5, one lvt threshold above VCM (diode MR fed by MPR
+       and MF) while SAMPLE_TOP is high and at VSS through MXR while
+       it is low
+VT     gate of MT, passed from VX by ME while G is up, and held at CN
+       by MXT while H is high
+H      gate of MP2, MN3 and MXT, at CN through MN5 while SAMPLE_TOP is
+       high and at VDD through MP4 and its cascode MP4B while it is low
 X      node between the two pull-down devices of G
 =====  ==========================================================
 
 While SAMPLE_TOP is low, CP is charged to VDD with CN at VSS, and MN3
-holds G at VSS through MN2. When SAMPLE_TOP rises, MN5 pulls H down to
-CN, MP2 connects CP to G, and G turns MN4 on, which lifts CN to VCM. CP
-and G then ride on the boot capacitor to about VCM + 0.85 VDD, the loss
-against VCM + VDD being the share of the charge taken by the capacitance
-of G and CP. When SAMPLE_TOP falls, MP4 lifts H to VDD, so MP2 stops
-feeding G while MN3 and MN2 pull it down. MN2 has its gate on VDD and
-keeps the drain of MN3 below VDD while G is boosted.
+and MN2 hold G at CN, so at VSS. When SAMPLE_TOP rises, MF and MPR lift
+VX and MN5 pulls H down to CN. MP2 then connects CP to G, and MN3 and
+MXT release G and VT at the same instant, so G is never left floating
+while MP2 takes it over. Once G is up, ME passes VX to VT, MT and MN4
+lift CN to the lower of TOP and VCM, and CP and G ride on the boot
+capacitor to about CN + 0.82 VDD. When SAMPLE_TOP falls, MCN pulls CN to
+VSS and MP4 lifts H to VDD, so MP2 stops feeding G while MN3 and MN2
+pull it down. MN2 has its gate on VDD and keeps the drain of MN3 below
+VDD while G is boosted.
 
-CP rises above VDD, so MP1, MP2 and MP3 sit in an n-well of their own
-tied to CP. Every other PMOS body is on VDD and every NMOS body on VSS.
-The top switch has no PMOS on TOP, because TOP is driven above VDD when
-the input steps during sampling and a PMOS drain would then forward-bias
-into its n-well.
+MT keeps the gate of MSW from holding its boost against a TOP kicked
+below VCM. Its gate sits one threshold of the lvt diode MR above VCM, so
+MT conducts strongly once TOP falls below VCM, and CN, and with it G,
+follows TOP down. When TOP is kicked above VCM, MT turns off near
+CN = VCM and MN4 holds CN there. MN4 is about four times weaker than MT,
+so it holds CN a little above a low TOP. MT must not move CN before G is
+up. Otherwise CP rises while MP1 is still on and returns part of the
+boot charge to VDD, which left an earlier form of the cell with a boost
+of 0.70 VDD. ME, whose gate is G, gives that order. MR and MPR draw a
+few microamperes from VDD into VCM while SAMPLE_TOP is high. MP4B keeps
+MP4 within VDD when H follows CN below ground.
+
+CP rises above VDD, so MP1 and MP2 sit in an n-well of their own tied to
+CP. Every other PMOS body is on VDD and every NMOS body on VSS. The top
+switch has no PMOS on TOP, because TOP is driven above VDD when the
+input steps during sampling and a PMOS drain would then forward-bias
+into its n-well. The cell has no device that pulls H up to CP while G
+is low. Such a device latches with MP2 and gives the cell a second
+operating point with SAMPLE_TOP high (G near VCM and MSW off).
 
 
 4.2 Devices
@@ -530,17 +553,24 @@ slice       MDBL_N             nfet_01v8              0.42        3      1   pul
 slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pull-down of the NAND3 that makes NGB
 slice_term  MVINN, MSUBN       nfet_01v8_lvt          1           0.5    1   VIN and VSUB gates, NMOS
 slice_term  MVINP, MSUBP       pfet_01v8_lvt          2           0.75   1   VIN and VSUB gates, PMOS
-topswitch   MSW                nfet_01v8              4           0.15   2   TOP to VCM
-topswitch   MCB                nfet_01v8              6           2      2   boot capacitor, gate CP, source/drain CN
-topswitch   MN4                nfet_01v8              1           0.15   1   CN to VCM, gate G
+topswitch   MSW                nfet_01v8              4           0.25   2   TOP to VCM
+topswitch   MCB                nfet_01v8              12          2      4   boot capacitor, gate CP, source/drain CN
+topswitch   MT                 nfet_01v8              2           0.25   1   CN to TOP, gate VT
+topswitch   MN4                nfet_01v8              1           0.5    1   CN to VCM, gate G
 topswitch   MCN                nfet_01v8              1           0.15   1   CN to VSS, gate SB
+topswitch   MR                 nfet_01v8_lvt          4           0.5    2   diode from VX to VCM
+topswitch   MPR                pfet_01v8              0.42        1      1   VDD to VX, gate SB
+topswitch   MF                 nfet_01v8              1           0.15   1   SAMPLE_TOP to VX, gate SAMPLE_TOP
+topswitch   MXR                nfet_01v8              1           0.15   1   VX to VSS, gate SB
+topswitch   ME                 nfet_01v8              1           0.15   1   VX to VT, gate G
+topswitch   MXT                nfet_01v8              1           0.15   1   VT to CN, gate H
 topswitch   MP1                pfet_01v8              1           0.15   1   CP to VDD, gate G, body CP
 topswitch   MP2                pfet_01v8              2           0.15   1   CP to G, gate H, body CP
-topswitch   MP3                pfet_01v8              0.42        1      1   H to CP, gate G, body CP
-topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate SAMPLE_TOP
-topswitch   MP4                pfet_01v8              0.42        0.15   1   H to VDD, gate SAMPLE_TOP
+topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate VX
+topswitch   MP4                pfet_01v8              1           0.15   1   VDD to H4, gate SAMPLE_TOP
+topswitch   MP4B               pfet_01v8              1           0.15   1   H4 to H, gate VCM
 topswitch   MN2                nfet_01v8              1           0.15   1   G to X, gate VDD
-topswitch   MN3                nfet_01v8              1           0.15   1   X to VSS, gate SB
+topswitch   MN3                nfet_01v8              1           0.15   1   X to CN, gate H
 topswitch   MI1_N, MI1_P       nfet_01v8, pfet_01v8   0.42, 0.84  0.15   1   inverter that makes SB
 ==========  =================  =====================  ==========  =====  ==  =========================================
 
