@@ -195,7 +195,7 @@ def test_follower_gate_is_passed_only_while_g_is_up():
     # falls.
     touching = sorted((gate, a if b == "VT" else b) for gate, a, b in top_devices() if "VT" in (a, b))
     assert touching == [("G", "VX"), ("H", "CN")]
-    assert [(a, b) for gate, a, b in top_devices() if gate == "VT"] == [("CN", "TOP")]
+    assert sorted((a, b) for gate, a, b in top_devices() if gate == "VT") == [("CN", "TOP"), ("VSS", "VSS")]
 
 
 def test_gate_pull_down_is_released_by_h():

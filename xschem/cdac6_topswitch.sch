@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l14 lab=CN}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN4
-W=1
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -269,3 +269,15 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=H}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l82 lab=VT}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l83 lab=CN}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1100 0 0 {name=MCT
+W=2
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l85 lab=VT}
+C {devices/lab_pin.sym} 280 1070 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 280 1130 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 280 1100 0 1 {name=l88 lab=VSS}
