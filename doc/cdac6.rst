@@ -496,8 +496,8 @@ CP     upper plate of the boot capacitor, charged to VDD through MP1
 VX     gate of MN5, one lvt threshold above VCM (diode MR fed by MPR
        and MF) while SAMPLE_TOP is high and at VSS through MXR while
        it is low
-VT     gate of MT, passed from VX by ME while G is up, and held at CN
-       by MXT while H is high
+VT     gate of MT and of the capacitor MCT, passed from VX by ME
+       while G is up, and held at CN by MXT while H is high
 H      gate of MP2, MN3 and MXT, at CN through MN5 while SAMPLE_TOP is
        high and at VDD through MP4 and its cascode MP4B while it is low
 X      node between the two pull-down devices of G
@@ -518,12 +518,14 @@ MT keeps the gate of MSW from holding its boost against a TOP kicked
 below VCM. Its gate sits one threshold of the lvt diode MR above VCM, so
 MT conducts strongly once TOP falls below VCM, and CN, and with it G,
 follows TOP down. When TOP is kicked above VCM, MT turns off near
-CN = VCM and MN4 holds CN there. MN4 is about four times weaker than MT,
-so it holds CN a little above a low TOP. MT must not move CN before G is
+CN = VCM and MN4 holds CN there. MN4 is about ten times weaker than MT,
+so it holds CN only a little above a low TOP. MCT adds 2 µm² of gate to
+VT, so that VT is not coupled down through the gate of MT when TOP falls
+fast, which would leave CN behind TOP. MT must not move CN before G is
 up. Otherwise CP rises while MP1 is still on and returns part of the
 boot charge to VDD, which left an earlier form of the cell with a boost
 of 0.70 VDD. ME, whose gate is G, gives that order. MR and MPR draw a
-few microamperes from VDD into VCM while SAMPLE_TOP is high. MP4B keeps
+small current from VDD into VCM while SAMPLE_TOP is high. MP4B keeps
 MP4 within VDD when H follows CN below ground.
 
 CP rises above VDD, so MP1 and MP2 sit in an n-well of their own tied to
@@ -556,7 +558,7 @@ slice_term  MVINP, MSUBP       pfet_01v8_lvt          2           0.75   1   VIN
 topswitch   MSW                nfet_01v8              4           0.25   2   TOP to VCM
 topswitch   MCB                nfet_01v8              12          2      4   boot capacitor, gate CP, source/drain CN
 topswitch   MT                 nfet_01v8              2           0.25   1   CN to TOP, gate VT
-topswitch   MN4                nfet_01v8              1           0.5    1   CN to VCM, gate G
+topswitch   MN4                nfet_01v8              0.42        0.5    1   CN to VCM, gate G
 topswitch   MCN                nfet_01v8              1           0.15   1   CN to VSS, gate SB
 topswitch   MR                 nfet_01v8_lvt          4           0.5    2   diode from VX to VCM
 topswitch   MPR                pfet_01v8              0.42        1      1   VDD to VX, gate SB
@@ -564,6 +566,7 @@ topswitch   MF                 nfet_01v8              1           0.15   1   SAM
 topswitch   MXR                nfet_01v8              1           0.15   1   VX to VSS, gate SB
 topswitch   ME                 nfet_01v8              1           0.15   1   VX to VT, gate G
 topswitch   MXT                nfet_01v8              1           0.15   1   VT to CN, gate H
+topswitch   MCT                nfet_01v8              2           1      1   capacitor on VT, gate VT, source/drain VSS
 topswitch   MP1                pfet_01v8              1           0.15   1   CP to VDD, gate G, body CP
 topswitch   MP2                pfet_01v8              2           0.15   1   CP to G, gate H, body CP
 topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate VX
