@@ -526,7 +526,10 @@ up. Otherwise CP rises while MP1 is still on and returns part of the
 boot charge to VDD, which left an earlier form of the cell with a boost
 of 0.70 VDD. ME, whose gate is G, gives that order. MR and MPR draw a
 small current from VDD into VCM while SAMPLE_TOP is high. MP4B keeps
-MP4 within VDD when H follows CN below ground.
+MP4 within VDD when H follows CN below ground. Its gate is on VSS,
+because with the gate on VCM it hardly conducts at ss_cold, and H then
+stays below the threshold of MN3 in the hold phase, so G is never
+pulled down.
 
 CP rises above VDD, so MP1 and MP2 sit in an n-well of their own tied to
 CP. Every other PMOS body is on VDD and every NMOS body on VSS. The top
@@ -571,7 +574,7 @@ topswitch   MP1                pfet_01v8              1           0.15   1   CP 
 topswitch   MP2                pfet_01v8              2           0.15   1   CP to G, gate H, body CP
 topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate VX
 topswitch   MP4                pfet_01v8              1           0.15   1   VDD to H4, gate SAMPLE_TOP
-topswitch   MP4B               pfet_01v8              1           0.15   1   H4 to H, gate VCM
+topswitch   MP4B               pfet_01v8              1           0.15   1   H4 to H, gate VSS
 topswitch   MN2                nfet_01v8              1           0.15   1   G to X, gate VDD
 topswitch   MN3                nfet_01v8              1           0.15   1   X to CN, gate H
 topswitch   MI1_N, MI1_P       nfet_01v8, pfet_01v8   0.42, 0.84  0.15   1   inverter that makes SB

@@ -175,7 +175,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 660 0 0 {name=l53 lab=VCM}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l54 lab=H4}
 C {devices/lab_pin.sym} 280 690 0 1 {name=l55 lab=H}
 C {devices/lab_pin.sym} 280 660 0 1 {name=l56 lab=VDD}

@@ -138,7 +138,7 @@ def topswitch_columns():
          switch(TOP["MI1_N"], "SAMPLE_TOP", "VSS", "SB")),
         (switch(TOP["MPR"], "SB", "VDD", "VX"),
          chain([TOP["MXR"], TOP["MF"]], ["SB", "SAMPLE_TOP"], ["VSS", "VX", "SAMPLE_TOP"])),
-        (chain([TOP["MP4"], TOP["MP4B"]], ["SAMPLE_TOP", "VCM"], ["VDD", None, "H"]),
+        (chain([TOP["MP4"], TOP["MP4B"]], ["SAMPLE_TOP", "VSS"], ["VDD", None, "H"]),
          None),
         (None,
          switch(TOP["MSW"], "G", "VCM", "TOP", region=TOP_REGION)),
