@@ -2312,10 +2312,10 @@ the pending list until the top switch is changed for it. The probe
 Design review rows W1 and W3 need a top switch whose gate follows TOP on
 the low side, because a gate held at a fixed boost above VCM stands
 VCM + 0.84 VDD above a TOP kicked to ground, and whose off channel leaks
-little with TOP near ground. The attempts so far are listed below. They
-were made on a branch outside the block, with lumped decks of the cell
-(runs TS1 and TS2) and with the extracted block (runs TS3 to TS7), on
-the slices of run D3. None of them is in the block.
+little with TOP near ground. The attempts are listed below. Attempts 1
+to 9 were made on a branch outside the block, with lumped decks of the
+cell (runs TS1 and TS2) and with the extracted block (runs TS3 to TS7),
+on the slices of run D3. Attempt 10 is the present cell.
 
 .. list-table::
    :header-rows: 1
@@ -2362,6 +2362,18 @@ the slices of run D3. None of them is in the block.
      - Boot capacitor twice as long, a delayed gate for MT, a stronger
        MSW, a weaker MP1
      - each worse than 8 on stress or on the turn-on at ss
+   * - 10
+     - Attempt 8 on the present slices, with the gate VT of MT passed
+       from VX by ME (gate G), VT and G held at CN by MXT and MN3
+       (gate H) until MP2 is on, a boot capacitor of four fingers, MN4
+       of 0.42 µm at L = 0.5 µm, the capacitor MCT on VT and MP4B with
+       its gate on VSS (the present cell, Section 4.1)
+     - on the extracted block: top_range 39.6 mV (ss_cold) and 17.3 mV
+       (ff); hold droop 36.1 µV at ff_hot; tracking 34.0 ns (ss_cold)
+       and 13.9 ns (ff); MSW 2.11 V from gate to TOP at ff where the
+       plates kick TOP down at the start of sampling, and 2.01 V in the
+       falling input step; MP4B, MN3, MXT and MN5 2.00 V to 2.015 V at
+       the rising edge of SAMPLE_TOP at ff (runs TP12 to TP16)
 
 The stress figures of these attempts come from a reader of the same
 definition as ``stress.py`` run on copies of the decks, not from the
@@ -2369,6 +2381,14 @@ committed benches. Attempt 8 shows that following the lower of TOP and
 VCM solves the gate stress of MSW and the hold droop at ff_hot, and that
 the order of the boost at turn-on is what remains: the boot plate may
 follow TOP only once G is up.
+
+Attempt 10 gives that order. The block rows it changes are met at the
+corners run, and both stress rows stay missed, held by the VREFP switch
+of a unit on VREFN at the start of sampling (Section 13.2). The top
+switch alone still exceeds 1.98 V at ff in the cases listed in the
+table. The figures of the top switch alone come from ``stress.py``
+restricted to the devices that touch a net of the cell, run on the
+waveforms of the committed benches.
 
 
 13.5 Runs
@@ -2470,6 +2490,13 @@ project's root after ``make``.
      - ``.ci/run`` in a clean clone with an empty HOME, under
        ``taskset -c 0,1``
      - 82bfc6b
+     - 2026-12-24
+   * - TP12 to TP16
+     - ``signoff sim signoff/cdac6.toml BENCH --corner CORNER -j 1
+       --out build/signoff/TPn`` with range at ss_cold (TP12) and ff
+       (TP13), settling at ss_cold (TP14) and ff (TP15) and hold at
+       ff_hot (TP16), the waveforms kept for the top-switch reading
+     - 37849d4
      - 2026-12-24
    * - TS1 to TS7
      - Runs of the top-switch attempts on a branch outside this
