@@ -498,10 +498,12 @@ VP = INV(VN) and Y = NOR2(SAMPLE, VN). The VSUB gate closes as SAMPLE
 falls, and the VIN gate opens one gate delay later, so this slice is
 make-before-break at the end of sampling as well.
 
-``cdac6_topswitch`` connects TOP to VCM through one ``nfet_01v8``, MSW,
-whose gate G is bootstrapped to about VCM + 0.85 VDD while SAMPLE_TOP is
-high. The boot capacitor MCB is an ``nfet_01v8`` with its gate on CP and
-its source and drain on CN. The nets of the cell are listed below.
+``cdac6_topswitch`` connects TOP to VCM through one ``nfet_01v8``, MSW.
+While SAMPLE_TOP is high its gate G rides on a boot capacitor whose lower
+plate CN follows the lower of TOP and VCM, so G stands a fixed boost
+above the source of MSW whichever side that is. The boot capacitor MCB
+is an ``nfet_01v8`` with its gate on CP and its source and drain on CN.
+The nets of the cell are listed below.
 
 =====  ==========================================================
 Net    Function
@@ -510,29 +512,55 @@ G      gate of MSW, boosted while SAMPLE_TOP is high and at VSS
        while it is low
 SB     INV(SAMPLE_TOP), made by MI1
 CN     lower plate of the boot capacitor, at VSS through MCN while
-       SAMPLE_TOP is low and at VCM through MN4 while G is high
+       SAMPLE_TOP is low; while it is high, pulled down to TOP
+       through MT and held near VCM through MN4
 CP     upper plate of the boot capacitor, charged to VDD through MP1
        while G is low
-H      gate of MP2, at CN through MN5 while SAMPLE_TOP is high, at
-       VDD through MP4 while it is low, and at CP through MP3 while G
-       is low
+VX     gate of MN5, one lvt threshold above VCM (diode MR fed by MPR
+       and MF) while SAMPLE_TOP is high and at VSS through MXR while
+       it is low
+VT     gate of MT and of the capacitor MCT, passed from VX by ME
+       while G is up, and held at CN by MXT while H is high
+H      gate of MP2, MN3 and MXT, at CN through MN5 while SAMPLE_TOP is
+       high and at VDD through MP4 and its cascode MP4B while it is low
 X      node between the two pull-down devices of G
 =====  ==========================================================
 
 While SAMPLE_TOP is low, CP is charged to VDD with CN at VSS, and MN3
-holds G at VSS through MN2. When SAMPLE_TOP rises, MN5 pulls H down to
-CN, MP2 connects CP to G, and G turns MN4 on, which lifts CN to VCM. CP
-and G then ride on the boot capacitor to about VCM + 0.85 VDD, the loss
-against VCM + VDD being the share of the charge taken by the capacitance
-of G and CP. When SAMPLE_TOP falls, MP4 lifts H to VDD, so MP2 stops
-feeding G while MN3 and MN2 pull it down. MN2 has its gate on VDD and
-keeps the drain of MN3 below VDD while G is boosted.
+and MN2 hold G at CN, so at VSS. When SAMPLE_TOP rises, MF and MPR lift
+VX and MN5 pulls H down to CN. MP2 then connects CP to G, and MN3 and
+MXT release G and VT at the same instant, so G is never left floating
+while MP2 takes it over. Once G is up, ME passes VX to VT, MT and MN4
+lift CN to the lower of TOP and VCM, and CP and G ride on the boot
+capacitor to about CN + 0.82 VDD. When SAMPLE_TOP falls, MCN pulls CN to
+VSS and MP4 lifts H to VDD, so MP2 stops feeding G while MN3 and MN2
+pull it down. MN2 has its gate on VDD and keeps the drain of MN3 below
+VDD while G is boosted.
 
-CP rises above VDD, so MP1, MP2 and MP3 sit in an n-well of their own
-tied to CP. Every other PMOS body is on VDD and every NMOS body on VSS.
-The top switch has no PMOS on TOP, because TOP is driven above VDD when
-the input steps during sampling and a PMOS drain would then forward-bias
-into its n-well.
+MT keeps the gate of MSW from holding its boost against a TOP kicked
+below VCM. Its gate sits one threshold of the lvt diode MR above VCM, so
+MT conducts strongly once TOP falls below VCM, and CN, and with it G,
+follows TOP down. When TOP is kicked above VCM, MT turns off near
+CN = VCM and MN4 holds CN there. MN4 is about ten times weaker than MT,
+so it holds CN only a little above a low TOP. MCT adds 2 µm² of gate to
+VT, so that VT is not coupled down through the gate of MT when TOP falls
+fast, which would leave CN behind TOP. MT must not move CN before G is
+up. Otherwise CP rises while MP1 is still on and returns part of the
+boot charge to VDD, which left an earlier form of the cell with a boost
+of 0.70 VDD. ME, whose gate is G, gives that order. MR and MPR draw a
+small current from VDD into VCM while SAMPLE_TOP is high. MP4B keeps
+MP4 within VDD when H follows CN below ground. Its gate is on VSS,
+because with the gate on VCM it hardly conducts at ss_cold, and H then
+stays below the threshold of MN3 in the hold phase, so G is never
+pulled down.
+
+CP rises above VDD, so MP1 and MP2 sit in an n-well of their own tied to
+CP. Every other PMOS body is on VDD and every NMOS body on VSS. The top
+switch has no PMOS on TOP, because TOP is driven above VDD when the
+input steps during sampling and a PMOS drain would then forward-bias
+into its n-well. The cell has no device that pulls H up to CP while G
+is low. Such a device latches with MP2 and gives the cell a second
+operating point with SAMPLE_TOP high (G near VCM and MSW off).
 
 
 4.2 Devices
@@ -556,17 +584,25 @@ slice_term  MVINN              nfet_01v8_lvt          1           0.5    1   VIN
 slice_term  MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
 slice_term  MSUBN              nfet_01v8              1           0.15   1   VSUB gate, NMOS
 slice_term  MSUBP              pfet_01v8              2           0.5    1   VSUB gate, PMOS
-topswitch   MSW                nfet_01v8              4           0.15   2   TOP to VCM
-topswitch   MCB                nfet_01v8              6           2      2   boot capacitor, gate CP, source/drain CN
-topswitch   MN4                nfet_01v8              1           0.15   1   CN to VCM, gate G
+topswitch   MSW                nfet_01v8              4           0.25   2   TOP to VCM
+topswitch   MCB                nfet_01v8              12          2      4   boot capacitor, gate CP, source/drain CN
+topswitch   MT                 nfet_01v8              2           0.25   1   CN to TOP, gate VT
+topswitch   MN4                nfet_01v8              0.42        0.5    1   CN to VCM, gate G
 topswitch   MCN                nfet_01v8              1           0.15   1   CN to VSS, gate SB
+topswitch   MR                 nfet_01v8_lvt          4           0.5    2   diode from VX to VCM
+topswitch   MPR                pfet_01v8              0.42        1      1   VDD to VX, gate SB
+topswitch   MF                 nfet_01v8              1           0.15   1   SAMPLE_TOP to VX, gate SAMPLE_TOP
+topswitch   MXR                nfet_01v8              1           0.15   1   VX to VSS, gate SB
+topswitch   ME                 nfet_01v8              1           0.15   1   VX to VT, gate G
+topswitch   MXT                nfet_01v8              1           0.15   1   VT to CN, gate H
+topswitch   MCT                nfet_01v8              2           1      1   capacitor on VT, gate VT, source/drain VSS
 topswitch   MP1                pfet_01v8              1           0.15   1   CP to VDD, gate G, body CP
 topswitch   MP2                pfet_01v8              2           0.15   1   CP to G, gate H, body CP
-topswitch   MP3                pfet_01v8              0.42        1      1   H to CP, gate G, body CP
-topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate SAMPLE_TOP
-topswitch   MP4                pfet_01v8              0.42        0.15   1   H to VDD, gate SAMPLE_TOP
+topswitch   MN5                nfet_01v8_lvt          1           0.15   1   H to CN, gate VX
+topswitch   MP4                pfet_01v8              1           0.15   1   VDD to H4, gate SAMPLE_TOP
+topswitch   MP4B               pfet_01v8              1           0.15   1   H4 to H, gate VSS
 topswitch   MN2                nfet_01v8              1           0.15   1   G to X, gate VDD
-topswitch   MN3                nfet_01v8              1           0.15   1   X to VSS, gate SB
+topswitch   MN3                nfet_01v8              1           0.15   1   X to CN, gate H
 topswitch   MI1_N, MI1_P       nfet_01v8, pfet_01v8   0.42, 0.84  0.15   1   inverter that makes SB
 ==========  =================  =====================  ==========  =====  ==  =========================================
 
@@ -2339,10 +2375,10 @@ the pending list until the top switch is changed for it. The probe
 Design review rows W1 and W3 need a top switch whose gate follows TOP on
 the low side, because a gate held at a fixed boost above VCM stands
 VCM + 0.84 VDD above a TOP kicked to ground, and whose off channel leaks
-little with TOP near ground. The attempts so far are listed below. They
-were made on a branch outside the block, with lumped decks of the cell
-(runs TS1 and TS2) and with the extracted block (runs TS3 to TS7), on
-the slices of run D3. None of them is in the block.
+little with TOP near ground. The attempts are listed below. Attempts 1
+to 9 were made on a branch outside the block, with lumped decks of the
+cell (runs TS1 and TS2) and with the extracted block (runs TS3 to TS7),
+on the slices of run D3. Attempt 10 is the present cell.
 
 .. list-table::
    :header-rows: 1
@@ -2389,6 +2425,18 @@ the slices of run D3. None of them is in the block.
      - Boot capacitor twice as long, a delayed gate for MT, a stronger
        MSW, a weaker MP1
      - each worse than 8 on stress or on the turn-on at ss
+   * - 10
+     - Attempt 8 on the present slices, with the gate VT of MT passed
+       from VX by ME (gate G), VT and G held at CN by MXT and MN3
+       (gate H) until MP2 is on, a boot capacitor of four fingers, MN4
+       of 0.42 µm at L = 0.5 µm, the capacitor MCT on VT and MP4B with
+       its gate on VSS (the present cell, Section 4.1)
+     - on the extracted block: top_range 39.6 mV (ss_cold) and 17.3 mV
+       (ff); hold droop 36.1 µV at ff_hot; tracking 34.0 ns (ss_cold)
+       and 13.9 ns (ff); MSW 2.11 V from gate to TOP at ff where the
+       plates kick TOP down at the start of sampling, and 2.01 V in the
+       falling input step; MP4B, MN3, MXT and MN5 2.00 V to 2.015 V at
+       the rising edge of SAMPLE_TOP at ff (runs TP12 to TP16)
 
 The stress figures of these attempts come from a reader of the same
 definition as ``stress.py`` run on copies of the decks, not from the
@@ -2396,6 +2444,14 @@ committed benches. Attempt 8 shows that following the lower of TOP and
 VCM solves the gate stress of MSW and the hold droop at ff_hot, and that
 the order of the boost at turn-on is what remains: the boot plate may
 follow TOP only once G is up.
+
+Attempt 10 gives that order. The block rows it changes are met at the
+corners run, and both stress rows stay missed, held by the VREFP switch
+of a unit on VREFN at the start of sampling (Section 13.2). The top
+switch alone still exceeds 1.98 V at ff in the cases listed in the
+table. The figures of the top switch alone come from ``stress.py``
+restricted to the devices that touch a net of the cell, run on the
+waveforms of the committed benches.
 
 
 13.5 Runs
@@ -2497,6 +2553,13 @@ project's root after ``make``.
      - ``.ci/run`` in a clean clone with an empty HOME, under
        ``taskset -c 0,1``
      - 82bfc6b
+     - 2026-12-24
+   * - TP12 to TP16
+     - ``signoff sim signoff/cdac6.toml BENCH --corner CORNER -j 1
+       --out build/signoff/TPn`` with range at ss_cold (TP12) and ff
+       (TP13), settling at ss_cold (TP14) and ff (TP15) and hold at
+       ff_hot (TP16), the waveforms kept for the top-switch reading
+     - 37849d4
      - 2026-12-24
    * - TS1 to TS7
      - Runs of the top-switch attempts on a branch outside this
