@@ -208,8 +208,10 @@ ITOP 0 TOP dc 0 ac 0
 VGATE GATE 0 dc 0
 RGATE GATE xdut.xtop_g 1e15
 BTEMP TEMPC 0 V = temper"}
-C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false value="* 60 sampling events after two that settle the block. noise_scale scales
-* every source, and 0 gives the spread of noiseless events.
+C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false value="* 60 sampling events after six that settle the block. noise_scale scales
+* every source, and 0 gives the spread of noiseless events. Without noise
+* the held level of the bootstrapped switch settles to about 1 uV of its
+* final value only by the sixth event.
 .param events=60 noise_scale=1
 .option reltol=1e-4
 * KLU factors the extracted block's matrix many times faster than
@@ -242,7 +244,7 @@ let supply = vdd_c
 let common = supply / 2
 let units = 64
 let events = events_c
-let warmup = 2
+let warmup = 6
 let scale = scale_c
 let boltzmann = 1.380649e-23
 
