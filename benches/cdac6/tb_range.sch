@@ -61,9 +61,9 @@ C {devices/lab_pin.sym} 400 -230 0 0 {name=lr1 lab=TOP}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=lr2 lab=TOPF}
 C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value="* SAMPLE follows SAMPLE_TOP by the published delay: the least delay found
 * by range_delay on the extracted block (signoff sim at tt, ss, ss_cold
-* and ff) was 7.63 ns at ss, and 1.5 times that, rounded up to 0.5 ns, is
-* 11.5 ns.
-.param delay=11.5n
+* and ff) was 11.34 ns at ss, and 1.5 times that, rounded up to 0.5 ns, is
+* 17.5 ns.
+.param delay=17.5n
 .option reltol=1e-4
 * KLU factors the extracted block's matrix many times faster than
 * the default sparse solver, with the same tolerances.
@@ -79,10 +79,10 @@ write stress.raw
 * Second method of stress_v at ff: the gate and drain of the worst device
 * that stress.py named there (MREFN of unit 52), read by meas at both
 * ends of its 100 ps window
-meas tran check_gate_start FIND v(xdut.xs[52].ng) AT=22.354100n
-meas tran check_drain_start FIND v(xdut.b[52]) AT=22.354100n
-meas tran check_gate_end FIND v(xdut.xs[52].ng) AT=22.454100n
-meas tran check_drain_end FIND v(xdut.b[52]) AT=22.454100n
+meas tran check_gate_start FIND v(xdut.xs[52].ng) AT=28.354100n
+meas tran check_drain_start FIND v(xdut.b[52]) AT=28.354100n
+meas tran check_gate_end FIND v(xdut.xs[52].ng) AT=28.454100n
+meas tran check_drain_end FIND v(xdut.b[52]) AT=28.454100n
 let stress_check_start_v = abs(check_gate_start - check_drain_start)
 let stress_check_end_v = abs(check_gate_end - check_drain_end)
 print stress_check_start_v stress_check_end_v
