@@ -258,7 +258,8 @@ def test_gate_device_takes_its_gate_size():
 
 
 def test_gate_device_takes_the_length_of_its_side():
-    assert schematic.size_of("cdac6_slice", "MDBL_N") == ("nfet_01v8", 0.42, 3.0, 1)
+    assert schematic.size_of("cdac6_slice", "MDBL_N1") == ("nfet_01v8", 0.42, 1.35, 1)
+    assert schematic.size_of("cdac6_slice", "MDBL_N2") == ("nfet_01v8", 0.42, 1.35, 1)
     assert schematic.size_of("cdac6_slice", "MDBL_P") == ("pfet_01v8", 0.84, 0.15, 1)
 
 

@@ -342,18 +342,30 @@ C {devices/lab_pin.sym} 980 420 0 0 {name=l201 lab=D}
 C {devices/lab_pin.sym} 1020 390 0 1 {name=l202 lab=VDD}
 C {devices/lab_pin.sym} 1020 450 0 1 {name=l203 lab=DBL}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l204 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MDBL_N
+C {sky130_fd_pr/nfet_01v8.sym} 1000 660 0 0 {name=MDBL_N1
 W=0.42
-L=3
+L=1.35
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 540 0 0 {name=l205 lab=D}
-C {devices/lab_pin.sym} 1020 510 0 1 {name=l206 lab=DBL}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l207 lab=VSS}
-C {devices/lab_pin.sym} 1020 540 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 980 660 0 0 {name=l205 lab=D}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l206 lab=DBL_N1}
+C {devices/lab_pin.sym} 1020 690 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1020 660 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MDBL_N2
+W=0.42
+L=1.35
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 540 0 0 {name=l404 lab=VDD}
+C {devices/lab_pin.sym} 1020 510 0 1 {name=l405 lab=DBL}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l406 lab=DBL_N1}
+C {devices/lab_pin.sym} 1020 540 0 1 {name=l407 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -380 80 0 0 {name=MHOLDB_P1
 W=0.84
 L=0.15

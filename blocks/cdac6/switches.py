@@ -17,10 +17,12 @@ NAND3_NGB    = logic.Sizes(n_w=0.84, p_w=0.84, l=0.15, region=0.9)
 # node from standing a full VDD below the output.
 HOLD_STACK   = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, cascode=True)
 
-# DBL falls through a 3 um NMOS and rises through a short PMOS. A rising D
-# therefore turns the unit's NMOS off only after the falling units' NMOS
-# have turned on, while a falling D reaches NG as fast as before.
-D_LATE       = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, n_l=3.0)
+# DBL falls through two NMOS of 1.35 um in series and rises through a short
+# PMOS. A rising D therefore turns the unit's NMOS off only after the
+# falling units' NMOS have turned on, while a falling D reaches NG as fast
+# as before. The upper device has its gate on VDD, so the gate charge of
+# the long D device no longer kicks DBL above VDD when D rises.
+D_LATE       = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, n_l=1.35, cascode=True)
 TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
 REF_P        = ("pfet_01v8",     2.0, 0.25, 2)
@@ -100,7 +102,7 @@ def columns(gates):
 # sampling starts kicks only the node next to VSS below ground.
 SLICE_GATES = [
     ("nand", ["SAMPLE", "TGN"],        "REN"),
-    ("inv",  ["D"],                    "DBL",  D_LATE),
+    ("nand", ["D"],                    "DBL",  D_LATE),
     ("nand", ["REN", "D", "NGBD"],     "PG"),
     ("nand", ["REN", "DBL", "PG"],     "NGB",  NAND3_NGB),
     ("nand", ["TGN", "PG", "NGBD"],    "HOLDB", HOLD_STACK),
