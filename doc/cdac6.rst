@@ -415,7 +415,7 @@ below.
 Net    Function
 =====  ==================================================
 REN    NAND2(SAMPLE, TGN), enable of the reference devices
-DBL    INV(D) with a 3 µm pull-down, slow to fall
+DBL    INV(D) with a cascoded pull-down, slow to fall
 PG     NAND3(REN, D, NGBD)
 NGB    NAND3(REN, DBL, PG)
 NG     INV(NGB)
@@ -432,9 +432,10 @@ NG has been low for three gate delays.
 
 In a SAR step a unit moving from VREFP to VREFN turns its PMOS off one
 gate delay after D and its NMOS on two gate delays later. A unit moving
-up keeps its NMOS on until DBL has fallen, and DBL falls through an NMOS
-of L = 3 µm, so the rising units leave VREFN only after the falling
-units' NMOS are on. The rising unit's PMOS then turns on four gate
+up keeps its NMOS on until DBL has fallen, and DBL falls through two
+NMOS of L = 1.35 µm in series, so the rising units leave VREFN only
+after the falling units' NMOS are on. The upper of the two has its gate
+on VDD and keeps the gate charge of the D device off DBL (Section 13.2). The rising unit's PMOS then turns on four gate
 delays after its NMOS has turned off. A falling D passes DBL through the
 short PMOS, and the falling units keep the speed of the earlier slices.
 TOP therefore moves down first, while every plate other than the
@@ -577,7 +578,8 @@ slice       MVINN              nfet_01v8_lvt          1           0.5    1   VIN
 slice       MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
 slice       MREFP              pfet_01v8              4           0.15   2   VREFP switch
 slice       MREFN              nfet_01v8              1           0.15   1   VREFN switch
-slice       MDBL_N             nfet_01v8              0.42        3      1   pull-down of DBL, the slow fall of D
+slice       MDBL_N1            nfet_01v8              0.42        1.35   1   pull-down of DBL, gate D, the slow fall
+slice       MDBL_N2            nfet_01v8              0.42        1.35   1   cascode on VDD between MDBL_N1 and DBL
 slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pull-down of the NAND3 that makes NGB
 slice       MHOLDB_N4          nfet_01v8              0.42        0.15   1   cascode on VDD atop the HOLDB stack
 slice_term  MVINN              nfet_01v8_lvt          1           0.5    1   VIN gate, NMOS
@@ -627,9 +629,11 @@ are given (Sections 4.4 to 4.6).
   shorter device leaks more at ss and 125 °C. That current flows through
   the VREFN switch that is on, and the hold droop at ss did not change
   with the wider device (7.11 µV in run D2 against 7.14 µV in run D).
-- DBL is pulled down by an NMOS of 0.42 µm at L = 3 µm. Its fall sets how
-  long a rising unit stays on VREFN after the falling units' NMOS have
-  turned on (Section 4.5). That interval must cover the fall of TOP,
+- DBL is pulled down by two NMOS of 0.42 µm at L = 1.35 µm in series,
+  the upper one a cascode with its gate on VDD. Its fall sets how long a
+  rising unit stays on VREFN after the falling units' NMOS have turned on
+  (Section 4.5). The two devices keep the fall of the single 3 µm device
+  that they replace (Section 13.2). That interval must cover the fall of TOP,
   whose time constant in the step is 0.03 ns to 0.17 ns (Section 4.4),
   also at ff, where every gate is fastest.
 - The NAND3 that makes NGB has 0.84 µm pull-down devices, so that a
@@ -2282,6 +2286,76 @@ Gate less drain at the window end, meas       2.318265
 ============================================  ==========
 
 
+In the slices of run Y3 (``signoff run signoff/cdac6.toml -j 4`` at
+203f64e) DBL was pulled down by one NMOS of L = 3 µm, and in the
+settling bench that device was the worst of the block at tt, ss, ff and
+ff_hot. It held DBL above VSS for 100 ps at 2.101 V (tt), 1.944 V (ss),
+2.212 V (ff) and 2.258 V (ff_hot) at the code steps where D rises. As D
+rises, the channel of the long device forms and draws part of its charge
+from DBL while the PMOS turns off, so DBL is pushed above VDD and the
+weak pull-down needs more than 100 ps to bring it back. The pull-down is
+now two NMOS of L = 1.35 µm in series, MDBL_N1 with its gate on D and
+above it MDBL_N2 with its gate on VDD, so the channel that D turns on
+sits at the middle node DBL_N1. The slice is 0.6 µm longer and the block
+grows from 97 532 µm² to 98 418 µm². The figures of the extracted block
+with these slices are listed below, with those of run Y3 in parentheses.
+
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+Figure                      tt              ss              ss_cold         ff              ff_hot          Run
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+Settling, ``time_ns``       3.90 (3.96)     6.23 (6.32)     5.59 (5.71)     2.61 (2.65)     3.24            DB1, DB2,
+                                                                                                            DB4
+Tracking, ``track_ns``      25.3 (25.3)     48.9 (48.9)     34.0 (34.0)     13.9 (13.9)     22.1 (22.1)     DB1, DB2,
+                                                                                                            DB4
+Settling, ``stress_v``      2.031 (2.101)   1.862 (1.944)   1.943           2.211 (2.212)   2.253 (2.258)   DB1, DB2,
+                                                                                                            DB4
+Range, ``top_excess_mv``                    81.7 (82.8)     53.3 (53.2)                                     DB2
+Range, ``stress_v``                         1.881 (1.944)   1.865 (1.913)                                   DB2
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+
+DBL no longer holds the worst figure at any corner run. The settling
+figure at tt, ff and ff_hot is now held by a reference switch of unit 26
+while that unit stays on VREFP and its plate is pushed above VDD in the
+same code steps (MREFN from its gate NG at tt and ff_hot, MREFP from its
+gate PG at ff). At ss and ss_cold it is held by MSW in the input step,
+and the range figure at ss and ss_cold by MREFN of unit 52 at the start
+of sampling. The row ``stress_settling`` is therefore still missed at
+tt, ff and ff_hot. At ff the figure falls by 1 mV only, because the
+plate of unit 26 held 2.204 V already in the slices of run Y3 (run DB8),
+7 mV below its present figure.
+
+DBL still leaves the supplies when D rises, by less. The terminal
+differences on DBL and DBL_N1 at ff were read from the waveforms of the
+slices of run Y3 (run DB8) and of the present slices (run DB5), with
+the definition of ``stress.py``, and are listed below.
+
+=====================================================  =======  =======
+Held for 100 ps at ff (V)                              DB8      DB5
+=====================================================  =======  =======
+DBL as D rises, MDBL_N (DB8) or MNGB_N2 gate (DB5)     2.212    2.089
+VDD above DBL_N1 as D falls (gate of MDBL_N2)          none     2.057
+DBL below ground as SAMPLE falls (MDBL_P)              2.049    2.051
+DBL above VDD as SAMPLE rises, D low (MDBL_P)          2.022    2.024
+D above DBL_N1 as SAMPLE falls (MDBL_N1)               none     2.016
+=====================================================  =======  =======
+
+As D rises at ff, DBL_N1 is kicked from 1.44 V to 2.63 V, for less
+than 100 ps above 1.98 V, and DBL still rises to 2.18 V and stays above
+1.98 V for about 190 ps (run DB5). On a lumped deck of the DBL gate
+(run DB9) the PMOS alone lifts DBL 0.10 V above VDD as it turns off, and
+MDBL_N2 adds the rest, because its channel forms as DBL_N1 falls and
+draws charge from DBL in turn. As D falls, DBL_N1 is kicked to -0.27 V
+with the gate of MDBL_N2 at VDD, which is a new case of 2.057 V.
+
+The order of the conversion step is kept, as measured on the schematic
+(runs DB3 and DB7). A rising unit stays on VREFN 307.6 ps (tt) and
+154.0 ps (ff) after the falling units' NMOS have turned on at half gate
+swing, against 279.1 ps and 142.0 ps with the single device, and its
+PMOS turns on 15 ps (ff) to 33 ps (tt) later. Every margin of the bench
+stays positive, and the least one, of the terminating slice, changes by
+less than 1 ps.
+
+
 13.3 Fast, hot crossing
 -----------------------
 
@@ -2634,4 +2708,52 @@ project's root after ``make``.
        ff,ss_cold --at input=0.5 -j 2 --out build/signoff/SO11``
      - work tree of 339ec13 with the threshold reads of the regular-Vt
        VSUB devices, as committed next
+     - 2026-12-24
+   * - DB1
+     - ``signoff sim signoff/cdac6.toml settling --corner tt,ff -j 2 --out
+       build/signoff/DB1``
+     - 6aabee9
+     - 2026-12-24
+   * - DB2
+     - ``signoff sim signoff/cdac6.toml settling range --corner ss,ss_cold
+       -j 2 --out build/signoff/DB2``
+     - 6aabee9
+     - 2026-12-25
+   * - DB3
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ff -j 2 --out build/signoff/DB3``
+     - 6aabee9
+     - 2026-12-24
+   * - DB4
+     - ``signoff sim signoff/cdac6.toml settling --corner ff_hot -j 1 --out
+       build/signoff/DB4``
+     - 6aabee9
+     - 2026-12-25
+   * - DB5
+     - ``ngspice -b run.sp`` in a copy of the ff folder of run DB1 (its
+       ``run.sp``, ``cells.spice`` and the ``.spiceinit`` that signoff
+       writes), the raw file kept and read per device with the functions
+       of ``stress.py`` (not committed); its figures equal those of DB1
+     - 6aabee9
+     - 2026-12-25
+   * - DB6
+     - ``signoff sim signoff/cdac6.toml settling --corner ff -j 1 --out
+       build/signoff/DB6``, in a work tree of 4c536b8 (the slices of run
+       Y3)
+     - 4c536b8
+     - 2026-12-25
+   * - DB7
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ff -j 1 --out build/signoff/DB7``, in the same work tree
+     - 4c536b8
+     - 2026-12-25
+   * - DB8
+     - As DB5, in a copy of the ff folder of run DB6; its figures equal
+       those of DB6
+     - 4c536b8
+     - 2026-12-25
+   * - DB9
+     - ``ngspice -b`` on lumped decks of the DBL gate at tt, ss and ff, with
+       the NGB gate devices and 2 fF as the load of DBL (not committed)
+     - none
      - 2026-12-24
