@@ -415,7 +415,7 @@ below.
 Net    Function
 =====  ==================================================
 REN    NAND2(SAMPLE, TGN), enable of the reference devices
-DBL    INV(D) with a 3 µm pull-down, slow to fall
+DBL    INV(D) with a cascoded pull-down, slow to fall
 PG     NAND3(REN, D, NGBD)
 NGB    NAND3(REN, DBL, PG)
 NG     INV(NGB)
@@ -432,9 +432,10 @@ NG has been low for three gate delays.
 
 In a SAR step a unit moving from VREFP to VREFN turns its PMOS off one
 gate delay after D and its NMOS on two gate delays later. A unit moving
-up keeps its NMOS on until DBL has fallen, and DBL falls through an NMOS
-of L = 3 µm, so the rising units leave VREFN only after the falling
-units' NMOS are on. The rising unit's PMOS then turns on four gate
+up keeps its NMOS on until DBL has fallen, and DBL falls through two
+NMOS of L = 1.35 µm in series, so the rising units leave VREFN only
+after the falling units' NMOS are on. The upper of the two has its gate
+on VDD and keeps the gate charge of the D device off DBL (Section 13.2). The rising unit's PMOS then turns on four gate
 delays after its NMOS has turned off. A falling D passes DBL through the
 short PMOS, and the falling units keep the speed of the earlier slices.
 TOP therefore moves down first, while every plate other than the
@@ -577,7 +578,8 @@ slice       MVINN              nfet_01v8_lvt          1           0.5    1   VIN
 slice       MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
 slice       MREFP              pfet_01v8              4           0.15   2   VREFP switch
 slice       MREFN              nfet_01v8              1           0.15   1   VREFN switch
-slice       MDBL_N             nfet_01v8              0.42        3      1   pull-down of DBL, the slow fall of D
+slice       MDBL_N1            nfet_01v8              0.42        1.35   1   pull-down of DBL, gate D, the slow fall
+slice       MDBL_N2            nfet_01v8              0.42        1.35   1   cascode on VDD between MDBL_N1 and DBL
 slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pull-down of the NAND3 that makes NGB
 slice       MHOLDB_N4          nfet_01v8              0.42        0.15   1   cascode on VDD atop the HOLDB stack
 slice_term  MVINN              nfet_01v8_lvt          1           0.5    1   VIN gate, NMOS
@@ -627,9 +629,11 @@ are given (Sections 4.4 to 4.6).
   shorter device leaks more at ss and 125 °C. That current flows through
   the VREFN switch that is on, and the hold droop at ss did not change
   with the wider device (7.11 µV in run D2 against 7.14 µV in run D).
-- DBL is pulled down by an NMOS of 0.42 µm at L = 3 µm. Its fall sets how
-  long a rising unit stays on VREFN after the falling units' NMOS have
-  turned on (Section 4.5). That interval must cover the fall of TOP,
+- DBL is pulled down by two NMOS of 0.42 µm at L = 1.35 µm in series,
+  the upper one a cascode with its gate on VDD. Its fall sets how long a
+  rising unit stays on VREFN after the falling units' NMOS have turned on
+  (Section 4.5). The two devices keep the fall of the single 3 µm device
+  that they replace (Section 13.2). That interval must cover the fall of TOP,
   whose time constant in the step is 0.03 ns to 0.17 ns (Section 4.4),
   also at ff, where every gate is fastest.
 - The NAND3 that makes NGB has 0.84 µm pull-down devices, so that a
@@ -1584,8 +1588,28 @@ ff        1.44               84.1
 ========  =================  ==================
 
 The bootstrapped switch is slowest at ss (125 °C, 1.62 V). The published
-delay is 1.5 times the largest, rounded up to 0.5 ns, which is 11.5 ns,
-and the range bench runs with exactly that delay at every corner. On
+delay was 1.5 times the largest, rounded up to 0.5 ns, which was 11.5 ns.
+
+The top switch of attempt 10 (Section 13.4) has MSW at L = 0.25 µm, and
+the search was repeated on the present block (run RD1, ``signoff sim
+signoff/cdac6.toml range_delay --corner ss,ss_cold,tt,ff,ff_hot -j 2
+--out build/signoff/RD1`` at 203f64e, where the ff_hot run was stopped
+to free memory, and run RD2, the same at ff_hot alone). The least delays
+are listed below.
+
+========  =================  ==================
+Corner    Least delay (ns)   Excess at it (mV)
+========  =================  ==================
+tt        5.46               80.5
+ss        11.34              92.3
+ss_cold   9.48               92.3
+ff        2.83               68.7
+ff_hot    3.76               82.2
+========  =================  ==================
+
+The published delay is now 1.5 times 11.34 ns, rounded up to 0.5 ns,
+which is 17.5 ns, and the range bench runs with exactly that delay at
+every corner. On
 the schematic the largest least delay was 3.6 ns, which gave the earlier
 5.5 ns; the extracted TOP is slower by the wiring capacitance and
 resistance of the block (Section 7.3), so the delay is taken from the
@@ -1617,6 +1641,16 @@ lifts TOP by about a millivolt past VDD. With the slices of Section 4.1
 again from the release, and the lowest TOP is 10.8 mV (ss_cold). On the schematic with the
 earlier 5.5 ns delay (run R1) the excess was 34 mV to 52 mV, worst at ff,
 again from the release.
+
+On the present block with the delay of 17.5 ns (run RG1) the excess is
+18.4 mV (tt), 1.9 mV (ss), 53.5 mV (ss_cold) and 30.2 mV (ff). At tt,
+ss_cold and ff it comes from the step to mid-code after the conversion
+at VIN = VDD, where TOP ends below ground, and at ss from the release.
+With the delay of 11.5 ns the same block gave 82.8 mV at ss, all of it
+while tracking (run Y3). The kick of that step agrees with the
+charge-sharing hand value within 0.6 mV at every corner of run RG1
+(``step_kick_mv`` against ``step_hand_mv``, -394.10 mV against
+-394.02 mV at ss_cold).
 
 
 9.4 End of sampling
@@ -1763,8 +1797,51 @@ value.
 10.2 Results at the corners
 ---------------------------
 
-The figures of the four corners on the extracted block are listed
-below. Run N6 is ``signoff sim signoff/cdac6.toml noise --corner
+The figures of the present block are listed below. Run NW1 is
+``signoff sim signoff/cdac6.toml noise --corner tt,ss,ss_cold,ff -j 4
+--out build/signoff/NW1`` at 4c536b8, with six events that settle the
+block before the 60 counted. Run Y3 (203f64e) ran the same block with
+two settling events, and its figures are given beside those of NW1,
+together with the spread of the same held levels without the first
+counted event.
+
+============================================  ======  ======  =======  ======
+Figure                                        tt      ss      ss_cold  ff
+============================================  ======  ======  =======  ======
+Sampled noise, run NW1 (``sampled_uv``, µV)   28.17   37.48   30.21    25.61
+Sampled noise, run Y3 (µV)                    74.40   56.49   115.42   76.23
+Run Y3 without its first counted event (µV)   27.6    36.7    29.4     29.5
+kT/C of the corner's TOP (``ktc_uv``, µV)     33.53   36.10   27.63    31.71
+Ratio of NW1 to kT/C                          0.840   1.038   1.093    0.808
+Capacitance of TOP (pF)                       3.685   4.217   4.217    3.202
+Top switch on-resistance (Ω)                  452     847     492      273
+VIN gate on-resistance at VCM (kΩ)            6.39    11.66   18.06    3.36
+Plate capacitance (fF)                        84.2    94.6    90.1     76.5
+Step NT (ps)                                  107     220     325      51
+Tracking time constant of TOP (ns)            2.21    4.66    3.67     1.13
+Event period (ns)                             12.09   23.54   24.38    6.99
+Pedestal, run NW1 (mV)                        -2.90   -2.30   -2.07    -3.72
+G when the sources stop, run NW1 (mV)         55.8    425.9   61.8     29.1
+Time points of the transient, run NW1         10743   10518   9016     11922
+============================================  ======  ======  =======  ======
+
+The first counted event of run Y3 lay 333 µV (ss) to 866 µV (ss_cold)
+below the mean of the others. Without noise (run NQ1, ``signoff sim
+signoff/cdac6.toml noise --corner ss_cold,tt --at noise_scale=0 --at
+events=14 -j 2 --out build/signoff/NQ1`` at 203f64e) the held level of
+events 3 to 7 lies 890, 97, 11, 1 and 0 µV below its final value at
+ss_cold and 528, 53, 5.4, 0.7 and 0.1 µV at tt. The boot capacitor of
+the present top switch is recharged only partly in the short gaps
+between events, so the switch reaches its periodic state over about
+five events, where the earlier switch needed two. The bench therefore
+settles the block with six events, which adds 4 of 66 events to the
+transient. G stands at most 0.43 V above ground when the sources stop
+(ss), 0.38 V below TOP, so the top switch is off by then.
+
+The figures of the earlier block, with the top switch before attempt 10
+of Section 13.4, are listed below.
+
+Run N6 is ``signoff sim signoff/cdac6.toml noise --corner
 tt,ss,ss_cold,ff -j 3 --out build/signoff/sim.noise.N6`` at 784a21b, and
 the sampled noise and run times of run D3 (186973b) are given beside it.
 The sizing figures are the same in both runs.
@@ -1847,7 +1924,10 @@ density ratios it lies 9 % below at tt, 6 % below at ss, 1 % above at
 ss_cold and 12 % above at ff, each within about 1.3 times the 9 %
 spread of 60 events. In run N6 it lies 6 % above at tt, 1 % below at ss,
 10 % above at ss_cold and 5 % above at ff, between 0.92 and 1.00 times
-``ktc_uv``. A factor of 2 in the capacitance would move the
+``ktc_uv``. In run NW1, on the present block, it lies 9 % below at tt,
+12 % above at ss, 19 % above at ss_cold and 11 % below at ff, between
+0.81 and 1.09 times ``ktc_uv``. The largest, at ss_cold, is 2.1 times
+the spread of 60 events. A factor of 2 in the capacitance would move the
 figure by 29 % or 41 %, and a variance taken as S/NT or S/(4 NT) in
 place of S/(2 NT) by the same, so either would show. The architecture's
 hand values (Section 3.3 there: 34.9, 38.1, 29.2 and 32.6 µV) use the
@@ -2062,22 +2142,83 @@ Step                                C4, four cores       C2, two cores
 ==================================  ===================  ===================
 
 Run C4 ended SIGNOFF FAIL, not OPEN, because two hold runs (ss_cold and
-ff) had not finished after signoff's 30-minute time-out. The hold bench
-now has a time-out of 60 minutes. Run X16 repeated those two corners
-and had not finished after 28 minutes, when this section was written.
+ff) had not finished after signoff's 30-minute time-out. Its CPU time
+rose from the 207 minutes of run D3 to 261 minutes, with the cheaper
+noise bench, because the ff_hot corner adds a hold and a settling run,
+the hold runs took longer, and every range and settling run now writes
+its waveforms for ``stress.py``. The largest resident size of one
+transient in run C4 was 2.93 GB, in the noise bench.
+
 At -40 °C the operating points of the hold bench (the one before the
 transient and the three of the second method) fail gmin and source
-stepping, which makes these runs slow. Whether they end within the new
-time-out is not shown, and the hold droop at ss_cold and ff of the
-present block has no figure. At tt and ss run C4 gave 0.078 µV and
-7.12 µV.
-Its CPU time rose from the 207 minutes of run D3 to 261 minutes, with the
-cheaper noise bench, because the ff_hot corner adds a hold and a
-settling run, the hold runs took longer, and every range and settling
-run now writes its waveforms for ``stress.py``. On two cores the run
-takes more than twice the 45 minutes of the budget, so the row
-``miltile:ci_budget`` stays open. The largest resident size of one
-transient in run C4 was 2.93 GB, in the noise bench.
+stepping and converge only through ngspice's transient fallback. Run Y0
+(``signoff sim signoff/cdac6.toml hold --corner ss_cold,ff -j 2 --out
+build/signoff/h1`` at 220ef91) finished both in 39 min 37 s of wall time
+and 75 min 25 s of CPU time, with droops of 0.0136 µV (ss_cold) and
+0.0155 µV (ff).
+
+Four changes followed, each measured by ``ngspice -b`` on copies of the
+extracted decks (runs Z1 to Z4, not committed) before it was made.
+
+- **Solver.** With KLU in place of the default sparse solver, the
+  operating point of the hold deck at ss_cold took 46.1 s in place of
+  220.3 s (run Z1, with 7.9 s and 120.6 s of factoring), and a 200 ns
+  hold transient 114.9 s in place of 457 s (run Z2). Every bench of the
+  extracted block now solves with KLU, except the three ``.noise`` runs
+  of the noise bench, which ngspice does not offer under KLU.
+- **Hold step.** A largest step of 10 ns in place of 2 ns gave 7.1116 µV
+  against 7.1151 µV at ss in 1906 time points against 3397 (run Z3).
+- **Range step.** A largest step of 0.5 ns in place of 0.1 ns moved the
+  stress figure at ff by 4 mV and the check lines of its second method
+  1.6 mV apart (run Y2), so the range bench keeps 0.1 ns.
+- **Second method of the hold bench.** It runs only above 0 °C, because
+  its three operating points at -40 °C gave meaningless currents and
+  took about a minute each with KLU (Section 8.4).
+
+A largest step of 2 ns in the settling bench gave 6.494 ns and 47.22 ns
+at ss against 6.50 ns and 47.7 ns (run Z4), but the series-RC case of
+``tests/test_settling.py`` then missed its hand value (16.21 ns against
+16.64 ns), so that bench keeps its step. The runs of the whole
+specification that followed are listed below. Each had the 8 cores of
+the machine to share with other runs.
+
+====  =========================================  ========  ===========  ===========  ===============
+Run   Command                                    Commit    Wall time    CPU time     Result
+====  =========================================  ========  ===========  ===========  ===============
+Y1    ``signoff run signoff/cdac6.toml -j 4``    a7a08bd   33 min 11 s  112 min 53 s FAIL, no noise
+                                                                                     figure under KLU
+Y2    ``signoff run signoff/cdac6.toml -j 2``    0608fe4   55 min 9 s   108 min 1 s  OPEN
+Y3    ``signoff run signoff/cdac6.toml -j 4``    203f64e   29 min 12 s  105 min 54 s FAIL, ktc_noise
+====  =========================================  ========  ===========  ===========  ===============
+
+Run Y3 is the present block before the noise bench took six settling
+events (Section 10.2) and before the range bench took the delay of
+17.5 ns (Section 9.2). Its CPU time by bench is listed below, from the
+times of each run folder's deck and log.
+
+=========  ====  ==================================  =================
+Bench      Runs  Time of one run (s)                 Total (min)
+=========  ====  ==================================  =================
+noise      4     633 to 752                          47.1
+settling   5     261 to 315                          24.1
+hold       5     144 to 290                          16.7
+range      4     190 to 224                          13.9
+parasitic  4     30 to 49                            2.6
+=========  ====  ==================================  =================
+
+Each of these runs first reads the extracted block and the kit's models,
+and that alone takes about three minutes. ngspice on the settling deck
+at tt with its control block reduced to ``quit`` took 179 s, of which
+177 s went to subcircuit and parameter expansion, and it held 2.99 GB
+(run Z5). ``set ng_nomodcheck`` changed it to 177 s (run Z6), and the
+deck without its 16 000 capacitors took 170 s (run Z7). The block has
+3042 transistors, and each is an instance of a kit subcircuit that
+carries its own copies of the binned models, whose parameters depend on
+the instance. Reading the netlist thus takes about 50 of the 106 CPU
+minutes of run Y3 and most of the memory of each run, and only fewer
+devices would reduce it. The models and their inclusion are signoff's.
+
+CI_RUN_TEXT
 
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
 At tt and ss the transient stopped with a time step too small in the
@@ -2096,7 +2237,7 @@ Each fault below is a patch in ``tests/faults/`` that the ``faults``
 check of ``signoff run signoff/cdac6.toml`` applies to a copy of the
 project before it rebuilds the layouts. signoff needs a name of its own
 for every entry, so the second entry of a fault carries a suffix. Every
-fault was caught in run D.
+fault was caught in run D and again in run Y3.
 
 .. list-table::
    :header-rows: 1
@@ -2128,8 +2269,7 @@ fault was caught in run D.
      - ``make check-matching`` (the centroid of group b4 off the core
        centre)
 
-Two probe patches in ``tests/probes/`` are run outside CI on a copy, because
-the specification still holds with them and no check can fail on them.
+Two probe patches in ``tests/probes/`` are run outside CI on a copy.
 Their results are listed below.
 
 .. list-table::
@@ -2150,8 +2290,13 @@ Their results are listed below.
    * - ``topswitch_lvt``
      - the top switch MSW drawn and netlisted as ``nfet_01v8_lvt``
      - ``signoff sim signoff/cdac6.toml hold --corner ss,tt`` on 9cabe48
-       with the patch: hold droop 32.8 µV at ss (met). No row catches
-       this change, so it stays on the pending list as a blind spot.
+       with the patch: hold droop 32.8 µV at ss (met). On the present
+       top switch (patch rebased to MSW at L = 0.25 µm) the droop at
+       ff_hot is 53.6 µV against the design's 36.0 µV (runs P2 and Y3),
+       so the row ``hold_droop_hot`` catches it. It is not in the
+       ``faults`` list, because a further extracted hold run does not
+       fit the two-core CI time (Section 11), and it stays on the
+       pending list for that reason.
 
 
 13. Device voltage stress and the fast, hot crossing
@@ -2214,20 +2359,26 @@ Missing raw file, missing cell, two instances           error, no figure
 13.2 Stress at the corners
 --------------------------
 
-The stress figures of the present block are listed below with the device
-that holds each. "MREFN, start of sampling" is the VREFN switch of a
-unit on VREFP, from its gate NG at ground to its plate, "MDBL_N, D edge"
-is the slow pull-down of DBL from its drain to VSS, and "MSW, input
-step" is the top switch from its gate G to TOP.
+The stress figures of the block of run Y3, whose DBL was pulled down by
+a single NMOS of L = 3 µm, are listed below with the device that holds
+each. The range bench with the delay of 17.5 ns (run RG1) moved each of
+its figures by less than 0.5 mV. The figures with the present DBL
+pull-down follow the second method below. "MREFN, start of sampling" is the VREFN switch
+of a unit on VREFP, from its gate NG at ground to its plate, "MDBL_N, D
+rising" is the slow pull-down of DBL from its drain to VSS, and "MSW,
+input step" is the top switch from its gate G to TOP.
 
 =========  ========================  ========================  ========================  ========================
 Bench      tt                        ss                        ss_cold                   ff
 =========  ========================  ========================  ========================  ========================
-range      2.105 V, MREFN, start     1.945 V, MDBL_N, D edge   1.914 V, MDBL_N, D edge   2.318 V, MREFN, start
-           of sampling (SO6)         (SO8)                     (SO8)                     of sampling (SO6)
-settling   2.419 V, MSW, input       2.231 V, MSW, input       2.247 V, MSW, input       2.510 V, MSW, input
-           step (SO9)                step (SO9)                step (SO7)                step (SO7)
+range      2.102 V, MREFN, start     1.944 V, MDBL_N, D        1.913 V, MDBL_N, D        2.318 V, MREFN, start
+           of sampling               rising                    rising                    of sampling
+settling   2.101 V, MDBL_N, D        1.944 V, MDBL_N, D        1.943 V, MSW, input       2.212 V, MDBL_N, D
+           rising                    rising                    step                      rising
 =========  ========================  ========================  ========================  ========================
+
+The settling bench at ff_hot, which holds no stress row, gave 2.258 V on
+MDBL_N in the same run.
 
 Both ends of sampling are make-before-break in the present slices
 (Section 4.1), so no plate floats as sampling starts. In the slices of
@@ -2239,11 +2390,26 @@ first sampling event of the range bench, where VIN = VDD and the code is
 100000. Once its NMOS has opened, each plate on VREFN moves up to VIN
 and kicks TOP up through the array. The plates that stay at VDD are then
 held by their VIN gate alone, because MREFP opens one gate delay before
-MREFN, and they are pushed 0.30 V (tt) and 0.33 V (ff) above VDD. At ff
+MREFN, and they are pushed 0.30 V (tt) and 0.34 V (ff) above VDD. At ff
 VDD is 1.98 V itself, so a plate held outside the supplies for 100 ps
 misses the row there however little it overshoots. The mirror case, the
-plates on VREFN at VIN = 0, reaches 2.136 V at ff (check lines of run
+plates on VREFN at VIN = 0, reached 2.136 V at ff (check lines of run
 SO5 at 147.34 ns).
+
+A plate held by its VIN gate alone follows the kick of TOP through a
+high pass of its own time constant, so it overshoots by roughly the kick
+times the ratio of that time constant to the time constant of TOP. At
+ff the two are 0.26 ns and 0.87 ns (``vin_rc_ps`` and ``top_rc_ps`` of
+the noise bench, run Y3), and with the kick of 0.8 V (0.99 V to 0.17 V in
+0.3 ns at the first sampling event of the settling bench, run TP7) the
+ratio gives 0.24 V, against the 0.34 V measured.
+A VIN gate twice as strong would halve the overshoot without removing
+it. A plate stays inside the supplies only while its reference device
+still holds it, and a slice cannot tell whether its plate stays or
+moves, because that depends on VIN. The row is therefore out of reach
+at ff with sizing alone. What is left is a change to the start of
+sampling, such as a limited slew of the reference devices' release or a
+release in groups, and neither was tried.
 
 In the step from 100000 to 010000 at VIN = 0 the plates held on VREFN
 dip below ground while the falling units discharge TOP. The plate of
@@ -2252,53 +2418,127 @@ the terminating slice, held on VSUB by a weaker lvt NMOS, dipped to
 sized as a VREFN switch it is no longer the worst case (run SO6), and
 the step was not read on its own.
 
-The row ``stress_settling`` is held by MSW in the falling full-scale
-input step at every corner (design review row W1), and Section 13.4
-covers the top switch. The first version of the present slices put
-REN in the middle of the PG stack, and its fall as sampling started
-kicked the stack node below it to -0.47 V with PG at VDD, 2.453 V at ff
-(run SO1). Section 4.1 gives the stack order that removed it. The slow
-pull-down of DBL holds 1.914 V to 1.945 V at ss_cold and ss when D
-changes (run SO8), so DBL leaves the supplies briefly there. That case
-was not read from the waveforms, and at ff it is hidden by the larger
-figure. The settling bench at ff_hot gave 2.652 V on
-earlier slices (run X6) and was not rerun.
+In run Y3 the row ``stress_settling`` was held by the slow pull-down of
+DBL at tt, ss and ff, which stood 0.30 V (tt), 0.32 V (ss) and 0.23 V
+(ff) above VDD for more than 100 ps as D rose. At ss and ss_cold that
+stays within 1.98 V, because VDD is 1.62 V there. The top switch held
+this row at every corner before the present cell (2.231 V to 2.510 V,
+runs SO7 and SO9), and in run Y3 MSW was the worst device only at
+ss_cold (1.943 V in the falling full-scale input step). The first version of the present slices put REN in the
+middle of the PG stack, and its fall as sampling started kicked the
+stack node below it to -0.47 V with PG at VDD, 2.453 V at ff (run SO1).
+Section 4.1 gives the stack order that removed it.
 
 The second method reads the worst device at ff directly in the same run.
 The range bench measures the gate and the drain of MREFN of unit 52 with
 ``meas ... FIND ... AT`` at both ends of the 100 ps window that
-``stress.py`` reported there in run SO5, and prints their differences as
+``stress.py`` reported there, and prints their differences as
 ``stress_check_start_v`` and ``stress_check_end_v``. The comparison is
-listed below (run SO6). Both ends agree with the figure within 0.1 mV,
-against the 1 mV allowed. The bench's check lines name that device and
-instant, so they must follow the worst case when the design changes.
+listed below. The window moved by 6 ns with the published delay, and
+the check lines moved with it to 28.3541 ns. In run RG1 the two ends
+agree with the figure within 0.8 mV, against the 1 mV allowed. The
+bench's check lines name that device and instant, so they must follow
+the worst case when the design changes.
 
-============================================  ==========
-Figure at ff (V)                              Run SO6
-============================================  ==========
-``stress_v`` from ``stress.py``               2.31832
-Gate less drain at the window start, meas     2.318427
-Gate less drain at the window end, meas       2.318265
-============================================  ==========
+============================================  ==========  ==========
+Figure at ff (V)                              Run SO6     Run RG1
+============================================  ==========  ==========
+``stress_v`` from ``stress.py``               2.31832     2.31840
+Window start (ns)                             22.3541     28.3518
+Gate less drain at the window start, meas     2.318427    2.318969
+Gate less drain at the window end, meas       2.318265    2.317664
+============================================  ==========  ==========
+
+In the slices of run Y3 (``signoff run signoff/cdac6.toml -j 4`` at
+203f64e) DBL was pulled down by one NMOS of L = 3 µm, and in the
+settling bench that device was the worst of the block at tt, ss, ff and
+ff_hot. It held DBL above VSS for 100 ps at 2.101 V (tt), 1.944 V (ss),
+2.212 V (ff) and 2.258 V (ff_hot) at the code steps where D rises. As D
+rises, the channel of the long device forms and draws part of its charge
+from DBL while the PMOS turns off, so DBL is pushed above VDD and the
+weak pull-down needs more than 100 ps to bring it back. The pull-down is
+now two NMOS of L = 1.35 µm in series, MDBL_N1 with its gate on D and
+above it MDBL_N2 with its gate on VDD, so the channel that D turns on
+sits at the middle node DBL_N1. The slice is 0.6 µm longer and the block
+grows from 97 532 µm² to 98 418 µm². The figures of the extracted block
+with these slices are listed below, with those of run Y3 in parentheses.
+
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+Figure                      tt              ss              ss_cold         ff              ff_hot          Run
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+Settling, ``time_ns``       3.90 (3.96)     6.23 (6.32)     5.59 (5.71)     2.61 (2.65)     3.24            DB1, DB2,
+                                                                                                            DB4
+Tracking, ``track_ns``      25.3 (25.3)     48.9 (48.9)     34.0 (34.0)     13.9 (13.9)     22.1 (22.1)     DB1, DB2,
+                                                                                                            DB4
+Settling, ``stress_v``      2.031 (2.101)   1.862 (1.944)   1.943           2.211 (2.212)   2.253 (2.258)   DB1, DB2,
+                                                                                                            DB4
+Range, ``top_excess_mv``                    81.7 (82.8)     53.3 (53.2)                                     DB2
+Range, ``stress_v``                         1.881 (1.944)   1.865 (1.913)                                   DB2
+==========================  ==============  ==============  ==============  ==============  ==============  =========
+
+DBL no longer holds the worst figure at any corner run. The settling
+figure at tt, ff and ff_hot is now held by a reference switch of unit 26
+while that unit stays on VREFP and its plate is pushed above VDD in the
+same code steps (MREFN from its gate NG at tt and ff_hot, MREFP from its
+gate PG at ff). At ss and ss_cold it is held by MSW in the input step,
+and the range figure at ss and ss_cold by MREFN of unit 52 at the start
+of sampling. The row ``stress_settling`` is therefore still missed at
+tt, ff and ff_hot. At ff the figure falls by 1 mV only, because the
+plate of unit 26 held 2.204 V already in the slices of run Y3 (run DB8),
+7 mV below its present figure.
+
+DBL still leaves the supplies when D rises, by less. The terminal
+differences on DBL and DBL_N1 at ff were read from the waveforms of the
+slices of run Y3 (run DB8) and of the present slices (run DB5), with
+the definition of ``stress.py``, and are listed below.
+
+=====================================================  =======  =======
+Held for 100 ps at ff (V)                              DB8      DB5
+=====================================================  =======  =======
+DBL as D rises, MDBL_N (DB8) or MNGB_N2 gate (DB5)     2.212    2.089
+VDD above DBL_N1 as D falls (gate of MDBL_N2)          none     2.057
+DBL below ground as SAMPLE falls (MDBL_P)              2.049    2.051
+DBL above VDD as SAMPLE rises, D low (MDBL_P)          2.022    2.024
+D above DBL_N1 as SAMPLE falls (MDBL_N1)               none     2.016
+=====================================================  =======  =======
+
+As D rises at ff, DBL_N1 is kicked from 1.44 V to 2.63 V, for less
+than 100 ps above 1.98 V, and DBL still rises to 2.18 V and stays above
+1.98 V for about 190 ps (run DB5). On a lumped deck of the DBL gate
+(run DB9) the PMOS alone lifts DBL 0.10 V above VDD as it turns off, and
+MDBL_N2 adds the rest, because its channel forms as DBL_N1 falls and
+draws charge from DBL in turn. As D falls, DBL_N1 is kicked to -0.27 V
+with the gate of MDBL_N2 at VDD, which is a new case of 2.057 V.
+
+The order of the conversion step is kept, as measured on the schematic
+(runs DB3 and DB7). A rising unit stays on VREFN 307.6 ps (tt) and
+154.0 ps (ff) after the falling units' NMOS have turned on at half gate
+swing, against 279.1 ps and 142.0 ps with the single device, and its
+PMOS turns on 15 ps (ff) to 33 ps (tt) later. Every margin of the bench
+stays positive, and the least one, of the terminating slice, changes by
+less than 1 ps.
 
 
 13.3 Fast, hot crossing
 -----------------------
 
-The figures at ff_hot are listed below.
+The figures at ff_hot are listed below. Run Y3 is the present block,
+and run X6 the block with the top switch before attempt 10 of Section
+13.4.
 
-==========================================  ===========  ===========  ======
-Figure at ff_hot                            Value        Limit        Run
-==========================================  ===========  ===========  ======
-Tracking, TOP and every plate (ns)          16.6         100          X3, X6
-Hold droop, worst of the three levels (µV)  69.1         49           X6
-Drift at the VIN = 0 level (µV)             -9.41                     X6
-Drift at mid-code (µV)                      -9.40                     X6
-Drift at the VIN = VDD level (µV)           69.1                      X6
-TOP at the VIN = VDD level (mV)             30.1                      X6
-Leakage of TOP at the VIN = VDD level (pA)  -220.7                    X6
-Conversion settling (ns)                    2.28                      X6
-==========================================  ===========  ===========  ======
+==========================================  ========  ========  ======  ========
+Figure at ff_hot                            Y3        X6        Limit   Unit
+==========================================  ========  ========  ======  ========
+Tracking, TOP and every plate               22.1      16.6      100     ns
+Hold droop, worst of the three levels       36.0      69.1      49      µV
+Drift at the VIN = 0 level                  -36.0     -9.41             µV
+Drift at mid-code                           -31.8     -9.40             µV
+Drift at the VIN = VDD level                -6.01     69.1              µV
+TOP at the VIN = VDD level                  31.0      30.1              mV
+Leakage of TOP at the VIN = 0 level         115.0                       pA
+Leakage of TOP at the VIN = VDD level       18.8      -220.7            pA
+Conversion settling                         3.30      2.28              ns
+==========================================  ========  ========  ======  ========
 
 At ff_hot the off VREFP switch of the first slices (2 fingers of 2 µm at
 L = 0.15 µm) leaked 0.76 µA into each plate. While sampling at VIN = 0
@@ -2333,11 +2573,11 @@ ground. The row is still met, and the cause of the rise was not
 analysed. The conversion settling at ss rose from 4.31 ns to 6.50 ns,
 because a rising unit's PMOS now turns on later.
 
-The SAMPLE_TOP-to-SAMPLE delay was searched again on the present block
-at ss, the slowest corner of run R2, and at ff_hot (runs X14 and X15).
-The least delay is 7.16 ns at ss (7.63 ns in run R2) and 1.44 ns at
-ff_hot, so the published 11.5 ns, 1.5 times the largest found and rounded
-up to 0.5 ns, stands. The search was not repeated at tt, ss_cold and ff.
+The SAMPLE_TOP-to-SAMPLE delay was searched again on the slices of run
+X12 at ss and ff_hot (runs X14 and X15), where the least delay was
+7.16 ns at ss and 1.44 ns at ff_hot, and once more on the present block
+at every corner and at ff_hot (runs RD1 and RD2, Section 9.2), which
+raised the published delay to 17.5 ns.
 
 The plate errors in hold at ff_hot, from ``switch_unit`` on the extracted
 cells (design review row W4), are listed below. Each is the error of a
@@ -2358,15 +2598,18 @@ VREFP) and +26 µV at VIN = VDD (31 plates on VREFN and the terminating
 plate), a gain error near 0.5 LSB of 14 bits at 1.98 V. No row holds it,
 and it is listed here and in the design review.
 
-The row ``hold_droop_hot`` is missed. At the VIN = 0 and mid-code
-levels TOP drifts by the drain junction current of MSW, about 30 pA.
-At the VIN = VDD level TOP sits 30 mV above ground with VCM across the
-off MSW, whose channel carries about 220 pA into TOP, and TOP drifts
-69.1 µV in 1 µs (design review row W3). The schematic gave 156 µV at
-the same conditions (``make datasheet`` at d95a85b). The row stays on
-the pending list until the top switch is changed for it. The probe
-``topswitch_lvt`` (an lvt MSW) drifts 982 µV at the same level
-(run P1), so the row will catch that change once it is met.
+The row ``hold_droop_hot`` is met on the present top switch, with
+36.0 µV at ff_hot (run Y3). With the earlier switch TOP drifted 69.1 µV
+at the VIN = VDD level, where it sits 30 mV above ground with VCM
+across the off MSW, whose channel carried about 220 pA into TOP (run
+X6, design review row W3). With MSW at L = 0.25 µm in place of 0.15 µm
+the current at that level is 18.8 pA. The worst level is now VIN = 0,
+where TOP stands at 1.94 V and 115.0 pA leave it. The paths of that
+current were not split on the present switch. The second method agrees
+with the drift, since 115.0 pA over 1 µs on 3.200 pF is 35.9 µV. The
+probe ``topswitch_lvt``, an lvt MSW of the same size, drifts 53.6 µV at
+the VIN = VDD level (run P2), so the row catches it, by 9 % over the
+limit.
 
 
 13.4 Attempts on the top switch
@@ -2436,7 +2679,13 @@ on the slices of run D3. Attempt 10 is the present cell.
        and 13.9 ns (ff); MSW 2.11 V from gate to TOP at ff where the
        plates kick TOP down at the start of sampling, and 2.01 V in the
        falling input step; MP4B, MN3, MXT and MN5 2.00 V to 2.015 V at
-       the rising edge of SAMPLE_TOP at ff (runs TP12 to TP16)
+       the rising edge of SAMPLE_TOP at ff (runs TP12 to TP16, slices
+       of run X12). With the present slices: hold droop 36.0 µV at
+       ff_hot, tracking 48.9 ns (ss) and 22.1 ns (ff_hot), top_range
+       53.5 mV at ss_cold with the
+       delay of 17.5 ns (82.8 mV at ss with 11.5 ns), MSW the worst device only at ss_cold (1.943 V, runs
+       Y3 and RG1), and ktc_noise 25.6 µV to 37.5 µV once the noise
+       bench settles the block with six events (run NW1)
 
 The stress figures of these attempts come from a reader of the same
 definition as ``stress.py`` run on copies of the decks, not from the
@@ -2445,9 +2694,11 @@ VCM solves the gate stress of MSW and the hold droop at ff_hot, and that
 the order of the boost at turn-on is what remains: the boot plate may
 follow TOP only once G is up.
 
-Attempt 10 gives that order. The block rows it changes are met at the
-corners run, and both stress rows stay missed, held by the VREFP switch
-of a unit on VREFN at the start of sampling (Section 13.2). The top
+Attempt 10 gives that order. The block rows it changes are met at every
+corner, and both stress rows stay missed at tt and ff, held by the
+slices (Section 13.2). The switch slows the tracking of TOP, so the
+published SAMPLE_TOP-to-SAMPLE delay rose from 11.5 ns to 17.5 ns
+(Section 9.2). The top
 switch alone still exceeds 1.98 V at ff in the cases listed in the
 table. The figures of the top switch alone come from ``stress.py``
 restricted to the devices that touch a net of the cell, run on the
@@ -2635,3 +2886,115 @@ project's root after ``make``.
      - work tree of 339ec13 with the threshold reads of the regular-Vt
        VSUB devices, as committed next
      - 2026-12-24
+   * - DB1
+     - ``signoff sim signoff/cdac6.toml settling --corner tt,ff -j 2 --out
+       build/signoff/DB1``
+     - 6aabee9
+     - 2026-12-24
+   * - DB2
+     - ``signoff sim signoff/cdac6.toml settling range --corner ss,ss_cold
+       -j 2 --out build/signoff/DB2``
+     - 6aabee9
+     - 2026-12-25
+   * - DB3
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ff -j 2 --out build/signoff/DB3``
+     - 6aabee9
+     - 2026-12-24
+   * - DB4
+     - ``signoff sim signoff/cdac6.toml settling --corner ff_hot -j 1 --out
+       build/signoff/DB4``
+     - 6aabee9
+     - 2026-12-25
+   * - DB5
+     - ``ngspice -b run.sp`` in a copy of the ff folder of run DB1 (its
+       ``run.sp``, ``cells.spice`` and the ``.spiceinit`` that signoff
+       writes), the raw file kept and read per device with the functions
+       of ``stress.py`` (not committed); its figures equal those of DB1
+     - 6aabee9
+     - 2026-12-25
+   * - DB6
+     - ``signoff sim signoff/cdac6.toml settling --corner ff -j 1 --out
+       build/signoff/DB6``, in a work tree of 4c536b8 (the slices of run
+       Y3)
+     - 4c536b8
+     - 2026-12-25
+   * - DB7
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       tt,ff -j 1 --out build/signoff/DB7``, in the same work tree
+     - 4c536b8
+     - 2026-12-25
+   * - DB8
+     - As DB5, in a copy of the ff folder of run DB6; its figures equal
+       those of DB6
+     - 4c536b8
+     - 2026-12-25
+   * - DB9
+     - ``ngspice -b`` on lumped decks of the DBL gate at tt, ss and ff, with
+       the NGB gate devices and 2 fF as the load of DBL (not committed)
+     - none
+     - 2026-12-24
+   * - Y0
+     - ``signoff sim signoff/cdac6.toml hold --corner ss_cold,ff -j 2
+       --out build/signoff/h1``
+     - 220ef91
+     - 2026-12-24
+   * - Y1
+     - ``signoff run signoff/cdac6.toml -j 4``
+     - a7a08bd
+     - 2026-12-24
+   * - Y2
+     - ``signoff run signoff/cdac6.toml -j 2``
+     - 0608fe4
+     - 2026-12-24
+   * - Y3
+     - ``signoff run signoff/cdac6.toml -j 4``
+     - 203f64e
+     - 2026-12-24
+   * - Z1 to Z7
+     - ``ngspice -b`` on copies of extracted decks of run Y0 and later
+       (not committed): the hold operating point at ss_cold with the
+       sparse solver and KLU (Z1), a 200 ns hold transient at ss_cold
+       (Z2), the hold bench at ss with largest steps of 2 ns and 10 ns
+       (Z3), the settling bench at ss with 2 ns (Z4), and the settling
+       deck of run Y3 at tt read and left at once, as it is (Z5), with
+       ``set ng_nomodcheck`` (Z6) and without its capacitors (Z7)
+     - 220ef91 to 203f64e
+     - 2026-12-24
+   * - P2
+     - ``signoff sim signoff/cdac6.toml hold --corner ff_hot -j 1 --out
+       build/signoff/P2``, on a clone of 203f64e with
+       ``tests/probes/topswitch_lvt.patch`` applied
+     - 203f64e and the probe
+     - 2026-12-24
+   * - RD1
+     - ``signoff sim signoff/cdac6.toml range_delay --corner
+       ss,ss_cold,tt,ff,ff_hot -j 2 --out build/signoff/RD1`` (the ff_hot
+       run was stopped to free memory)
+     - 203f64e
+     - 2026-12-24
+   * - RD2
+     - ``signoff sim signoff/cdac6.toml range_delay --corner ff_hot -j 1
+       --out build/signoff/RD2``
+     - 203f64e
+     - 2026-12-25
+   * - NQ1
+     - ``signoff sim signoff/cdac6.toml noise --corner ss_cold,tt --at
+       noise_scale=0 --at events=14 -j 2 --out build/signoff/NQ1``
+     - 203f64e
+     - 2026-12-24
+   * - NW1
+     - ``signoff sim signoff/cdac6.toml noise --corner tt,ss,ss_cold,ff
+       -j 4 --out build/signoff/NW1``
+     - 4c536b8
+     - 2026-12-24
+   * - RG1
+     - ``signoff sim signoff/cdac6.toml range --corner ff,ss,tt,ss_cold
+       -j 2 --out build/signoff/RG1``
+     - 730e5ba
+     - 2026-12-25
+   * - NL2
+     - ``signoff sim signoff/cdac6.toml noise_long --corner ff_hot --at
+       events=250 -j 1 --out build/signoff/NL2``
+     - 730e5ba
+     - 2026-12-25

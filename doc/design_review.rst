@@ -482,13 +482,16 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        ``stress_settling`` (1.98 V held for 100 ps). The range and
        settling benches print ``stress_v`` from every transistor of the
        extracted block (``benches/cdac6/stress.py``).
-       The top switch is not changed yet. A redesign in which the lower
-       boot plate follows the lower of TOP and VCM, with MSW at
-       L = 0.25 µm, kept MSW within 1.98 V on the extracted block at ff
-       and met ``hold_droop_hot`` (36.2 µV), but missed ``top_range`` at
-       ss (323.5 mV) through a race at turn-on, and three other devices
-       still reached 2.00 V to 2.01 V. It was not taken into the block
-       (``cdac6`` datasheet, Section 13.4).
+       The top switch of attempt 10 is now in the block: its lower boot
+       plate follows the lower of TOP and VCM through MT, whose gate is
+       passed from VX only once G is up, and MSW is drawn at
+       L = 0.25 µm. On the present block MSW is the worst device only at
+       ss_cold (1.943 V in the falling input step, run Y3), and the
+       stress rows at tt and ff are held by the slices. On the earlier
+       slices the cell alone still held 2.11 V from G to TOP at ff as
+       sampling started (run TP15), where the plates kick TOP down
+       faster than CN follows (``cdac6`` datasheet, Sections 13.2 and
+       13.4).
      - ``stress_range`` and ``stress_settling`` at every corner, with the
        tests of ``tests/test_stress.py``. The attempts are recorded in
        the ``cdac6`` datasheet, Section 13.4.
@@ -512,9 +515,11 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        (REN holds the reference device until the VIN gate is closed),
        and the terminating plate is held on VSUB by a regular-Vt NMOS.
        The plates held at a rail while the others move are still pushed
-       0.30 V (tt) and 0.33 V (ff) past it through their on-resistance
-       (runs SO6 to SO9, ``cdac6`` datasheet, Section 13.2). Both stress
-       rows stay on the pending list.
+       0.30 V (tt) and 0.34 V (ff) past it through their on-resistance
+       (runs SO6 to SO9 and Y3, ``cdac6`` datasheet, Section 13.2). A
+       slice cannot tell whether its plate stays or moves, so sizing
+       alone does not remove this at ff, where VDD is the limit itself.
+       Both stress rows stay on the pending list.
      - ``stress_range`` and ``stress_settling``, and the
        ``switch_order`` bench, runs S9 to S14 and X7.
    * - W3
@@ -530,9 +535,12 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        L = 0.25 µm (28 pA for 2 µm at ff_hot in place of 381 nA) and the
        VSUB PMOS to a regular-Vt device at L = 0.5 µm, and
        ``tracking_hot`` is met (run X3).
-       ``hold_droop_hot`` is missed on the extracted block (69.1 µV,
-       run X6), and stays on the pending list.
-     - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3 and X6.
+       ``hold_droop_hot`` was missed on the extracted block with the
+       earlier top switch (69.1 µV, run X6). With MSW at L = 0.25 µm in
+       the top switch of attempt 10 it is met (36.0 µV, run Y3) and is off
+       the pending list.
+     - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3, X6
+       and Y3.
    * - W4
      - At ff and 125 °C the open gates of each slice leak into its plate
        through the reference switch that is on, a gain error near
