@@ -2324,20 +2324,22 @@ tt, ff and ff_hot. At ff the figure falls by 1 mV only, because the
 plate of unit 26 held 2.204 V already in the slices of run Y3 (run DB8),
 7 mV below its present figure.
 
-DBL still leaves the supplies when D rises, by less. The terminal
-differences on DBL and DBL_N1 at ff were read from the waveforms of the
-slices of run Y3 (run DB8) and of the present slices (run DB5), with
-the definition of ``stress.py``, and are listed below.
+DBL still leaves the supplies when D rises at ff and ff_hot, by less.
+The terminal differences on DBL and DBL_N1 were read from the waveforms
+with the definition of ``stress.py``, at ff for the slices of run Y3
+(run DB8) and at tt, ff and ff_hot for the present slices (runs DB10,
+DB5 and DB11), and are listed below.
 
-=====================================================  =======  =======
-Held for 100 ps at ff (V)                              DB8      DB5
-=====================================================  =======  =======
-DBL as D rises, MDBL_N (DB8) or MNGB_N2 gate (DB5)     2.212    2.089
-VDD above DBL_N1 as D falls (gate of MDBL_N2)          none     2.057
-DBL below ground as SAMPLE falls (MDBL_P)              2.049    2.051
-DBL above VDD as SAMPLE rises, D low (MDBL_P)          2.022    2.024
-D above DBL_N1 as SAMPLE falls (MDBL_N1)               none     2.016
-=====================================================  =======  =======
+=====================================================  =======  =======  =======  =======
+Held for 100 ps (V)                                    ff       tt       ff       ff_hot
+                                                       DB8      DB10     DB5      DB11
+=====================================================  =======  =======  =======  =======
+DBL as D rises, MDBL_N (DB8) or MNGB_N2 gate           2.212    1.941    2.089    2.130
+VDD above DBL_N1 as D falls (gate of MDBL_N2)          none     1.955    2.057    2.145
+DBL below ground as SAMPLE falls (MDBL_P)              2.049    1.884    2.051    2.058
+DBL above VDD as SAMPLE rises, D low (MDBL_P)          2.022    1.847    2.024    2.024
+D above DBL_N1 as SAMPLE falls (MDBL_N1)               none     1.842    2.016    2.019
+=====================================================  =======  =======  =======  =======
 
 As D rises at ff, DBL_N1 is kicked from 1.44 V to 2.63 V, for less
 than 100 ps above 1.98 V, and DBL still rises to 2.18 V and stays above
@@ -2345,7 +2347,9 @@ than 100 ps above 1.98 V, and DBL still rises to 2.18 V and stays above
 (run DB9) the PMOS alone lifts DBL 0.10 V above VDD as it turns off, and
 MDBL_N2 adds the rest, because its channel forms as DBL_N1 falls and
 draws charge from DBL in turn. As D falls, DBL_N1 is kicked to -0.27 V
-with the gate of MDBL_N2 at VDD, which is a new case of 2.057 V.
+with the gate of MDBL_N2 at VDD, which is a new case of 2.057 V at ff
+and 2.145 V at ff_hot. At tt every difference on DBL and DBL_N1 is
+within 1.98 V.
 
 The order of the conversion step is kept, as measured on the schematic
 (runs DB3 and DB7). A rising unit stays on VREFN 307.6 ps (tt) and
@@ -2757,3 +2761,9 @@ project's root after ``make``.
        the NGB gate devices and 2 fF as the load of DBL (not committed)
      - none
      - 2026-12-24
+   * - DB10, DB11
+     - As DB5, in copies of the tt folder of run DB1 (DB10) and of the
+       ff_hot folder of run DB4 (DB11); their figures equal those of DB1
+       and DB4
+     - 6aabee9
+     - 2026-12-25
