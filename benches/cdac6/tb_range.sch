@@ -79,10 +79,10 @@ write stress.raw
 * Second method of stress_v at ff: the gate and drain of the worst device
 * that stress.py named there (MREFN of unit 52), read by meas at both
 * ends of its 100 ps window
-meas tran check_gate_start FIND v(xdut.xs[52].ng) AT=28.354100n
-meas tran check_drain_start FIND v(xdut.b[52]) AT=28.354100n
-meas tran check_gate_end FIND v(xdut.xs[52].ng) AT=28.454100n
-meas tran check_drain_end FIND v(xdut.b[52]) AT=28.454100n
+meas tran check_gate_start FIND v(xdut.xs[52].ng) AT=28.356879n
+meas tran check_drain_start FIND v(xdut.b[52]) AT=28.356879n
+meas tran check_gate_end FIND v(xdut.xs[52].ng) AT=28.456879n
+meas tran check_drain_end FIND v(xdut.b[52]) AT=28.456879n
 let stress_check_start_v = abs(check_gate_start - check_drain_start)
 let stress_check_end_v = abs(check_gate_end - check_drain_end)
 print stress_check_start_v stress_check_end_v
