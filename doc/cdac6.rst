@@ -2189,22 +2189,25 @@ Y1    ``signoff run signoff/cdac6.toml -j 4``    a7a08bd   33 min 11 s  112 min 
                                                                                      figure under KLU
 Y2    ``signoff run signoff/cdac6.toml -j 2``    0608fe4   55 min 9 s   108 min 1 s  OPEN
 Y3    ``signoff run signoff/cdac6.toml -j 4``    203f64e   29 min 12 s  105 min 54 s FAIL, ktc_noise
+Y4    ``signoff run signoff/cdac6.toml -j 6``    e348b50   20 min 52 s  113 min 43 s OPEN
 ====  =========================================  ========  ===========  ===========  ===============
 
-Run Y3 is the present block before the noise bench took six settling
-events (Section 10.2) and before the range bench took the delay of
-17.5 ns (Section 9.2). Its CPU time by bench is listed below, from the
-times of each run folder's deck and log.
+Run Y3 is the block before the noise bench took six settling events
+(Section 10.2), before the range bench took the delay of 17.5 ns
+(Section 9.2) and before DBL was cascoded (Section 13.2), and run Y4 is
+the present block. Their CPU time by bench is listed below, from the
+times of each run folder's deck and log. Run Y4 ran six simulations at
+a time on the 8 cores, which slows each of them.
 
-=========  ====  ==================================  =================
-Bench      Runs  Time of one run (s)                 Total (min)
-=========  ====  ==================================  =================
-noise      4     633 to 752                          47.1
-settling   5     261 to 315                          24.1
-hold       5     144 to 290                          16.7
-range      4     190 to 224                          13.9
-parasitic  4     30 to 49                            2.6
-=========  ====  ==================================  =================
+=========  ====  ======================  ======================  ===========  ===========
+Bench      Runs  One run, Y3 (s)         One run, Y4 (s)         Y3 (min)     Y4 (min)
+=========  ====  ======================  ======================  ===========  ===========
+noise      4     633 to 752              761 to 870              47.1         54.5
+settling   5     261 to 315              269 to 315              24.1         24.6
+hold       5     144 to 290              158 to 264              16.7         17.0
+range      4     190 to 224              198 to 228              13.9         14.2
+parasitic  4     30 to 49                25 to 42                2.6          2.2
+=========  ====  ======================  ======================  ===========  ===========
 
 Each of these runs first reads the extracted block and the kit's models,
 and that alone takes about three minutes. ngspice on the settling deck
@@ -2217,8 +2220,9 @@ carries its own copies of the binned models, whose parameters depend on
 the instance. Reading the netlist thus takes about 50 of the 106 CPU
 minutes of run Y3 and most of the memory of each run, and only fewer
 devices would reduce it. The models and their inclusion are signoff's.
+The largest resident size of one simulation was 3.27 GB in run Y3 and
+3.34 GB in run Y4.
 
-CI_RUN_TEXT
 
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
 At tt and ss the transient stopped with a time step too small in the
@@ -2475,6 +2479,16 @@ Settling, ``stress_v``      2.031 (2.101)   1.862 (1.944)   1.943           2.21
 Range, ``top_excess_mv``                    81.7 (82.8)     53.3 (53.2)                                     DB2
 Range, ``stress_v``                         1.881 (1.944)   1.865 (1.913)                                   DB2
 ==========================  ==============  ==============  ==============  ==============  ==============  =========
+
+The whole specification was run again on these slices (run Y4, at
+e348b50). Its stress figures are 2.101 V (tt), 1.883 V (ss), 1.867 V
+(ss_cold) and 2.317 V (ff) in the range bench, every one on MREFN of
+unit 52 at the start of sampling, and 2.031 V, 1.862 V, 1.943 V and
+2.211 V in the settling bench, with 2.253 V at ff_hot. Both stress rows
+are met at ss and ss_cold and missed at tt and ff. The check lines of
+the second method moved to the window that ``stress.py`` reports at ff
+in run Y4 (28.3569 ns), and run RG2 repeats the range bench at ff with
+them.
 
 DBL no longer holds the worst figure at any corner run. The settling
 figure at tt, ff and ff_hot is now held by a reference switch of unit 26
@@ -3007,4 +3021,13 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml noise_long --corner ff_hot --at
        events=250 -j 1 --out build/signoff/NL2``
      - 730e5ba
+     - 2026-12-25
+   * - Y4
+     - ``signoff run signoff/cdac6.toml -j 6``
+     - e348b50
+     - 2026-12-25
+   * - RG2
+     - ``signoff sim signoff/cdac6.toml range --corner ff -j 1 --out
+       build/signoff/RG2``
+     - 14cde04
      - 2026-12-25

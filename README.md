@@ -22,48 +22,48 @@ The project needs the `signoff` command that is installed on the machine. It run
 
 The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` includes them.
 
-`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One transient of the extracted block peaked at 2.93 GB (the noise bench in run C4 of `doc/cdac6.rst`), so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system.
+`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One simulation of the extracted block peaked at 3.34 GB (run Y4 of `doc/cdac6.rst`), most of it ngspice's copies of the kit's models for each of the block's transistors, so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system. On a machine of two cores `signoff run` takes two at a time.
 
 ## 3. Blocks
 
-The state of each cell is listed below, from `signoff run signoff/cdac6.toml --only drc,lvs,pex -j 3` on commit 2087aa8 (run X13 of `doc/cdac6.rst`), the slices of which are the present ones.
+The state of each cell is listed below, from `signoff run signoff/cdac6.toml -j 6` on commit e348b50 (run Y4 of `doc/cdac6.rst`).
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
 | `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass | 13 714 | 665.1 |
-| `cdac6_slice` | bottom-plate slice, sized at ss_cold, make-before-break at the end of sampling, a rising unit held on VREFN until the falling units' NMOS are on | pass | pass | 774.3 | 132.7 |
-| `cdac6_slice_term` | terminating-unit slice | pass | pass | 295.0 | 50.6 |
-| `cdac6_topswitch` | bootstrapped top-plate switch to VCM, its gate switch in an n-well of its own | pass | pass | 398.5 | 45.6 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 2 814 devices | 94 430 | 12 013 |
+| `cdac6_slice` | bottom-plate slice, make-before-break at both ends of sampling, a rising unit held on VREFN until the falling units' NMOS are on, DBL pulled down through a cascode | pass | pass, 46 devices | 816.4 | 148.3 |
+| `cdac6_slice_term` | terminating-unit slice | pass | pass | 295.1 | 50.6 |
+| `cdac6_topswitch` | bootstrapped top-plate switch to VCM whose boot plate follows the lower of TOP and VCM | pass | pass | 767.6 | 83.5 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 3 037 devices | 98 418 | 13 050 |
 | `strongarm` | not started | | | | |
 
-The block's rows are listed below, each the worst over the corners that the row names or the 40 samples. They come from `.ci/run` on a clean clone of 82bfc6b with an empty HOME, pinned to four cores (run C4 of `doc/cdac6.rst`, Section 11). In that run two hold runs (ss_cold and ff) passed signoff's 30-minute time-out and gave no figure, so the hold bench now has a time-out of 60 minutes. Run X16 repeated those two corners, and it had not finished after 28 minutes: at -40 °C the operating points of the hold bench fail gmin and source stepping, which makes the runs slow. Whether they finish within the new time-out is not shown yet.
+The block's rows are listed below from run Y4, each the worst over the corners that the row names or the 40 samples. Run Y4 ended SIGNOFF OPEN, with the two stress rows open in `signoff/pending`.
 
-| Row | Figure | Limit | State | Run |
-|---|---|---|---|---|
-| dnl | 0.0061 LSB6 (ff) | 0.1 | met | C4 |
-| dnl_mc | 0.0147 LSB6 (tt, sample 11) | 0.1 | met | C4 |
-| inl | 0.0054 LSB6 (ff) | 0.1 | met | C4 |
-| inl_mc | 0.0124 LSB6 (tt, sample 11) | 0.1 | met | C4 |
-| top_parasitic | 3.31 % (ff) | 15 % | met | C4 |
-| settling | 6.50 ns (ss) | 100 ns | met | C4 |
-| tracking | 47.7 ns (ss) | 100 ns | met | C4 |
-| tracking_hot | 16.6 ns (ff_hot) | 100 ns | met | C4 |
-| hold_droop | 7.12 µV (ss); ss_cold and ff gave no figure | 49 µV | met at tt and ss; ss_cold and ff open | C4, X16 |
-| hold_droop_hot | 69.1 µV (ff_hot) | 49 µV | missed, pending | C4 |
-| top_range | 41.0 mV (ss_cold) | 100 mV | met | C4 |
-| stress_range | 2.605 V (ff) | 1.98 V | missed, pending | C4 |
-| stress_settling | 2.604 V (ff) | 1.98 V | missed, pending | C4 |
-| area | 94 430 µm² | 100 000 µm² | met | C4 |
-| ktc_noise | 37.1 µV (tt) | 50 µV | met | C4 |
+| Row | Figure | Limit | State |
+|---|---|---|---|
+| dnl | 0.0099 LSB6 (ff) | 0.1 | met |
+| dnl_mc | 0.0224 LSB6 (tt, sample 39) | 0.1 | met |
+| inl | 0.0060 LSB6 (ff) | 0.1 | met |
+| inl_mc | 0.0146 LSB6 (tt, sample 39) | 0.1 | met |
+| top_parasitic | 3.66 % (ff) | 15 % | met |
+| settling | 6.23 ns (ss) | 100 ns | met |
+| tracking | 48.9 ns (ss) | 100 ns | met |
+| tracking_hot | 22.1 ns (ff_hot) | 100 ns | met |
+| hold_droop | 20.5 µV (ss) | 49 µV | met |
+| hold_droop_hot | 36.5 µV (ff_hot) | 49 µV | met |
+| top_range | 53.4 mV (ss_cold) | 100 mV | met |
+| ktc_noise | 37.5 µV (ss) | 50 µV | met |
+| stress_range | 2.317 V (ff); 2.101 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
+| stress_settling | 2.211 V (ff); 2.031 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
+| area | 98 418 µm² | 100 000 µm² | met |
 
-The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, whose block is the one signed off here. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, before the present top switch, slices and SAMPLE_TOP-to-SAMPLE delay, so its figures are those of the earlier block, and it was not run again. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
 Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
 
-CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 16 to 21 minutes of one core (run N6). It reads its noise samples through the XSPICE code model `filesource` of ngspice, from `analog.cm`, which ngspice's own `spinit` loads. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 13 to 15 minutes of one core (run Y4). It reads its noise samples through the XSPICE code model `filesource` of ngspice, from `analog.cm`, which ngspice's own `spinit` loads. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
 
 ## 5. Repository
 
