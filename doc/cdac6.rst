@@ -2440,18 +2440,20 @@ The range bench measures the gate and the drain of MREFN of unit 52 with
 ``stress_check_start_v`` and ``stress_check_end_v``. The comparison is
 listed below. The window moved by 6 ns with the published delay, and
 the check lines moved with it to 28.3541 ns. In run RG1 the two ends
-agree with the figure within 0.8 mV, against the 1 mV allowed. The
+agree with the figure within 0.8 mV, against the 1 mV allowed. With
+the cascoded DBL pull-down the window moved by 5 ps and the check lines
+were set to it, and in run RG2 both ends agree within 0.01 mV. The
 bench's check lines name that device and instant, so they must follow
 the worst case when the design changes.
 
-============================================  ==========  ==========
-Figure at ff (V)                              Run SO6     Run RG1
-============================================  ==========  ==========
-``stress_v`` from ``stress.py``               2.31832     2.31840
-Window start (ns)                             22.3541     28.3518
-Gate less drain at the window start, meas     2.318427    2.318969
-Gate less drain at the window end, meas       2.318265    2.317664
-============================================  ==========  ==========
+============================================  ==========  ==========  ==========
+Figure at ff (V)                              Run SO6     Run RG1     Run RG2
+============================================  ==========  ==========  ==========
+``stress_v`` from ``stress.py``               2.31832     2.31840     2.31709
+Window start (ns)                             22.3541     28.3518     28.3569
+Gate less drain at the window start, meas     2.318427    2.318969    2.317086
+Gate less drain at the window end, meas       2.318265    2.317664    2.317095
+============================================  ==========  ==========  ==========
 
 In the slices of run Y3 (``signoff run signoff/cdac6.toml -j 4`` at
 203f64e) DBL was pulled down by one NMOS of L = 3 µm, and in the
