@@ -1787,6 +1787,14 @@ every source, resistance, capacitance and time constant of step 2 came
 out positive with G above VCM. The bench prints ``ktc_uv``,
 sqrt(kT/C_top) of the corner's own TOP capacitance, beside it.
 
+The held levels are also written to ``held.txt``, one row an event.
+Until commit after e3cbbf7 the bench wrote them against the time of the
+transient, so ``wrdata`` read far past the end of the vector; in run C6
+(Section 11) the stand-in case just inside the limit then stopped before
+printing its figures, and the same case passed when run again. The
+bench now writes them in a plot of their own whose scale is the event
+number, and ``tests/test_noise.py`` checks the rows.
+
 The noise of the reference switches is not simulated: they are open
 while the charge is taken. The noise of the logic, of the bootstrap
 devices and of VCM and VIN themselves is left out as well. With 60

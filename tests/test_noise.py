@@ -154,6 +154,18 @@ def test_samples_have_the_variance_of_the_density(four):
     assert spread == pytest.approx(sigma, rel=0.12)
 
 
+def test_held_file_has_one_row_an_event(bench, tmp_path):
+    # The held values are written against the event number. Against the
+    # time of the transient wrdata read past the end of the vector, and
+    # the run now and then stopped before it printed its figures.
+    figures = run(tmp_path, with_events(bench, 4))
+    rows = [[float(value) for value in line.split()]
+            for line in (tmp_path / "held.txt").read_text().splitlines()]
+    assert [row[0] for row in rows] == [0, 1, 2, 3]
+    assert all(abs(row[1] - 0.9) < 0.01 for row in rows)
+    assert figures["held_events"] == 4
+
+
 def test_step_is_held_to_nt(four):
     figures, _ = four
     assert figures["time_points"] >= 6 * figures["period_ns"] * 1e3 / figures["nt_ps"]

@@ -437,7 +437,16 @@ while m lt wanted
   end
   let m = m + 1
 end
+* One row an event. wrdata writes a vector against the scale of its plot, so
+* the held values go to a plot of their own whose scale is the event
+* number; against time it would read past the end of held.
+set counts = $curplot
+setplot new
+let event = vector(\{$counts\}.wanted)
+let held = \{$counts\}.held
+setscale event
 wrdata held.txt held
+setplot $counts
 
 * Figures. sampled_uv is printed only when every event was read and every
 * source was sized.
