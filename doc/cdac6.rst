@@ -1788,7 +1788,7 @@ out positive with G above VCM. The bench prints ``ktc_uv``,
 sqrt(kT/C_top) of the corner's own TOP capacitance, beside it.
 
 The held levels are also written to ``held.txt``, one row an event.
-Until commit after e3cbbf7 the bench wrote them against the time of the
+Before commit 65066e7 the bench wrote them against the time of the
 transient, so ``wrdata`` read far past the end of the vector; in run C6
 (Section 11) the stand-in case just inside the limit then stopped before
 printing its figures, and the same case passed when run again. The
