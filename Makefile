@@ -19,11 +19,12 @@ NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
 BENCHES  := hold hold_paths settling range range_delay noise
 BENCHDIR ?= build/benches/cdac6
 DECKS    := $(BENCHES:%=$(BENCHDIR)/%.spice)
+OSDI     := build/osdi/stepbound.osdi
 
-.PHONY: all gds netlist decks map views sizes test signoff datasheet clean
+.PHONY: all gds netlist decks osdi map views sizes test signoff datasheet clean
 .DELETE_ON_ERROR:
 
-all: gds netlist decks
+all: gds netlist decks osdi
 
 # ----------------------------------------------------------------------
 #  Python environment
@@ -90,6 +91,18 @@ $(BENCHDIR)/%.spice: benches/cdac6/tb_%.sch xschem/xschemrc $(wildcard xschem/*.
 	rm -f $@
 	$(XSCHEM_BENCH) -n -s -q -x -o $(BENCHDIR) -N $*.spice $< </dev/null
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
+
+# The noise deck loads the step bound of its events by absolute path.
+$(BENCHDIR)/noise.spice: $(OSDI)
+
+# ----------------------------------------------------------------------
+#  Bench models
+# ----------------------------------------------------------------------
+osdi: $(OSDI)
+
+build/osdi/%.osdi: benches/cdac6/%.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 #  Tests and sign-off

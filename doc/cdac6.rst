@@ -1766,9 +1766,18 @@ The control block writes the samples to three files of 22 columns
 XSPICE ``filesource`` instances ANOISEA to ANOISEC read during the
 transient. A PWL source makes ngspice cut the step to a tenth after each
 of its corners, which cost four to five time points a step NT in the
-bench of run D3. filesource sets no breakpoints, and the transient's
-largest step is NT, so that every sample is seen (Section 10.5). The
-following properties of filesource shape the bench.
+bench of run D3. filesource sets no breakpoints. While the sources are
+on, the transient's largest step is NT, so that every sample is seen
+(Section 10.5). Between these windows TOP holds and the plates settle,
+and the step is bounded only by the truncation error and by 5 NT, about
+the plate's time constant. The bound changes within one transient
+through the Verilog-A model ``benches/cdac6/stepbound.va``, whose
+``$bound_step`` is NT from 5 NT before each window opens until one NT
+after it closes and 5 NT elsewhere. ``make`` compiles it with OpenVAF to
+``build/osdi/stepbound.osdi``, and the deck loads it by ``pre_osdi``
+with the absolute path that xschem writes at netlisting. The model
+carries no current. The following properties of filesource shape the
+bench.
 
 - It reads its file again at the start of every analysis, so the bench
   writes files of zeros before the sizing runs and the samples just
@@ -2032,6 +2041,52 @@ of 784a21b does without it, because filesource reads its file at the
 start of every analysis. Every run of this section shared the 8 cores
 with up to nine other simulations, which lengthens its times.
 
+The step between the windows of samples was then left to the truncation
+error. Runs NB1 to NB3 are batch ngspice on copies of the tt deck of
+``signoff sim signoff/cdac6.toml noise --corner tt --at events=4`` at
+8e86d8e, in a local folder and without signoff's ``.spiceinit``. NB1 is
+the deck as it was, with the largest step NT everywhere. NB2 and NB3
+bound the step to NT from one coarse step before each window until one
+NT after it, and to the coarse step elsewhere. The held levels are
+compared with NB1 below.
+
+===  ============  ===========  ==============  ===================  ===========
+Run  Coarse step   Time points  Transient (s)   Differences (µV)     Figure (µV)
+===  ============  ===========  ==============  ===================  ===========
+NB1  none, NT      1652         79.3            reference            34.367
+NB2  0.5 ns        1396         65.9            -0.40 to -2.15,      34.371
+                                                0.73 rms
+NB3  1 ns          1419         71.2            -0.47 to -2.56,      33.747
+                                                0.78 rms
+===  ============  ===========  ==============  ===================  ===========
+
+The rms is taken about the differences' own mean, as above. A coarse
+step of 1 ns gave more time points than 0.5 ns, because the step that
+enters each window falls from a larger value. The bench therefore takes
+5 NT, about the plate's time constant (535 ps at tt). Within each
+window, the edges of SAMPLE_TOP take most of the points beyond one a
+step NT: about 23 points in the nanosecond around the rising edge and
+33 around the falling edge in run NB3, against 9 at the step NT. Run NB4
+is ``signoff sim signoff/cdac6.toml noise --corner tt,ss,ss_cold,ff -j 4
+--out NB4`` on the work tree of 8e86d8e with the step bound, the bench
+that was then committed. Its figures and time points are given below
+against run NW1, the same block at the step NT.
+
+=============================  ======  ======  =======  ======
+Figure                         tt      ss      ss_cold  ff
+=============================  ======  ======  =======  ======
+Sampled noise, NB4 (µV)        28.17   37.49   30.19    25.71
+Sampled noise, NW1 (µV)        28.17   37.48   30.21    25.61
+Time points, NB4               9143    9299    7784     9778
+Time points, NW1               10743   10518   9016     11922
+=============================  ======  ======  =======  ======
+
+The figures move by at most 0.4 %, far inside the 9 % spread of 60
+events, and the transient takes 12 % to 18 % fewer time points. NB4 ran
+four simulations at a time on a machine shared with the CACE datasheet,
+so its run times (652 s to 726 s) are not compared with those of
+run C7 (Section 11).
+
 11. Run time and CI budget
 ==========================
 
@@ -2230,6 +2285,50 @@ minutes of run Y3 and most of the memory of each run, and only fewer
 devices would reduce it. The models and their inclusion are signoff's.
 The largest resident size of one simulation was 3.27 GB in run Y3 and
 3.34 GB in run Y4.
+
+Run C7 is ``.ci/run`` on a clean clone of 8e86d8e with an empty HOME,
+started under ``taskset -c 0,1``, so ``make -s signoff-jobs`` gave two
+simulations at a time. The other six cores ran the CACE datasheet (two
+simulations), three noise runs at tt (runs NB1 to NB3 of Section 10.5)
+and, in its last 12 minutes, the drc, lvs and pex of other cells. It
+ended SIGNOFF OPEN with exit 0. Its steps are listed below against the
+budget.
+
+========================================  ======  ===============  ===============
+Step                                      Budget  Measured (C7)    Share of budget
+========================================  ======  ===============  ===============
+``make``: venv, layouts, netlists, decks  5 min   12 s             4 %
+``make test``, 495 tests                  5 min   53 s             18 %
+``signoff run signoff/cdac6.toml -j 2``   40 min  51 min 4 s       128 %
+``strongarm``                             10 min  not built
+Whole of ``.ci/run``                      60 min  52 min 13 s      87 %
+========================================  ======  ===============  ===============
+
+The run took 99.1 minutes of CPU time, and the largest resident size of
+one process was 3.34 GB. Within the sign-off run the spec rows took
+3029 s, drc, lvs and pex 60 s and the faults 34 s. The time of each
+bench, from the times of each run folder's deck and log, is listed
+below. With two simulations on two cores, wall time and CPU time of a
+run are about equal.
+
+=========  ====  ===============  ===========
+Bench      Runs  One run (s)      All (min)
+=========  ====  ===============  ===========
+noise      4     662 to 747       45.9
+settling   5     232 to 270       21.2
+hold       5     124 to 252       15.0
+range      4     176 to 194       12.3
+parasitic  4     24 to 35         1.9
+=========  ====  ===============  ===========
+
+Run C6, the same on a clean clone of e3cbbf7, stopped at ``make test``
+after 1 min 9 s, where the stand-in case just inside the noise limit
+printed no figure (Section 10.1). The two-core run thus ends within the
+60 minutes but not within the 45 minutes that leave room for the
+comparator, and the cdac6 step takes 128 % of its share. Reading the
+netlist of the extracted block takes about three minutes in each of its
+18 runs, about 54 of the 99 minutes, and that part does not shrink with
+fewer time points.
 
 
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
@@ -3040,4 +3139,23 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml range --corner ff -j 1 --out
        build/signoff/RG2``
      - 14cde04
+     - 2026-12-25
+   * - C6
+     - ``taskset -c 0,1 .ci/run`` on a clean clone, empty HOME
+     - e3cbbf7
+     - 2026-12-25
+   * - C7
+     - ``taskset -c 0,1 .ci/run`` on a clean clone, empty HOME
+     - 8e86d8e
+     - 2026-12-25
+   * - NB1 to NB3
+     - ``ngspice -b run.sp`` on copies of the tt deck of ``signoff sim
+       signoff/cdac6.toml noise --corner tt --at events=4 -j 1``, NB2
+       and NB3 with the step bound
+     - 8e86d8e and work tree
+     - 2026-12-25
+   * - NB4
+     - ``signoff sim signoff/cdac6.toml noise --corner tt,ss,ss_cold,ff
+       -j 4 --out NB4``
+     - work tree of 8e86d8e, committed as the step bound
      - 2026-12-25

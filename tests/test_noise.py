@@ -166,9 +166,13 @@ def test_held_file_has_one_row_an_event(bench, tmp_path):
     assert figures["held_events"] == 4
 
 
-def test_step_is_held_to_nt(four):
+def test_step_is_held_to_nt_only_while_the_sources_are_on(four):
+    # Ten events in all: each window of samples takes at least a point a
+    # step NT, and the settling between windows fewer than that.
     figures, _ = four
-    assert figures["time_points"] >= 6 * figures["period_ns"] * 1e3 / figures["nt_ps"]
+    windows = 10 * (figures["track_ns"] + 1) * 1e3 / figures["nt_ps"]
+    everywhere = 10 * figures["period_ns"] * 1e3 / figures["nt_ps"]
+    assert windows <= figures["time_points"] < everywhere
 
 
 # ----------------------------------------------------------------------

@@ -207,7 +207,15 @@ ANOISEC [NZ43 NZ44 NZ45 NZ46 NZ47 NZ48 NZ49 NZ50 NZ51 NZ52 NZ53 NZ54 NZ55 NZ56 N
 ITOP 0 TOP dc 0 ac 0
 VGATE GATE 0 dc 0
 RGATE GATE xdut.xtop_g 1e15
-BTEMP TEMPC 0 V = temper"}
+BTEMP TEMPC 0 V = temper
+* Step bound of the event transient, set by the control block
+.model stepbound_m stepbound
+NSTEP 0 stepbound_m"}
+C {devices/code_shown.sym} 1400 -1300 0 0 {name=osdi only_toplevel=false value="tcleval(* The step bound of the events, built by make beside the decks
+.control
+pre_osdi [file normalize [xschem get current_dirname]/../../build/osdi/stepbound.osdi]
+.endc
+)"}
 C {devices/code_shown.sym} 1400 -1100 0 0 {name=control only_toplevel=false value="* 60 sampling events after six that settle the block. noise_scale scales
 * every source, and 0 gives the spread of noiseless events. Without noise
 * the held level of the bootstrapped switch settles to about 1 uV of its
@@ -409,9 +417,21 @@ alter vsample_top dc = 0
 alter vsample dc = $&supply
 alter rgate = 1e15
 
-* The step may not exceed NT, so that every sample of the sources is seen
+* The step may not exceed NT while the sources are on, so that every
+* sample is seen, from one coarse step before each window. Between the
+* windows the plates settle and TOP holds, and the step is left to the
+* truncation error up to about the plate's time constant, 5 NT.
+let coarse = 5 * nt
+let lead = start - coarse
+let window = coarse + (steps + 1) * nt
+alter @nstep[fine] = $&nt
+alter @nstep[coarse] = $&coarse
+alter @nstep[start] = $&lead
+alter @nstep[period] = $&period
+alter @nstep[open] = 0
+alter @nstep[close] = $&window
 save top xdut.xtop_g
-tran 0.1n $&stop 0 $&nt
+tran 0.1n $&stop 0 $&coarse
 set last = $curplot
 
 * Held top plate at the end of each counted event, and G when the

@@ -6,7 +6,7 @@ The first release proves the library on two blocks. `cdac6` is the 6-bit unit-el
 
 ## 1. Getting started
 
-On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KLayout, Magic, netgen, ngspice and `signoff` on the PATH), two commands are needed.
+On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KLayout, Magic, netgen, ngspice, OpenVAF and `signoff` on the PATH), two commands are needed.
 
 | Command | What it does |
 |---|---|
@@ -63,7 +63,7 @@ The own rule deck for matched arrays runs as `make check-matching`. The datashee
 
 Every package that the requirements name is served here and used as named: `klayout.db` for drawing, xschem for schematics, Magic and netgen through `signoff`, ngspice, and CACE for the datasheet runs.
 
-CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 13 to 15 minutes of one core (run Y4). It reads its noise samples through the XSPICE code model `filesource` of ngspice, from `analog.cm`, which ngspice's own `spinit` loads. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
+CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.toml`, which `make datasheet` installs into `.venv`. It runs `cace/cdac6.yaml` on the schematic netlist of `cdac6`. Its templates are the testbenches `benches/cdac6/tb_range.sch`, `tb_settling.sch` and `tb_hold.sch`, each with one code block added by `cace/datasheet.py` for the corner's models, the temperature, `vdd` and the netlist. The data file that CACE reads at each point is left empty by that block, and the figures are read by CACE's post-processing hook of the ngspice tool, `postprocess` in `cace/datasheet.py`, from the `name = value` lines that ngspice prints. CACE runs all three testbenches, so none of them is run by batch ngspice outside it. The linearity and parasitic benches read the capacitors of the extracted block and stay with `signoff`. CACE does not run the noise bench `benches/cdac6/tb_noise.sch`: it forces the gate of the top switch by its extracted net name, which the schematic does not have, and one point takes 13 to 15 minutes of one core (run Y4). It reads its noise samples through the XSPICE code model `filesource` of ngspice, from `analog.cm`, which ngspice's own `spinit` loads. Its step is bounded in each event's window of samples by the Verilog-A model `benches/cdac6/stepbound.va`, which `make` compiles with OpenVAF to `build/osdi/stepbound.osdi` and the deck loads by `pre_osdi`. Batch ngspice runs it instead, through `signoff run` at the four corners and through `signoff sim` at the hot, low-capacitance crossing (`doc/cdac6.rst`, Section 10).
 
 ## 5. Repository
 
@@ -71,7 +71,7 @@ CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.t
 |---|---|
 | `miltile/` | the library: kit values, unit capacitor, array, maps, MOS strips and devices, logic gates, guard rings, via stacks, channel router, switch cells |
 | `blocks/cdac6/` | block generators and the committed map |
-| `benches/cdac6/` | testbench decks and their generator |
+| `benches/cdac6/` | testbench decks and their generator, and the Verilog-A step bound of the noise bench |
 | `xschem/` | schematics, symbols and the project `xschemrc` |
 | `signoff/` | sign-off configuration, limit copies, `pending` |
 | `cace/` | CACE datasheet `cdac6.yaml` and `datasheet.py`, which writes its templates, reads its figures and writes `doc/cdac6_datasheet.rst` |
