@@ -567,16 +567,20 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        of the machine.
      - serious
      - Taken in part. ``.ci/run`` and ``make signoff`` give ``signoff
-       run`` at most six simulations at a time (``make signoff-jobs``),
-       because one extracted-block transient peaks at 2.93 GB (the noise bench in run C4).
-       The noise bench now reads its samples through ``filesource``,
-       which does not cut the time step at every sample, and its four
-       runs took 73 CPU minutes in run N6 against about 111 minutes of
-       wall time in run D3. Counted from those runs, ``.ci/run`` still
-       needs about 170 CPU minutes against the 90 of the budget.
-     - Not covered yet. The row ``miltile:ci_budget`` stays on the
-       pending list, and the run-time section of the ``cdac6``
-       datasheet (Section 11) holds the measured times.
+       run`` the cores of the process but at most six simulations at a
+       time (``make signoff-jobs``), because one extracted-block
+       transient peaks at 3.34 GB (run Y4). Every bench of the extracted
+       block solves with KLU, the hold bench takes a largest step of
+       10 ns and runs its second method only above 0 °C, the noise bench
+       reads its samples through ``filesource`` and holds the step to NT
+       only inside each window of samples (12 to 18 % fewer time points,
+       run NB4).
+     - Not covered yet. Run C7 (``.ci/run`` on two cores at 8e86d8e)
+       ended in 52 min 13 s and 99 CPU minutes, within the 60 minutes
+       but not the 45 of the budget, and about 54 of those minutes are
+       ngspice reading the extracted netlist in its 18 runs (``cdac6``
+       datasheet, Section 11). The row ``miltile:ci_budget`` stays on
+       the pending list.
 
 
 7. Open rows by part of the work
