@@ -11,7 +11,7 @@ XSCHEMRC ?= xschem/xschemrc
 XSCHEM := xschem --pipe --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
-LIBRARY := $(wildcard miltile/*.py)
+LIBRARY := $(wildcard miltile/*.py) blocks/__init__.py
 CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch cdac6
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETDIR  ?= build/netlist
@@ -41,10 +41,10 @@ $(STAMP): pyproject.toml
 gds: $(GDS)
 
 build/gds/%.gds: $(wildcard blocks/cdac6/*.py) blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
-	$(PY) blocks/cdac6/layout.py --out build/gds $*
+	$(PY) -m blocks.cdac6.layout --out build/gds $*
 
 map: $(STAMP)
-	$(PY) blocks/cdac6/layout.py --map --out build/gds
+	$(PY) -m blocks.cdac6.layout --map --out build/gds
 
 # The committed picture of the block is made from the built GDS.
 views: doc/cdac6_layout.png
@@ -60,13 +60,13 @@ netlist: $(NETLIST)
 # Device sizes live in blocks/cdac6/switches.py. make sizes writes them
 # into the schematics, and every netlist fails while one differs.
 sizes: $(STAMP)
-	$(PY) blocks/cdac6/schematic.py
+	$(PY) -m blocks.cdac6.schematic
 
 SIZES_OK := build/netlist/.sizes
 
 $(SIZES_OK): blocks/cdac6/switches.py blocks/cdac6/schematic.py $(wildcard xschem/*.sch) $(STAMP)
 	mkdir -p $(dir $@)
-	$(PY) blocks/cdac6/schematic.py --check
+	$(PY) -m blocks.cdac6.schematic --check
 	touch $@
 
 # xschem exits 0 with "IS MISSING" lines when a symbol is not found.

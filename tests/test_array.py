@@ -19,7 +19,7 @@ MAP = ROOT / "blocks" / "cdac6" / "map.csv"
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    subprocess.run([sys.executable, str(ROOT / "blocks" / "cdac6" / "layout.py"), "--out", str(out)],
+    subprocess.run([sys.executable, "-m", "blocks.cdac6.layout", "--out", str(out)],
                    check=True, cwd=ROOT)
     layout = kdb.Layout()
     layout.read(str(out / "cdac6_array.gds"))

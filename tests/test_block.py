@@ -16,7 +16,7 @@ PORTS = {"TOP", "VIN", "VCM", "VREFP", "VREFN", "VSUB", "SAMPLE_TOP", "SAMPLE", 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    subprocess.run([sys.executable, str(ROOT / "blocks" / "cdac6" / "layout.py"), "--out", str(out), "cdac6"],
+    subprocess.run([sys.executable, "-m", "blocks.cdac6.layout", "--out", str(out), "cdac6"],
                    check=True, cwd=ROOT)
     layout = kdb.Layout()
     layout.read(str(out / "cdac6.gds"))

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 #  test_stress.py     held terminal difference of the block's transistors
 # ----------------------------------------------------------------------
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -10,8 +11,10 @@ import pytest
 
 from conftest import CASES, ROOT, limit
 
-sys.path.insert(0, str(ROOT / "benches" / "cdac6"))
-import stress  # noqa: E402
+# benches/cdac6/ is no package, and another block's benches may hold a stress.py.
+SPEC = importlib.util.spec_from_file_location("cdac6_stress", ROOT / "benches" / "cdac6" / "stress.py")
+stress = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(stress)
 
 LIMIT = limit("stress_range", "range.stress_v")
 

@@ -2,19 +2,16 @@
 #  test_switches.py   slices and top switch: rings, ties and ports
 # ----------------------------------------------------------------------
 import re
-import sys
 
 import klayout.db as kdb
 import pytest
 
+from blocks.cdac6 import switches
 from miltile import guard, mos
 from miltile.draw import Canvas
 from miltile.tech import MiltileError
 
 from conftest import ROOT
-
-sys.path.insert(0, str(ROOT / "blocks" / "cdac6"))
-import switches  # noqa: E402
 
 # drawing function, ports and tap rings of each cell
 CELLS = {
@@ -236,7 +233,7 @@ def test_schematic_without_the_instance_or_value_fails(tech):
 # ----------------------------------------------------------------------
 #  Schematic sizes from the table
 # ----------------------------------------------------------------------
-import schematic  # noqa: E402
+from blocks.cdac6 import schematic  # noqa: E402
 
 
 @pytest.mark.parametrize("cell", sorted(schematic.NAMED))

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-# The checkout's own library comes first, as in blocks/cdac6/layout.py.
+# The checkout's own library comes first, as in blocks/__init__.py.
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 

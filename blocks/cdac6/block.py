@@ -9,7 +9,7 @@ from miltile import array, guard, route
 from miltile.tech import MiltileError
 from miltile.via import via_stack
 
-import switches
+from blocks.cdac6 import switches
 
 # ----------------------------------------------------------------------
 #  Floorplan values

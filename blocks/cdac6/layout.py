@@ -1,20 +1,14 @@
 # ----------------------------------------------------------------------
 #  layout.py          cdac6 layout generator
 # ----------------------------------------------------------------------
+# Run as: python -m blocks.cdac6.layout [--out DIR] [--map] [CELL ...]
 import argparse
 import sys
 from pathlib import Path
 
-# The checkout's own library comes first, so a copy of the project (as the
-# sign-off's fault runs make) never draws with another tree's installed copy.
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from miltile import array, capacitor, maps, tech as kit_tech  # noqa: E402
-from miltile.draw import Canvas  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import block  # noqa: E402
-import switches  # noqa: E402
+from blocks.cdac6 import block, switches
+from miltile import array, capacitor, maps, tech as kit_tech
+from miltile.draw import Canvas
 
 HERE = Path(__file__).resolve().parent
 MAP = HERE / "map.csv"

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-import switches
+from blocks.cdac6 import switches
 from miltile import logic
 from miltile.tech import MiltileError
 

@@ -11,11 +11,10 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "blocks" / "cdac6"
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(BLOCK))
 
+from blocks.cdac6 import switches  # noqa: E402
 from miltile import array, capacitor, maps, matching, tech as kit_tech  # noqa: E402
 from miltile.draw import Canvas  # noqa: E402
-import switches  # noqa: E402
 
 MAP     = BLOCK / "map.csv"
 ARRAY   = "cdac6_array"
