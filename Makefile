@@ -11,19 +11,85 @@ XSCHEMRC ?= xschem/xschemrc
 XSCHEM := xschem --pipe --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
-LIBRARY := $(wildcard miltile/*.py) blocks/__init__.py
-CELLS   := cdac6_array cdac6_slice cdac6_slice_term cdac6_topswitch cdac6
-GDS     := $(CELLS:%=build/gds/%.gds)
-NETDIR  ?= build/netlist
-NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
-BENCHES  := hold hold_paths settling range range_delay noise
-BENCHDIR ?= build/benches/cdac6
-DECKS    := $(BENCHES:%=$(BENCHDIR)/%.spice)
+# A testbench is a top level, so it is netlisted without top_is_subckt.
+XSCHEM_BENCH := xschem --pipe --rcfile $(XSCHEMRC) \
+                --tcl 'set undo_type memory; set bespice_listen_port {}'
+XSCHEM_INPUTS := xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+
+LIBRARY   := $(wildcard miltile/*.py) blocks/__init__.py
+NETDIR    ?= build/netlist
+CACEDIR   := build/cace
+CACESTAMP := $(VENV)/.datasheet
 
 .PHONY: all gds netlist decks map views sizes test signoff datasheet clean
 .DELETE_ON_ERROR:
 
 all: gds netlist decks
+
+# ----------------------------------------------------------------------
+#  Blocks
+# ----------------------------------------------------------------------
+# Each block keeps its cells, generator and checks in its fragment
+# blocks/<block>/block.mk, which sets
+#   BLOCKS += <block>
+#   <block>_CELLS     cells: build/gds/<cell>.gds from python -m
+#                     blocks.<block>.layout, build/netlist/<cell>.spice
+#                     from xschem/<cell>.sch
+#   <block>_SOURCES   the block's files that its layouts depend on
+#   <block>_BENCHES   testbenches: benches/<block>/tb_<name>.sch netlisted
+#                     into build/benches/<block>/<name>.spice; may be empty
+#   <block>_MATCHING  the commands of make check-matching, one a line
+#                     (define <block>_MATCHING := ... endef for several)
+# and may add rules of its own, and prerequisites to map, views and
+# datasheet. Its sign-off configuration is signoff/<block>.toml.
+BLOCKS :=
+include $(sort $(wildcard blocks/*/block.mk))
+
+# A block with a schematic.py keeps its device sizes in its Python: make
+# sizes writes them into its schematics, and python -m
+# blocks.<block>.schematic --check fails every netlist of the block while
+# one differs.
+SIZED := $(foreach block,$(BLOCKS),$(if $(wildcard blocks/$(block)/schematic.py),$(block)))
+
+define BLOCK_RULES
+$(1)_SOURCES ?= $$(wildcard blocks/$(1)/*.py)
+$(1)_DECKS   := $$($(1)_BENCHES:%=build/benches/$(1)/%.spice)
+
+$$($(1)_CELLS:%=build/gds/%.gds): build/gds/%.gds: $$($(1)_SOURCES) $$(LIBRARY) $$(STAMP)
+	$$(PY) -m blocks.$(1).layout --out build/gds $$*
+
+ifneq ($$(filter $(1),$$(SIZED)),)
+build/netlist/.sizes-$(1): $$($(1)_SOURCES) $$(wildcard xschem/*.sch) $$(STAMP)
+	mkdir -p $$(@D)
+	$$(PY) -m blocks.$(1).schematic --check
+	touch $$@
+
+$$($(1)_CELLS:%=$$(NETDIR)/%.spice): build/netlist/.sizes-$(1)
+endif
+
+$$($(1)_DECKS): build/benches/$(1)/%.spice: benches/$(1)/tb_%.sch $$(XSCHEM_INPUTS)
+	mkdir -p $$(@D) "$$$$HOME/.xschem"
+	rm -f $$@
+	$$(XSCHEM_BENCH) -n -s -q -x -o $$(@D) -N $$*.spice $$< </dev/null
+	@if grep -q "IS MISSING" $$@; then grep "IS MISSING" $$@; rm -f $$@; exit 1; fi
+
+.PHONY: check-matching-$(1)
+check-matching-$(1): $$(filter build/gds/%.gds,$$($(1)_MATCHING))
+	$$($(1)_MATCHING)
+endef
+
+$(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
+
+CELLS   := $(foreach block,$(BLOCKS),$($(block)_CELLS))
+GDS     := $(CELLS:%=build/gds/%.gds)
+NETLIST := $(CELLS:%=$(NETDIR)/%.spice)
+DECKS   := $(foreach block,$(BLOCKS),$($(block)_DECKS))
+
+# One recipe line for each word of a list.
+define newline
+
+
+endef
 
 # ----------------------------------------------------------------------
 #  Python environment
@@ -40,37 +106,19 @@ $(STAMP): pyproject.toml
 # ----------------------------------------------------------------------
 gds: $(GDS)
 
-build/gds/%.gds: $(wildcard blocks/cdac6/*.py) blocks/cdac6/map.csv $(LIBRARY) $(STAMP)
-	$(PY) -m blocks.cdac6.layout --out build/gds $*
-
-map: $(STAMP)
-	$(PY) -m blocks.cdac6.layout --map --out build/gds
-
-# The committed picture of the block is made from the built GDS.
-views: doc/cdac6_layout.png
-
-doc/cdac6_layout.png: build/gds/cdac6.gds blocks/cdac6/view.py
-	klayout -zz -r blocks/cdac6/view.py -rd gds=$< -rd png=$@
+# The blocks' fragments add their targets to map and views.
+map views:
 
 # ----------------------------------------------------------------------
 #  Schematic netlists
 # ----------------------------------------------------------------------
 netlist: $(NETLIST)
 
-# Device sizes live in blocks/cdac6/switches.py. make sizes writes them
-# into the schematics, and every netlist fails while one differs.
 sizes: $(STAMP)
-	$(PY) -m blocks.cdac6.schematic
-
-SIZES_OK := build/netlist/.sizes
-
-$(SIZES_OK): blocks/cdac6/switches.py blocks/cdac6/schematic.py $(wildcard xschem/*.sch) $(STAMP)
-	mkdir -p $(dir $@)
-	$(PY) -m blocks.cdac6.schematic --check
-	touch $@
+	$(foreach block,$(SIZED),$(PY) -m blocks.$(block).schematic$(newline))
 
 # xschem exits 0 with "IS MISSING" lines when a symbol is not found.
-$(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) $(SIZES_OK)
+$(NETDIR)/%.spice: xschem/%.sch $(XSCHEM_INPUTS)
 	mkdir -p $(NETDIR) "$$HOME/.xschem"
 	rm -f $@
 	$(XSCHEM) -n -s -q -x -o $(NETDIR) -N $*.spice $< </dev/null
@@ -79,17 +127,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildc
 # ----------------------------------------------------------------------
 #  Testbench decks
 # ----------------------------------------------------------------------
-# A testbench is a top level, so it is netlisted without top_is_subckt.
-XSCHEM_BENCH := xschem --pipe --rcfile $(XSCHEMRC) \
-                --tcl 'set undo_type memory; set bespice_listen_port {}'
-
 decks: $(DECKS)
-
-$(BENCHDIR)/%.spice: benches/cdac6/tb_%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
-	mkdir -p $(BENCHDIR) "$$HOME/.xschem"
-	rm -f $@
-	$(XSCHEM_BENCH) -n -s -q -x -o $(BENCHDIR) -N $*.spice $< </dev/null
-	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
 
 # ----------------------------------------------------------------------
 #  Tests and sign-off
@@ -98,12 +136,7 @@ test: $(STAMP)
 	$(PY) -m pytest -q
 
 .PHONY: check-matching
-check-matching: build/gds/cdac6_array.gds build/gds/cdac6_slice.gds build/gds/cdac6_slice_term.gds \
-                build/gds/cdac6_topswitch.gds
-	$(PY) -m miltile.matching array build/gds/cdac6_array.gds cdac6_array blocks/cdac6/map.csv
-	$(PY) -m miltile.matching rings build/gds/cdac6_slice.gds cdac6_slice 2
-	$(PY) -m miltile.matching rings build/gds/cdac6_slice_term.gds cdac6_slice_term 2
-	$(PY) -m miltile.matching rings build/gds/cdac6_topswitch.gds cdac6_topswitch 3
+check-matching: $(BLOCKS:%=check-matching-%)
 
 # Simulations at a time: the cores this process may use, at most as many
 # extracted-block transients (about 3 GB at peak) as fit in 20 GB.
@@ -111,41 +144,30 @@ RUN_PEAK_GB  := 3
 MEMORY_GB    := 20
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(( $(MEMORY_GB) / $(RUN_PEAK_GB) )); echo $$(( n < m ? n : m )))
 
-.PHONY: signoff-jobs
+# The configurations of the blocks that have one; .ci/run reads the list.
+SIGNOFF_CONFIGS := $(wildcard $(BLOCKS:%=signoff/%.toml))
+
+.PHONY: signoff-jobs signoff-configs
 signoff-jobs:
 	@echo $(SIGNOFF_JOBS)
 
+signoff-configs:
+	@echo $(SIGNOFF_CONFIGS)
+
 signoff: all
-	signoff run signoff/cdac6.toml -j $(SIGNOFF_JOBS)
+	$(foreach config,$(SIGNOFF_CONFIGS),signoff run $(config) -j $(SIGNOFF_JOBS)$(newline))
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------
 #  CACE datasheet
 # ----------------------------------------------------------------------
-# Outside CI. CACE netlists the schematic and each template itself, and
-# the run takes more than an hour on two cores.
-DATASHEET_BENCHES := range settling hold
-CACEDIR   := build/cace
-TEMPLATES := $(DATASHEET_BENCHES:%=$(CACEDIR)/templates/tb_%.sch)
-CACESTAMP := $(VENV)/.datasheet
-
+# Outside CI. The blocks' fragments add their datasheets to datasheet.
 $(CACESTAMP): pyproject.toml $(STAMP)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,datasheet]'
 	touch $@
 
-$(CACEDIR)/templates/tb_%.sch: benches/cdac6/tb_%.sch cace/datasheet.py
-	mkdir -p $(@D)
-	$(PY) cace/datasheet.py template $< $@
-
-$(CACEDIR)/corners.lib: signoff/cdac6.limits.toml cace/datasheet.py
-	mkdir -p $(@D)
-	$(PY) cace/datasheet.py corners $@
-
-datasheet: $(CACESTAMP) $(TEMPLATES) $(CACEDIR)/corners.lib
-	mkdir -p "$$HOME/.xschem"
-	$(PY) cace/datasheet.py run
-	$(PY) cace/datasheet.py write doc/cdac6_datasheet.rst
+datasheet:
 
 clean:
 	rm -rf build

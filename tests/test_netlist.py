@@ -23,6 +23,15 @@ def make_netlist(tmp_path, rcfile=None, target=None):
     return subprocess.run(command, capture_output=True, text=True, env=environment)
 
 
+def make_variable(name):
+    """The words of the Makefile's variable NAME, the blocks' fragments read."""
+    result = subprocess.run(["make", "--no-print-directory", "-s", "-C", str(ROOT),
+                             f"--eval=print-{name}: ; @echo $({name})", f"print-{name}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout.split()
+
+
 # ----------------------------------------------------------------------
 #  Multipliers on own subcircuits
 # ----------------------------------------------------------------------
@@ -72,7 +81,7 @@ def test_no_multiplier_on_own_subcircuits(tmp_path):
     result = make_netlist(tmp_path, target="netlist")
     assert result.returncode == 0, result.stdout + result.stderr
     built = sorted(tmp_path.glob("*.spice"))
-    cells = re.search(r"^CELLS\s*:=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1).split()
+    cells = make_variable("CELLS")
     assert sorted(path.stem for path in built) == sorted(cells)
     for path in built:
         assert own_multipliers(path.read_text()) == [], path.name
