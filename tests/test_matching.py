@@ -14,6 +14,7 @@ from conftest import CASES, ROOT
 
 sys.path.insert(0, str(CASES))
 import matching_cases  # noqa: E402
+import pair_cases  # noqa: E402
 
 MAP = ROOT / "blocks" / "cdac6" / "map.csv"
 OPPOSITE = {name: dict(matching.DIRECTIONS)[(-row, -column)] for (row, column), name in matching.DIRECTIONS}
@@ -261,3 +262,118 @@ def test_command_line(cases, case, command, code, output):
                          capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == code, run.stdout + run.stderr
     assert run.stdout.startswith(output)
+
+
+# ----------------------------------------------------------------------
+#  Pairs and mirrors
+# ----------------------------------------------------------------------
+OFF = "device {} finger centroid is {} um off the common centroid in x ({} finger pitch), limit 0.092 um (0.1 pitch)"
+
+
+@pytest.fixture(scope="module")
+def devices(tech, tmp_path_factory):
+    return pair_cases.build(tmp_path_factory.mktemp("pairs"), tech)
+
+
+@pytest.mark.parametrize("case, ring", [("pair", "p-tap"), ("split", "p-tap"), ("pmos", "n-tap")])
+def test_clean_pairs_pass(devices, tech, case, ring):
+    report = matching.devices_report(devices[case], "pair", "pair", tech=tech)
+    assert report.problems == []
+    assert report.summary.endswith(f"farthest centroid 0.00 finger pitch (device A in x), closed {ring} ring")
+
+
+def test_clean_mirror_passes(devices, tech):
+    assert matching.check_mirror(devices["mirror"], "mirror", pair_cases.MIRROR, tech) == []
+
+
+def test_shifted_pattern_fails(devices, tech):
+    assert matching.check_pair(devices["shifted"], "pair", tech) == [
+        OFF.format("A", "-0.920", "1.00"), OFF.format("B", "+0.920", "1.00")]
+
+
+def test_pair_with_a_finger_short_fails(devices, tech):
+    problems = matching.check_pair(devices["short_b"], "pair", tech)
+    assert problems[0] == "devices A and B have unequal finger counts (A 4, B 3)"
+
+
+def test_swapped_ratios_fail(devices, tech):
+    assert matching.check_mirror(devices["swapped"], "mirror", pair_cases.MIRROR, tech) == [
+        "device 0 has 4 fingers, the ratios [2, 4] give 2", "device 1 has 2 fingers, the ratios [2, 4] give 4"]
+
+
+def test_longer_b_gates_fail(devices, tech):
+    assert matching.check_pair(devices["long_b"], "pair", tech) == [
+        "finger lengths differ between devices (A 0.150 um, B 0.160 um)"]
+
+
+def test_open_ring_fails(devices, tech):
+    problems = matching.check_pair(devices["open"], "pair", tech)
+    assert len(problems) == 2
+    assert re.fullmatch(r"tap at \(.*\) um is not a closed ring \(no hole\)", problems[0])
+    assert problems[1] == "no closed tap ring encloses the NMOS row"
+
+
+def test_pmos_in_a_ptap_ring_fails(devices, tech):
+    problems = matching.check_pair(devices["pmos_ptap"], "pair", tech)
+    assert len(problems) == 1
+    assert re.fullmatch(r"the PMOS row is enclosed by a p-tap ring at \(.*\) um and needs an n-tap ring", problems[0])
+
+
+# One finger moved by a fraction of the 0.92 um pitch, in a 2, 8, 2 mirror.
+def test_centroid_just_past_the_limit_fails(devices, tech):
+    assert matching.check_mirror(devices["past"], "mirror", pair_cases.OFFSET, tech) == [
+        OFF.format(0, "+0.102", "0.11")]
+
+
+def test_centroid_just_inside_the_limit_passes(devices, tech):
+    report = matching.devices_report(devices["within"], "mirror", "mirror", pair_cases.OFFSET, tech)
+    assert report.problems == []
+    assert "farthest centroid 0.09 finger pitch (device 0 in x)" in report.summary
+
+
+@pytest.mark.parametrize("case, moved", [("past", 0), ("centre_past", 2)])
+def test_the_device_off_centre_is_named(devices, tech, case, moved):
+    assert matching.check_mirror(devices[case], "mirror", pair_cases.OFFSET, tech) == [
+        OFF.format(moved, "+0.102", "0.11")]
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("missing", "pair", "GDS file .* does not exist"),
+    ("garbled", "pair", r"GDS file .* cannot be read by KLayout .*"),
+    ("pair", "pairs", "cell pairs is not in .*"),
+    ("no_gates", "pair", r"cell pair has no gates \(poly over diff\)"),
+    ("unlabelled", "pair", r"cell pair lacks the pair labels GA, GB, DA, DB, S \(or SA and SB\)"),
+])
+def test_unreadable_pairs_fail(devices, tech, case, cell, message):
+    problems = matching.check_pair(devices[case], cell, tech)
+    assert len(problems) == 1 and re.fullmatch(message, problems[0])
+    assert len(matching.check_mirror(devices[case], cell, pair_cases.MIRROR, tech)) == 1
+
+
+@pytest.mark.parametrize("ratios", [[2], [2, 0], "2,4", [2, 2.5]])
+def test_bad_ratios_raise(devices, tech, ratios):
+    with pytest.raises(MiltileError, match="mirror ratios must be two or more positive whole finger counts"):
+        matching.check_mirror(devices["mirror"], "mirror", ratios, tech)
+
+
+@pytest.mark.parametrize("case, arguments, code, output", [
+    ("pair", ["pair", "pair"], 0, "pair clean: pair of 2 devices with fingers A 2, B 2"),
+    ("shifted", ["pair", "pair"], 1, "pair: device A finger centroid is -0.920 um"),
+    ("mirror", ["mirror", "mirror", "--ratios", "2,4"], 0, "mirror clean: mirror of 2 devices"),
+    ("swapped", ["mirror", "mirror", "--ratios", "2,4"], 1, "mirror: device 0 has 4 fingers"),
+    ("garbled", ["pair", "pair"], 1, "pair: GDS file "),
+    ("no_gates", ["pair", "pair"], 1, "pair: cell pair has no gates"),
+])
+def test_device_command_line(devices, case, arguments, code, output):
+    command, cell, *options = arguments
+    run = subprocess.run([sys.executable, "-m", "miltile.matching", command, str(devices[case]), cell, *options],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == code, run.stdout + run.stderr
+    assert run.stdout.startswith(output)
+
+
+def test_mirror_without_ratios_fails(devices):
+    run = subprocess.run([sys.executable, "-m", "miltile.matching", "mirror", str(devices["mirror"]), "mirror"],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 2
+    assert "--ratios" in run.stderr
