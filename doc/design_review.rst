@@ -51,9 +51,13 @@ The findings of the design review and their coverage are listed below.
      - serious
      - The pair cell draws one common source or two separate sources. The
        NMOS latch pair uses separate sources (the architecture, Section 4).
-     - Not covered yet. The comparator pair and mirror cells and the
-       StrongARM schematic and benches will add a netlist test that the
-       latch sources are two nets, and the offset and decision benches.
+     - Covered for the cell. ``sa_latch_n`` is the pair cell with two
+       sources, and ``test_latch_sources_are_apart`` in
+       ``tests/test_strongarm_cells.py`` reads its two source nets back
+       from the GDS and from the written schematic (one net in the
+       common-source cells). signoff's LVS of the cell passes. The
+       offset and decision benches follow with the comparator
+       schematic.
    * - R2
      - A study model with two independent arrays lands about 3 dB above
        the published SFDR means, and 9 of the 16 rows fall outside their

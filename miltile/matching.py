@@ -525,6 +525,7 @@ def devices_report(gds, cell, kind, ratios=None, tech=None):
     problems += unnamed
     devices = {}
     active = []
+    diode = False
     for finger in fingers:
         where = f"({finger.x * dbu:.3f}, {finger.y * dbu:.3f})"
         if kind == "pair":
@@ -544,10 +545,11 @@ def devices_report(gds, cell, kind, ratios=None, tech=None):
                 problems.append(f"finger at {where} um sits between {' and '.join(finger.sides)}, "
                                 f"not S and a drain G or Dn")
                 continue
+            diode = diode or drains[0] == "G"
             name = "0" if drains[0] == "G" else MIRROR_DRAIN.fullmatch(drains[0]).group(1)
         devices.setdefault(name, []).append(finger)
         active.append(finger)
-    if kind == "mirror" and "G" in nets.labels and "D0" in nets.labels:
+    if kind == "mirror" and diode and "D0" in nets.labels:
         problems.append("device 0 has both the diode drain G and the drain D0")
     devices = dict(sorted(devices.items(), key=lambda item: (len(item[0]), item[0])))
     if not active:

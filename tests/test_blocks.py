@@ -86,8 +86,9 @@ def test_make_gates_the_second_blocks_netlists_on_its_own_sizes(project):
     planned = make(project, "-n", "build/netlist/twin_cell.spice")
     assert ".venv/bin/python -m blocks.twin.schematic --check" in planned
     assert ".venv/bin/python -m blocks.cdac6.schematic --check" not in planned
-    assert make(project, "-n", "sizes")[-2:] == [".venv/bin/python -m blocks.cdac6.schematic",
-                                                 ".venv/bin/python -m blocks.twin.schematic"]
+    sizes = make(project, "-n", "sizes")
+    assert ".venv/bin/python -m blocks.cdac6.schematic" in sizes
+    assert ".venv/bin/python -m blocks.twin.schematic" in sizes
 
 
 def test_signoff_runs_every_configuration(project):

@@ -286,6 +286,11 @@ def test_clean_mirror_passes(devices, tech):
     assert matching.check_mirror(devices["mirror"], "mirror", pair_cases.MIRROR, tech) == []
 
 
+def test_mirror_without_diode_passes(devices, tech):
+    # The gate is labelled G and device 0 drains into D0
+    assert matching.check_mirror(devices["no_diode"], "mirror", pair_cases.MIRROR, tech) == []
+
+
 def test_shifted_pattern_fails(devices, tech):
     assert matching.check_pair(devices["shifted"], "pair", tech) == [
         OFF.format("A", "-0.920", "1.00"), OFF.format("B", "+0.920", "1.00")]

@@ -136,6 +136,9 @@ def build(folder, tech=None):
     canvas = Canvas(tech)
     pair.mirror(canvas, "mirror", ratios=MIRROR)
     written(folder, paths, "mirror", canvas)
+    canvas = Canvas(tech)
+    pair.mirror(canvas, "mirror", ratios=MIRROR, diode=False)
+    written(folder, paths, "no_diode", canvas)
 
     # patterns and counts drawn wrong
     canvas = Canvas(tech)

@@ -20,7 +20,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 
 The project needs the `signoff` command that is installed on the machine. It runs the kit's DRC in KLayout and Magic, extracts each layout with Magic, runs LVS in netgen and simulates the benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
-The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` includes them.
+The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` and `signoff/strongarm.toml` include them.
 
 `.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One simulation of the extracted block peaked at 3.34 GB (run Y4 of `doc/cdac6.rst`), most of it ngspice's copies of the kit's models for each of the block's transistors, so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system. On a machine of two cores `signoff run` takes two at a time.
 
@@ -35,6 +35,19 @@ The state of each cell is listed below, from `signoff run signoff/cdac6.toml -j 
 | `cdac6_slice_term` | terminating-unit slice | pass | pass | 295.1 | 50.6 |
 | `cdac6_topswitch` | bootstrapped top-plate switch to VCM whose boot plate follows the lower of TOP and VCM | pass | pass | 767.6 | 83.5 |
 | `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 3 037 devices | 98 418 | 13 050 |
+
+The comparator's cells and the pair and mirror generators at their smallest and largest sizes are listed below, from `signoff run signoff/strongarm.toml -j 2` on the work tree that was committed with them. Their sizes are kept in `blocks/strongarm/sizes.toml`, which the layout generator and the schematic writer both read. The comparator itself is not built yet, so its rows stay open in `signoff/pending`.
+
+| Cell | Generator and devices | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
+|---|---|---|---|---|---|
+| `sa_input` | pair, `nfet_01v8`, 8 fingers of 2 µm by 0.3 µm a side, common source | pass | pass | 149.3 | 26.3 |
+| `sa_latch_n` | pair, `nfet_01v8`, 4 fingers of 1 µm by 0.15 µm a side, two sources | pass | pass | 102.7 | 18.3 |
+| `sa_latch_p` | pair, `pfet_01v8_lvt`, 4 fingers of 2 µm by 0.35 µm a side, common source | pass | pass | 93.4 | 24.5 |
+| `sa_reset` | mirror of four `pfet_01v8` of 4 fingers of 0.5 µm by 0.15 µm, no diode | pass | pass | 135.4 | 36.0 |
+| `pair_min` | pair, `nfet_01v8`, 2 fingers of 0.42 µm by 0.15 µm a side | pass | pass | 57.6 | 9.3 |
+| `pair_big` | pair, `pfet_01v8`, 16 fingers of 1 µm by 0.15 µm a side, two sources | pass | pass | 350.3 | 97.4 |
+| `mirror_min` | mirror, `nfet_01v8`, 2 and 2 fingers of 0.42 µm by 0.15 µm, diode | pass | pass | 45.7 | 6.2 |
+| `mirror_big` | mirror, `nfet_01v8`, 16 and 32 fingers of 1 µm by 0.5 µm, diode | pass | pass | 264.9 | 49.8 |
 | `strongarm` | not started | | | | |
 
 The block's rows are listed below from run Y4, each the worst over the corners that the row names or the 40 samples. Run Y4 ended SIGNOFF OPEN, with the two stress rows open in `signoff/pending`.
@@ -57,7 +70,7 @@ The block's rows are listed below from run Y4, each the worst over the corners t
 | stress_settling | 2.211 V (ff); 2.031 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
 | area | 98 418 µm² | 100 000 µm² | met |
 
-The own rule deck for matched arrays runs as `make check-matching`. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, before the present top switch, slices and SAMPLE_TOP-to-SAMPLE delay, so its figures are those of the earlier block, and it was not run again. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays, tap rings, pairs and mirrors runs as `make check-matching`, with each block's commands in its fragment `blocks/<block>/block.mk`. For a pair or a mirror it reads each device's fingers from the GDS and fails where a finger centroid lies more than a tenth of the finger pitch off the cell's centroid, where finger counts, widths or lengths differ from the pattern, or where the tap ring is open or of the wrong type. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at d95a85b, before the present top switch, slices and SAMPLE_TOP-to-SAMPLE delay, so its figures are those of the earlier block, and it was not run again. The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
