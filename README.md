@@ -10,11 +10,13 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run signoff/cdac6.toml` and prints `signoff/pending` |
+| `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run` on `signoff/<block>.toml` of every block that has one (`signoff/cdac6.toml` and `signoff/strongarm.toml`) and prints `signoff/pending` |
 | `make test` | runs the library tests with pytest |
 | `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 84 minutes for 51 points with two simulations at a time (d95a85b) |
 
 `make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`, `pyyaml`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
+
+The `Makefile` holds only generic rules. Each block names its cells, sources, testbenches and `make check-matching` commands in its fragment `blocks/<block>/block.mk`, which the `Makefile` includes. Its layouts are drawn by `python -m blocks.<block>.layout`, and `python -m blocks.<block>.schematic --check` gates its netlists. The names that a fragment sets are listed at the head of the `Makefile`, and `.ci/run` signs off the same blocks as `make signoff`, those that `make signoff-configs` prints.
 
 ## 2. Sign-off
 
@@ -83,7 +85,9 @@ CACE is the PyPI package `cace`, pinned in the extra `datasheet` of `pyproject.t
 | Path | Contents |
 |---|---|
 | `miltile/` | the library: kit values, unit capacitor, array, maps, MOS strips and devices, logic gates, guard rings, via stacks, channel router, switch cells |
-| `blocks/cdac6/` | block generators and the committed map |
+| `blocks/` | one package for each block, whose modules are imported as `blocks.<block>.<module>` |
+| `blocks/cdac6/` | block generators, make fragment and the committed map |
+| `blocks/strongarm/` | size table of the comparator's cells, their layout generator, schematic writer and make fragment |
 | `benches/cdac6/` | testbench decks and their generator, and the Verilog-A step bound of the noise bench |
 | `xschem/` | schematics, symbols and the project `xschemrc` |
 | `signoff/` | sign-off configuration, limit copies, `pending` |
