@@ -1991,9 +1991,13 @@ block with the same two events, and whether its first counted event
 carries the same offset was not checked.
 
 The crossing was started again as run N4 with the bench of run D3 and
-the bench ``noise_long`` (time-out 240 minutes). It had not finished
-when this datasheet was written, so the crossing has no figure yet and
-stands in the crossings row of ``signoff/pending``.
+the bench ``noise_long`` (time-out 240 minutes), and it gave no figure
+because it was not finished. Run NL2 ran it on the block with the
+cascoded DBL pull-down at 730e5ba, with ``noise_long`` at ff_hot (ff,
+1.98 V, 125 °C, low R and C) and 250 counted events (Section 13.5). It
+gave 38.0 µV against 41.4 µV of kT/C of its TOP capacitance, a ratio of
+0.92, near the architecture's hand value of 42.7 µV and inside the
+50 µV of the limit.
 
 
 10.5 Time step

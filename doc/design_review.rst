@@ -149,15 +149,16 @@ The findings of the design review and their coverage are listed below.
        in series with the top switch and every VIN gate, NT at most a
        fifth of the gate's RC. Hand values per corner (the architecture,
        Sections 3.3 and 5).
-     - Covered at the corners. The ``noise`` bench of the sign-off run
+     - Covered. The ``noise`` bench of the sign-off run
        gives the standard deviation about the mean of 60 events, with
        sources sized by ``.noise`` in series with the top switch and in
        Norton form across every VIN gate, at NT of a fifth of the
        smallest RC (``cdac6`` datasheet, Section 10). Each corner is
        compared with kT/C of its own TOP capacitance, and the stand-in
        tests of ``tests/test_noise.py`` hold the bench to the hand value.
-       The 250 events at the hot, low-capacitance crossing are not
-       covered yet: run N4 had not finished when this was written.
+       The 250 events at the hot, low-capacitance crossing ff_hot gave
+       38.0 µV against 41.4 µV of kT/C (run NL2, ``cdac6`` datasheet,
+       Section 10.4).
    * - R9
      - A 64-step transient of the linearity bench takes about 260 s. Three
        corners and 40 samples cost about 3 hours of CPU, far beyond the CI
