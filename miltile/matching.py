@@ -262,6 +262,20 @@ def check_array(gds, cell, map_path, tech=None, rows=None, columns=None, pitch=N
 # ----------------------------------------------------------------------
 #  Ring rules
 # ----------------------------------------------------------------------
+def _tap_rings(taps, dbu):
+    """Closed tap rings as (polygon, where, inside), bottom first, and the open ones' problems."""
+    rings, problems = [], []
+    for polygon in sorted(taps.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
+        box = polygon.bbox()
+        where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}, {box.right * dbu:.3f}, {box.top * dbu:.3f})"
+        if not guard.ring_closed(kdb.Region(polygon)):
+            holes = "no hole" if polygon.holes() == 0 else f"{polygon.holes()} holes"
+            problems.append(f"tap ring at {where} um is not closed ({holes})")
+            continue
+        rings.append((polygon, where, kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))))
+    return rings, problems
+
+
 def rings_report(gds, cell, count, tech=None):
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MiltileError(f"ring count must be a positive whole number, got {count!r}")
@@ -281,15 +295,10 @@ def rings_report(gds, cell, count, tech=None):
     problems = []
     if taps.count() != count:
         problems.append(f"cell {cell} has {taps.count()} tap rings, expected {count}")
+    rings, open_rings = _tap_rings(taps, dbu)
+    problems += open_rings
     closed = 0
-    for polygon in sorted(taps.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
-        box = polygon.bbox()
-        where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}, {box.right * dbu:.3f}, {box.top * dbu:.3f})"
-        if not guard.ring_closed(kdb.Region(polygon)):
-            holes = "no hole" if polygon.holes() == 0 else f"{polygon.holes()} holes"
-            problems.append(f"tap ring at {where} um is not closed ({holes})")
-            continue
-        inside = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+    for _, where, inside in rings:
         if (diff & inside).is_empty():
             problems.append(f"tap ring at {where} um encloses no device")
             continue
@@ -459,15 +468,9 @@ def _ring(layout, top, technology, cell):
     taps = region(layout, top, tap_layer).merged()
     if taps.is_empty():
         return [f"cell {cell} has no tap ({_layer_name(tap_layer)}), so no guard ring encloses the {device} row"], None
-    problems, rings = [], []
-    for polygon in sorted(taps.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
-        box = polygon.bbox()
-        where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}, {box.right * dbu:.3f}, {box.top * dbu:.3f})"
-        if not guard.ring_closed(kdb.Region(polygon)):
-            holes = "no hole" if polygon.holes() == 0 else f"{polygon.holes()} holes"
-            problems.append(f"tap at {where} um is not a closed ring ({holes})")
-            continue
-        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+    closed, problems = _tap_rings(taps, dbu)
+    rings = []
+    for polygon, where, hole in closed:
         if (diff - hole).is_empty():
             kinds = [name for name in TAP_TYPE if (kdb.Region(polygon) - implants[name]).is_empty()]
             rings.append((TAP_TYPE[kinds[0]] if len(kinds) == 1 else None, where))

@@ -314,7 +314,7 @@ def test_longer_b_gates_fail(devices, tech):
 def test_open_ring_fails(devices, tech):
     problems = matching.check_pair(devices["open"], "pair", tech)
     assert len(problems) == 2
-    assert re.fullmatch(r"tap at \(.*\) um is not a closed ring \(no hole\)", problems[0])
+    assert re.fullmatch(r"tap ring at \(.*\) um is not closed \(no hole\)", problems[0])
     assert problems[1] == "no closed tap ring encloses the NMOS row"
 
 
