@@ -1653,6 +1653,31 @@ charge-sharing hand value within 0.6 mV at every corner of run RG1
 -394.02 mV at ss_cold).
 
 
+The CACE datasheet of the present block (``make datasheet`` at 8e86d8e,
+on the schematic) misses the row at 9 of its 27 points, at every point
+at -40 °C (108 mV to 171 mV) and at ss, 1.62 V and 27 °C (104 mV), each
+in the step to mid-code after the conversion at VIN = VDD or in the
+first event. Run RX1 (``signoff sim signoff/cdac6.toml range --corner
+tt,ss --at temp=-40,27 -j 2`` at 8aeeb48) ran two of those points and
+their neighbours on the extracted block, which meets the row at all
+four.
+
+=======  ======  ================  ==================
+Corner   °C      Extracted (mV)    Schematic (mV)
+=======  ======  ================  ==================
+tt       -40     39.1              124
+tt       27      18.0              77.3
+ss       -40     53.4              171
+ss       27      23.4              104
+=======  ======  ================  ==================
+
+The extracted figures at tt, 27 °C and ss, -40 °C lie within 0.4 mV of
+those of the corners tt and ss_cold in run RG1 (18.4 mV and 53.5 mV),
+made before DBL was cascoded. The schematic gives two
+to four times the excess of the extracted block, and its cause was not
+analysed. The other cold points of the datasheet (1.98 V, and ff at
+1.62 V and 1.8 V) were not run on the extracted block.
+
 9.4 End of sampling
 -------------------
 
@@ -3143,6 +3168,11 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml range --corner ff -j 1 --out
        build/signoff/RG2``
      - 14cde04
+     - 2026-12-25
+   * - RX1
+     - ``signoff sim signoff/cdac6.toml range --corner tt,ss --at
+       temp=-40,27 -j 2 --out RX1``
+     - 8aeeb48
      - 2026-12-25
    * - C6
      - ``taskset -c 0,1 .ci/run`` on a clean clone, empty HOME
