@@ -29,7 +29,7 @@ C {devices/gnd.sym} -1040 -370 0 0 {name=lg1}
 C {devices/vsource.sym} -880 -400 0 0 {name=VREFN value="0"}
 C {devices/lab_pin.sym} -880 -430 0 0 {name=lp2 lab=VREFN}
 C {devices/gnd.sym} -880 -370 0 0 {name=lg2}
-C {devices/vsource.sym} -720 -400 0 0 {name=VSUB value="0"}
+C {devices/vsource.sym} -720 -400 0 0 {name=VSUB value="PWL(0 0 1250n 0 1250.1n \{0.5*vdd\} 1400n \{0.5*vdd\} 1400.1n \{0.75*vdd\} 1550n \{0.75*vdd\} 1550.1n \{0.625*vdd\} 1700n \{0.625*vdd\} 1700.1n \{0.5625*vdd\} 1850n \{0.5625*vdd\} 1850.1n \{0.59375*vdd\})"}
 C {devices/lab_pin.sym} -720 -430 0 0 {name=lp3 lab=VSUB}
 C {devices/gnd.sym} -720 -370 0 0 {name=lg3}
 C {devices/vsource.sym} -560 -400 0 0 {name=VCM value="\{vdd/2\}"}
@@ -69,7 +69,7 @@ C {devices/code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=
 .csparam vdd_c=\{vdd\}
 .control
 set num_threads=1
-tran 0.05n 1250n 0 0.5n
+tran 0.05n 2000n 0 0.5n
 
 * Every node goes to stress.py, which reads the held terminal differences
 * of every transistor from 10 ns on, the first edge of SAMPLE_TOP.
@@ -253,6 +253,118 @@ if step_all_up > time_worst
   let time_worst = step_all_up
 end
 
+* Sub-DAC steps: the terminating plate follows VSUB, the other plates
+* stay at code 100000
+let at_final = vecmin(index + length(time) * (time lt 1399n))
+let final = v(top)[at_final]
+let at_early = vecmin(index + length(time) * (time lt 1399n - 20n))
+let still = abs(final - v(top)[at_early]) lt tol / 4
+let step_sub_half_ok = 0
+let step_sub_half = 0
+let e = abs(v(top) - final)
+let inside = (time ge 1250n) * (time le 1399n)
+if stop ge 1399n
+  let at_end = vecmin(index + length(time) * (time lt 1399n))
+  if (vecmax((e gt 10 * tol) * inside) > 0.5) & (e[at_end] lt tol)
+    let last = vecmax(index * (e gt tol) * inside)
+    let step_sub_half = time[last] + (time[last + 1] - time[last]) * (e[last] - tol) / (e[last] - e[last + 1]) - 1250n
+    let step_sub_half_ok = 1
+  end
+end
+let step_sub_half_ok = step_sub_half_ok * still
+let steps_ok = steps_ok * step_sub_half_ok
+if step_sub_half > time_worst
+  let time_worst = step_sub_half
+end
+
+let at_final = vecmin(index + length(time) * (time lt 1549n))
+let final = v(top)[at_final]
+let at_early = vecmin(index + length(time) * (time lt 1549n - 20n))
+let still = abs(final - v(top)[at_early]) lt tol / 4
+let step_sub_up_ok = 0
+let step_sub_up = 0
+let e = abs(v(top) - final)
+let inside = (time ge 1400n) * (time le 1549n)
+if stop ge 1549n
+  let at_end = vecmin(index + length(time) * (time lt 1549n))
+  if (vecmax((e gt 10 * tol) * inside) > 0.5) & (e[at_end] lt tol)
+    let last = vecmax(index * (e gt tol) * inside)
+    let step_sub_up = time[last] + (time[last + 1] - time[last]) * (e[last] - tol) / (e[last] - e[last + 1]) - 1400n
+    let step_sub_up_ok = 1
+  end
+end
+let step_sub_up_ok = step_sub_up_ok * still
+let steps_ok = steps_ok * step_sub_up_ok
+if step_sub_up > time_worst
+  let time_worst = step_sub_up
+end
+
+let at_final = vecmin(index + length(time) * (time lt 1699n))
+let final = v(top)[at_final]
+let at_early = vecmin(index + length(time) * (time lt 1699n - 20n))
+let still = abs(final - v(top)[at_early]) lt tol / 4
+let step_sub_down_ok = 0
+let step_sub_down = 0
+let e = abs(v(top) - final)
+let inside = (time ge 1550n) * (time le 1699n)
+if stop ge 1699n
+  let at_end = vecmin(index + length(time) * (time lt 1699n))
+  if (vecmax((e gt 10 * tol) * inside) > 0.5) & (e[at_end] lt tol)
+    let last = vecmax(index * (e gt tol) * inside)
+    let step_sub_down = time[last] + (time[last + 1] - time[last]) * (e[last] - tol) / (e[last] - e[last + 1]) - 1550n
+    let step_sub_down_ok = 1
+  end
+end
+let step_sub_down_ok = step_sub_down_ok * still
+let steps_ok = steps_ok * step_sub_down_ok
+if step_sub_down > time_worst
+  let time_worst = step_sub_down
+end
+
+let at_final = vecmin(index + length(time) * (time lt 1849n))
+let final = v(top)[at_final]
+let at_early = vecmin(index + length(time) * (time lt 1849n - 20n))
+let still = abs(final - v(top)[at_early]) lt tol / 4
+let step_sub_mid_ok = 0
+let step_sub_mid = 0
+let e = abs(v(top) - final)
+let inside = (time ge 1700n) * (time le 1849n)
+if stop ge 1849n
+  let at_end = vecmin(index + length(time) * (time lt 1849n))
+  if (vecmax((e gt 10 * tol) * inside) > 0.5) & (e[at_end] lt tol)
+    let last = vecmax(index * (e gt tol) * inside)
+    let step_sub_mid = time[last] + (time[last + 1] - time[last]) * (e[last] - tol) / (e[last] - e[last + 1]) - 1700n
+    let step_sub_mid_ok = 1
+  end
+end
+let step_sub_mid_ok = step_sub_mid_ok * still
+let steps_ok = steps_ok * step_sub_mid_ok
+if step_sub_mid > time_worst
+  let time_worst = step_sub_mid
+end
+
+let at_final = vecmin(index + length(time) * (time lt 1999n))
+let final = v(top)[at_final]
+let at_early = vecmin(index + length(time) * (time lt 1999n - 20n))
+let still = abs(final - v(top)[at_early]) lt tol / 4
+let step_sub_last_ok = 0
+let step_sub_last = 0
+let e = abs(v(top) - final)
+let inside = (time ge 1850n) * (time le 1999n)
+if stop ge 1999n
+  let at_end = vecmin(index + length(time) * (time lt 1999n))
+  if (vecmax((e gt 10 * tol) * inside) > 0.5) & (e[at_end] lt tol)
+    let last = vecmax(index * (e gt tol) * inside)
+    let step_sub_last = time[last] + (time[last + 1] - time[last]) * (e[last] - tol) / (e[last] - e[last + 1]) - 1850n
+    let step_sub_last_ok = 1
+  end
+end
+let step_sub_last_ok = step_sub_last_ok * still
+let steps_ok = steps_ok * step_sub_last_ok
+if step_sub_last > time_worst
+  let time_worst = step_sub_last
+end
+
 * Time constant of TOP on a 10 mV input step at the level where the
 * VIN gates conduct least, between 0.5 mV and 0.05 mV
 let tail_high_ok = 0
@@ -308,6 +420,31 @@ if step_all_up_ok > 0.5
   let step_all_up_ns = step_all_up * 1e9
 end
 print step_all_up_ns
+unlet step_sub_half_ns
+if step_sub_half_ok > 0.5
+  let step_sub_half_ns = step_sub_half * 1e9
+end
+print step_sub_half_ns
+unlet step_sub_up_ns
+if step_sub_up_ok > 0.5
+  let step_sub_up_ns = step_sub_up * 1e9
+end
+print step_sub_up_ns
+unlet step_sub_down_ns
+if step_sub_down_ok > 0.5
+  let step_sub_down_ns = step_sub_down * 1e9
+end
+print step_sub_down_ns
+unlet step_sub_mid_ns
+if step_sub_mid_ok > 0.5
+  let step_sub_mid_ns = step_sub_mid * 1e9
+end
+print step_sub_mid_ns
+unlet step_sub_last_ns
+if step_sub_last_ok > 0.5
+  let step_sub_last_ns = step_sub_last * 1e9
+end
+print step_sub_last_ns
 unlet track_ns
 if track_ok > 0.5
   let track_ns = track * 1e9
