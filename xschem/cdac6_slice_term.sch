@@ -39,24 +39,24 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l11 lab=VN}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l12 lab=B}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l13 lab=VIN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MSUBP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=MSUBP
 W=2
-L=0.5
+L=3
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l15 lab=SUBP}
 C {devices/lab_pin.sym} 260 -330 0 1 {name=l16 lab=VSUB}
 C {devices/lab_pin.sym} 260 -270 0 1 {name=l17 lab=B}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -180 0 0 {name=MSUBN
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -180 0 0 {name=MSUBN
+W=2
+L=0.5
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l19 lab=SUBN}

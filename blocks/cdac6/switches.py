@@ -26,10 +26,15 @@ D_LATE       = logic.Sizes(n_w=0.42, p_w=0.84, l=0.15, region=0.9, n_l=1.35, cas
 TG_N         = ("nfet_01v8_lvt", 1.0, 0.5,  1)
 TG_P         = ("pfet_01v8_lvt", 2.0, 0.75, 1)
 REF_P        = ("pfet_01v8",     2.0, 0.25, 2)
-SUB_P        = ("pfet_01v8",     2.0, 0.5,  1)
-SUB_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REF_N        = ("nfet_01v8",     1.0, 0.15, 1)
 REGION       = 0.9
+
+# The VSUB gate is of lvt devices, because regular-Vt ones both stop
+# conducting near mid-supply at 1.62 V and -40 C. The PMOS is 3 um long
+# to keep its off current at ff and 125 C small against the VIN gate
+# while the plate tracks VIN.
+SUB_P        = ("pfet_01v8_lvt", 2.0, 3.0,  1)
+SUB_N        = ("nfet_01v8_lvt", 2.0, 0.5,  1)
 
 # Regions of MSW and MT on TOP. The channel router lifts every pin straight
 # up on met2, so a region's stub must clear the via pads of the gate
