@@ -269,8 +269,8 @@ def order():
                      (f"{unit}_vinn", "n", f"{unit}.tgn", plate, "VIN", f"{unit}.xmvinn", "nfet_01v8_lvt")]
     switches += [("term_vinp", "p", "xterm.vp", "B63", "VIN", "xterm.xmvinp", "pfet_01v8_lvt"),
                  ("term_vinn", "n", "xterm.vn", "B63", "VIN", "xterm.xmvinn", "nfet_01v8_lvt"),
-                 ("term_subp", "p", "xterm.subp", "B63", "VSUB", "xterm.xmsubp", "pfet_01v8"),
-                 ("term_subn", "n", "xterm.subn", "B63", "VSUB", "xterm.xmsubn", "nfet_01v8")]
+                 ("term_subp", "p", "xterm.subp", "B63", "VSUB", "xterm.xmsubp", "pfet_01v8_lvt"),
+                 ("term_subn", "n", "xterm.subn", "B63", "VSUB", "xterm.xmsubn", "nfet_01v8_lvt")]
 
     lines += [".control", "set num_threads=1", "", "* Thresholds at the operating point", "op"]
     for name, _, _, _, _, instance, model in switches:
