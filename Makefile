@@ -139,8 +139,8 @@ test: $(STAMP)
 check-matching: $(BLOCKS:%=check-matching-%)
 
 # Simulations at a time: the cores this process may use, at most as many
-# extracted-block transients (about 3 GB at peak) as fit in 20 GB.
-RUN_PEAK_GB  := 3
+# extracted-block transients (about 4 GB at peak) as fit in 20 GB.
+RUN_PEAK_GB  := 4
 MEMORY_GB    := 20
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(( $(MEMORY_GB) / $(RUN_PEAK_GB) )); echo $$(( n < m ? n : m )))
 

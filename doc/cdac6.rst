@@ -15,38 +15,34 @@ so the SAR logic can give any unit to any bit.
 The unit capacitor array ``cdac6_array``, the bottom-plate slices
 ``cdac6_slice`` and ``cdac6_slice_term``, the bootstrapped top switch
 ``cdac6_topswitch`` and the whole block ``cdac6`` are drawn and pass drc,
-lvs and pex (run X13). The specification gained the corner ff_hot and
-the rows ``hold_droop_hot``, ``tracking_hot``, ``stress_range`` and
-``stress_settling`` after run D3, which ended SIGNOFF PASS. Of these,
-``hold_droop_hot`` and both stress rows are missed and stand on the
+lvs and pex (run VF1). Every row of the specification is met at every
+corner that it names, except the two stress rows, which stand on the
 pending list (Section 13). The switches are sized on the schematic
 netlists (Section 4).
 
-The rows of the specification stand as listed below, each the worst over
-the corners that the row names or the 40 samples of the run named. The
-linearity, parasitic and Monte Carlo rows were not rerun after the
-slices and the VREFP switch changed, because the change touched no
-capacitor or plate route, and run C4 confirmed them.
+The rows of the specification stand as listed below, from run VF1 on
+the present block, each the worst over the corners that the row names or
+the 40 samples.
 
-===============  ===========================  ============  ======  ===========
-Row              Worst                        Limit         State   Run
-===============  ===========================  ============  ======  ===========
-dnl              0.0061 LSB (ff)              0.1 LSB       met     C4
-dnl_mc           0.0147 LSB (tt, sample 11)   0.1 LSB       met     C4
-inl              0.0054 LSB (ff)              0.1 LSB       met     C4
-inl_mc           0.0124 LSB (tt, sample 11)   0.1 LSB       met     C4
-top_parasitic    3.31 % (ff)                  15 %          met     C4
-area             94 430 µm²                   100 000 µm²   met     C4, X13
-settling         6.50 ns (ss)                 100 ns        met     C4, X12
-tracking         47.7 ns (ss)                 100 ns        met     C4, X12
-tracking_hot     16.6 ns (ff_hot)             100 ns        met     C4, X3
-top_range        41.0 mV (ss_cold)            100 mV        met     C4, X12
-ktc_noise        37.1 µV (tt)                 50 µV         met     C4
-hold_droop       7.12 µV (ss), see below      49 µV         open    C4, X16
-hold_droop_hot   69.1 µV (ff_hot)             49 µV         missed  C4, X6
-stress_range     2.605 V (ff)                 1.98 V        missed  C4, X10
-stress_settling  2.604 V (ff)                 1.98 V        missed  C4, X7
-===============  ===========================  ============  ======  ===========
+===============  ===========================  ============  ======
+Row              Worst                        Limit         State
+===============  ===========================  ============  ======
+dnl              0.0099 LSB (ff)              0.1 LSB       met
+dnl_mc           0.0224 LSB (tt, sample 39)   0.1 LSB       met
+inl              0.0060 LSB (ff)              0.1 LSB       met
+inl_mc           0.0146 LSB (tt, sample 39)   0.1 LSB       met
+top_parasitic    3.66 % (ff)                  15 %          met
+area             98 418 µm²                   100 000 µm²   met
+settling         34.7 ns (ss_cold)            100 ns        met
+tracking         48.9 ns (ss)                 100 ns        met
+tracking_hot     22.1 ns (ff_hot)             100 ns        met
+top_range        53.5 mV (ss_cold)            100 mV        met
+ktc_noise        37.5 µV (ss)                 50 µV         met
+hold_droop       20.6 µV (ss)                 49 µV         met
+hold_droop_hot   36.2 µV (ff_hot)             49 µV         met
+stress_range     2.320 V (ff)                 1.98 V        missed
+stress_settling  2.211 V (ff)                 1.98 V        missed
+===============  ===========================  ============  ======
 
 Every measured figure of this datasheet is tagged with the run that made
 it. The runs are listed below. Each was made from the project's root on a
@@ -490,11 +486,16 @@ three inputs is safe, and an NMOS with its gate on VDD tops the stack. It
 holds the node below it within one threshold of HOLDB whenever HOLDB is
 high.
 
-``cdac6_slice_term`` has two transmission gates, VIN to B of lvt devices
-and VSUB to B of regular-Vt devices. The VSUB NMOS is sized as the VREFN
-switch of a slice, so that the plate on VSUB holds as firmly as the
-plates on VREFN while TOP moves in a conversion step. The VIN gate is driven by VN and VP and the VSUB gate by SUBN and
-SUBP, with SUBN = INV(SAMPLE), SUBP = INV(SUBN), VN = NOR2(SUBN, Y),
+``cdac6_slice_term`` has two transmission gates of lvt devices, VIN to
+B and VSUB to B. VSUB spans VREFN to VREFP, and near mid-supply at
+1.62 V and -40 °C regular-Vt devices would both stay below their
+body-affected thresholds, so the VSUB gate would not conduct there. Its
+NMOS (2 µm at L = 0.5 µm) is as strong at VSUB = 0 as the VREFN switch
+of a slice, so that the plate on VSUB holds as firmly as the plates on
+VREFN while TOP moves in a conversion step. Its PMOS is 3 µm long, so
+that its off current at ff and 125 °C stays small against the VIN gate
+while the plate tracks VIN. The VIN gate is driven by VN and VP and the
+VSUB gate by SUBN and SUBP, with SUBN = INV(SAMPLE), SUBP = INV(SUBN), VN = NOR2(SUBN, Y),
 VP = INV(VN) and Y = NOR2(SAMPLE, VN). The VSUB gate closes as SAMPLE
 falls, and the VIN gate opens one gate delay later, so this slice is
 make-before-break at the end of sampling as well.
@@ -584,8 +585,8 @@ slice       MNGB_N1 to N3      nfet_01v8              0.84        0.15   1   pul
 slice       MHOLDB_N4          nfet_01v8              0.42        0.15   1   cascode on VDD atop the HOLDB stack
 slice_term  MVINN              nfet_01v8_lvt          1           0.5    1   VIN gate, NMOS
 slice_term  MVINP              pfet_01v8_lvt          2           0.75   1   VIN gate, PMOS
-slice_term  MSUBN              nfet_01v8              1           0.15   1   VSUB gate, NMOS
-slice_term  MSUBP              pfet_01v8              2           0.5    1   VSUB gate, PMOS
+slice_term  MSUBN              nfet_01v8_lvt          2           0.5    1   VSUB gate, NMOS
+slice_term  MSUBP              pfet_01v8_lvt          2           3      1   VSUB gate, PMOS
 topswitch   MSW                nfet_01v8              4           0.25   2   TOP to VCM
 topswitch   MCB                nfet_01v8              12          2      4   boot capacitor, gate CP, source/drain CN
 topswitch   MT                 nfet_01v8              2           0.25   1   CN to TOP, gate VT
@@ -621,7 +622,7 @@ are given (Sections 4.4 to 4.6).
 - The VIN gates use L = 0.5 µm for the NMOS and a 2 µm by 0.75 µm PMOS.
   The shorter lvt PMOS leaks with no gate drive at ss and 125 °C. The lvt
   NMOS conducts better at L = 0.5 µm than at 0.15 µm at ss_cold. The
-  VSUB gate is of regular-Vt devices (Sections 4.1 and 13.3).
+  VSUB gate is of lvt devices as well, at the sizes of Section 4.1.
 - The VREFP switch is two fingers of 2 µm at L = 0.15 µm, so that it
   holds its plate against the falling units of a SAR step about as well
   as the VREFN switch holds its own against the rising ones
@@ -747,7 +748,9 @@ Largest VIN gate resistance (kΩ)                          9.61    15.1    37.5 
 Input level of that resistance (V)                        1.12    0.97    0.91     1.28    S4
 Plate time constant through the VIN gate, 0.56 VDD (ns)   0.53    1.02    2.56     0.23    S3
 Hand value, largest VIN gate R × C_array / 64 (ns)        0.51    0.93    2.30     0.26    S4
-VSUB gate time constant at VSUB = 0 (ns)                  0.12    0.22    0.13     0.07    S3
+VSUB gate time constant at VSUB = 0 (ns)                  0.07    0.12    0.08     0.05    VU1
+Largest VSUB gate resistance (kΩ)                         31.8    47.1    82.2     19.0    VR1
+VSUB level of that resistance (V)                         1.22    1.11    0.99     1.36    VR1
 VREFP switch resistance (kΩ)                              2.28    2.85    2.84     1.86    S4
 VREFN switch resistance (kΩ)                              0.98    1.54    0.99     0.69    S4
 VREFP switch time constant into one unit (ns)             0.117   0.178   0.173    0.092   S3
@@ -775,6 +778,11 @@ two-point value at ss and ss_cold and 26 % above it at ff
 estimate of the tracking time constant is 4 % below the simulated one at
 ss_cold. At 0.56 VDD the VIN gates give 587 Ω of the 917 Ω in that
 estimate at ss_cold, so the VIN gates are the larger term there.
+
+The VSUB gate conducts over the whole range from VREFN to VREFP. Over
+tt, ss and ff at 1.62 V and at -40 °C, 27 °C and 125 °C its largest
+resistance lies between 34.6 kΩ (ff, 125 °C) and 82.2 kΩ (ss, -40 °C)
+(run VR2).
 
 
 4.5 Switch order
@@ -834,11 +842,14 @@ Every ordering holds at half swing and at the thresholds at every corner.
 The two tables are of the slices of run S11. The present slices are
 make-before-break as sampling starts, and ``switch_order`` now reports
 the first two rows of each table as the overlap of the reference device
-and the VIN gate. On the present slices (run SO11, VIN = VDD/2) every
+and the VIN gate. On the present slices (run VO3, VIN = VDD/2) every
 margin is positive at ff and ss_cold. The overlap as sampling starts is
-at least 195 ps at ff and 357 ps at ss_cold at the device thresholds,
-and the least margin of all is 57 ps at ff and 125 ps at ss_cold, both
-of the terminating slice. The bench was not run at tt and ss.
+at least 195 ps at ff and 357 ps at ss_cold at the device thresholds.
+The least margin of all is that of the terminating slice as sampling
+starts, its VSUB gate off before its VIN gate on, with 26 ps at ff and
+44 ps at ss_cold at half swing (37 ps and 149 ps at the device
+thresholds), because the gate of the lvt VSUB PMOS slows SUBP. The
+bench was not run at tt and ss.
 
 A rising unit now stays on VREFN for 170 ps (ff) to 556 ps (ss) after
 the falling units' NMOS have turned on, where the slices of D3 turned it
@@ -942,7 +953,7 @@ G falling from 0.9 VDD to 0.1 VDD  62       104      66       42       S11
 ----------------
 
 The schematic hold figures are listed below. The ff corner at 125 °C
-lies outside the sign-off corners and comes from runs S6 and S7.
+lies outside the sign-off corners and comes from runs S7 and VU1.
 
 =================================================  =====  =====  =======  =====  ==========  ======
 Figure                                             tt     ss     ss_cold  ff     ff, 125 °C  Run
@@ -953,9 +964,9 @@ TOP leakage at VCM + VDD/4 (pA)                    1.35   31.1   1.21     1.48  
 TOP droop in 1 µs at VCM (µV)                      0.27   7.80   0.21     0.34   10.6        S5, S7
 TOP droop in 1 µs of a released switch (µV)        0.27   7.80   0.04     0.34   10.6        S5, S7
 TOP capacitance (pF)                               3.40   3.93   3.93     2.91   2.91        S5, S7
-Plate error at VREFP with VIN = 0 (µV)             -0.35  -6.6   -0.07    -0.16  -112        S3, S6
-Plate error at VREFN with VIN = VDD (µV)           0.09   3.9    0.00     0.01   67          S3, S6
-Terminating plate at VSUB = 0 with VIN = VDD (µV)  0.20   8.1    0.01     0.01   141         S3, S6
+Plate error at VREFP with VIN = 0 (µV)             -0.17  -4.2   -0.00    -0.01  -74         VU1
+Plate error at VREFN with VIN = VDD (µV)           0.08   3.5    0.00     0.00   57          VU1
+Terminating plate at VSUB = 0 with VIN = VDD (µV)  0.09   3.8    0.00     0.01   70          VU1
 =================================================  =====  =====  =======  =====  ==========  ======
 
 With TOP between VCM - VDD/4 and VCM + VDD/4 the hold leakage of TOP is
@@ -969,11 +980,11 @@ leakage is lower. Near ground the channel of MSW leaks as well, which
 this bench does not reach. Section 8 covers it on the extracted block.
 
 The plate errors come from the open gates of a slice leaking into its
-plate through the reference switch. They stay below 9 µV at ss and reach
-141 µV at ff and 125 °C. Run S6 ends with an ngspice error, because at
-ff and 125 °C the VREFP plate never enters the band and its time
-constant is not printed, so signoff voids the run. Its three plate
-errors are read from the run's log.
+plate through the reference switch. They stay below 5 µV at ss and reach
+74 µV at ff and 125 °C. Run VU1 ends with an ngspice error at ff and
+125 °C, because there the VREFP plate never enters the band and its
+time constant is not printed, so signoff voids that run. Its three
+plate errors are read from the run's log.
 
 
 4.7 Voltage stress
@@ -1270,13 +1281,10 @@ is run with ``signoff sim signoff/cdac6.toml linearity_steps --corner tt
 ========================
 
 The rows settling and tracking are measured on the extracted block by
-the bench ``settling`` of ``signoff/cdac6.toml``. Both rows are met at
-every corner in run D, and run E1 repeats the bench with
-``signoff sim``. Runs D and E1 were made with the break-before-make
-slices and the narrower VREFP switch. With the present slices (run D2)
-the longest conversion step is 3.94 ns at ss (5.16 ns at ss_cold before), and the tracking figures did not
-change (47.7 ns at ss). The tables below are those of run E1 and were
-not repeated.
+the bench ``settling`` of ``signoff/cdac6.toml``, and ``tracking_hot``
+by the same bench at ff_hot. All three are met at every corner in run
+VF1, and the figures of this section are of that run and of runs VF2
+and VF3 at the slow, cold crossings.
 
 
 7.1 Settling bench
@@ -1284,9 +1292,9 @@ not repeated.
 
 ``settling`` is the xschem testbench ``benches/cdac6/tb_settling.sch``,
 netlisted by ``make`` to ``build/benches/cdac6/settling.spice``. It holds
-the whole block with ideal sources, VREFP = VDD, VREFN = VSUB = 0 and
-VCM = VDD/2, and runs one transient of 1.25 µs with reltol = 1e-5. The
-band is VDD/32768 in every case.
+the whole block with ideal sources, VREFP = VDD, VREFN = 0 and
+VCM = VDD/2, and runs one transient of 2 µs with reltol = 1e-5. VSUB is
+0 until the sub-DAC steps. The band is VDD/32768 in every case.
 
 SAMPLE_TOP is high from 10 ns to 600 ns and SAMPLE from 20 ns to 610 ns.
 During sampling VIN steps from 0 to VDD at 100 ns and back to 0 at
@@ -1304,37 +1312,57 @@ drives them, with the code stepping 100000, 010000, 100000, 011111 and
 step is the time from its D edge until TOP stays within the band around
 the value that it holds at the end of the step, 149 ns later. That value
 must have moved by less than a quarter of the band in the last 20 ns, or
-the step prints no figure. ``time_ns`` is the longest of the four steps.
+the step prints no figure.
+
+The code then stays at 100000, and VSUB steps as the resistor sub-DAC
+drives it in a search, to 0.5, 0.75, 0.625, 0.5625 and 0.59375 VDD at
+1250 ns, 1400 ns, 1550 ns, 1700 ns and 1850 ns, with 0.1 ns edges. Only
+the terminating plate moves, and TOP by about a 64th of each step. The
+search crosses mid-supply and ends near it, where the VSUB gate conducts
+least at 1.62 V and -40 °C. Each VSUB step is timed from its edge in the
+same way as a main-DAC step, and ``time_ns`` is the longest of the nine
+steps.
 
 
 7.2 Results at the corners
 --------------------------
 
-The figures of the four corners in run E1 are listed below.
+The figures of the corners are listed below. The columns tt to ff_hot
+are of run VF1, and the last two are the crossings at 1.62 V of tt at
+-40 °C (run VF2) and of ss at 27 °C (run VF3).
 
-===================================================  =====  =====  =======  =====
-Figure (ns)                                          tt     ss     ss_cold  ff
-===================================================  =====  =====  =======  =====
-Settling, longest step (``time_ns``)                 3.35   4.85   5.16     2.37
-Step 100000 to 010000                                3.35   4.85   5.16     2.37
-Step 010000 to 100000                                3.24   4.70   4.83     2.29
-Step 100000 to 011111                                3.28   4.82   4.95     2.33
-Step 011111 to 100000                                3.28   4.75   4.96     2.34
-Tracking, larger step (``track_ns``)                 22.5   47.7   39.4     11.6
-Rising step, TOP                                     22.5   47.7   39.4     11.6
-Rising step, slowest plate                           19.9   42.3   34.8     10.6
-Falling step, TOP                                    15.4   31.7   22.7     8.2
-Falling step, slowest plate                          11.8   23.5   16.1     6.6
-Time constant of TOP at 0.56 VDD (``tau_top_ns``)    1.87   4.02   5.17     0.88
-===================================================  =====  =====  =======  =====
+===================================================  =====  =====  =======  =====  ======  ========  =======
+Figure (ns)                                          tt     ss     ss_cold  ff     ff_hot  tt, cold  ss, 27
+===================================================  =====  =====  =======  =====  ======  ========  =======
+Settling, longest step (``time_ns``)                 14.7   24.5   34.7     8.18   10.6    23.0      27.7
+Step 100000 to 010000                                3.88   6.14   5.59     2.59   3.16    4.49      5.86
+Step 010000 to 100000                                3.88   6.22   5.48     2.59   3.24    4.44      5.81
+Step 100000 to 011111                                3.89   6.25   5.54     2.61   3.24    4.48      5.83
+Step 011111 to 100000                                3.87   6.22   5.50     2.60   3.24    4.47      5.82
+VSUB step 0 to 0.5 VDD                               1.82   3.70   2.96     0.93   1.63    2.16      3.19
+VSUB step 0.5 to 0.75 VDD                            14.7   24.5   22.7     8.18   10.6    17.4      24.1
+VSUB step 0.75 to 0.625 VDD                          11.4   19.9   34.7     5.36   4.45    23.0      27.7
+VSUB step 0.625 to 0.5625 VDD                        3.35   7.22   18.5     1.52   1.93    9.85      10.2
+VSUB step 0.5625 to 0.59375 VDD                      3.55   7.32   21.7     1.54   1.73    11.6      11.7
+Tracking, larger step (``track_ns``)                 25.3   48.9   34.0     13.9   22.1    26.2      40.3
+Rising step, TOP                                     25.3   48.9   34.0     13.9   22.1    26.2      40.3
+Rising step, slowest plate                           21.8   41.3   29.7     12.2   19.3    22.8      34.7
+Falling step, TOP                                    20.7   39.1   25.3     11.4   18.8    19.9      31.5
+Falling step, slowest plate                          16.0   29.8   19.2     9.07   14.7    15.2      23.9
+Time constant of TOP at 0.56 VDD (``tau_top_ns``)    2.18   4.28   5.12     1.09   1.83    2.87      4.10
+===================================================  =====  =====  =======  =====  ======  ========  =======
 
-The settling row has a margin of 19 times at ss_cold and the tracking
-row one of 2.1 times at ss. TOP is the last net to settle in every
-tracking case. The bootstrapped switch is slowest hot, so ss sets the
-tracking figure, while ss_cold, where the VIN gates are slowest, has the
-largest time constant and the longest conversion step. On the extracted
-block the tracking figures are 1.24 (ff) to 1.85 (ss_cold) times those
-of the schematic (run S1, Section 4.4).
+The settling row has a margin of 2.9 times at ss_cold and the tracking
+row one of 2.0 times at ss. The longest step is a VSUB step at every
+corner, the one that ends nearest the level where the VSUB gate conducts
+least. That level lies at 0.61 VDD at ss_cold and at 0.68 VDD to
+0.69 VDD at tt, ss and ff (run VR1, Section 4.4). The main-DAC steps
+settle in 6.3 ns or less.
+TOP is the last net to settle in every tracking case. The bootstrapped
+switch is slowest hot, so ss sets the tracking figure, while ss_cold,
+where the VIN gates are slowest, has the largest time constant. On the
+extracted block the tracking figures are 1.24 (ff) to 1.85 (ss_cold)
+times those of the schematic (run S1, Section 4.4).
 
 
 7.3 Second method
@@ -1349,6 +1377,19 @@ schematic the same step gives 3.75 ns (run S1), 4 % above the estimate,
 so the difference comes with the extracted block. Its TOP capacitance is
 4.20 pF at ss_cold (run H2) against 3.93 pF of the schematic array,
 which accounts for 7 % of it. The rest was not separated in these runs.
+
+The longest VSUB step at ss_cold, 0.75 VDD to 0.625 VDD, is compared
+with a single-pole estimate. It ends at 1.01 V, next to the largest
+resistance of the VSUB gate, 82.2 kΩ at 0.99 V (run VR1). The plate
+sees its unit in series with the other 63, 60.4 fF of the 3.93 pF array,
+so the time constant is 4.96 ns. TOP moves by a 64th of the step, 64
+times the band, so the estimate is 4.96 ns × ln 64 = 20.6 ns. The same
+bench on the schematic gives 24.0 ns (run VSC1, read from its log,
+because ``stress.py`` needs the extracted netlist and voids the run), 16 %
+above the estimate, and the extracted block 34.7 ns (run VF1), 1.45
+times the schematic. The extracted plate carries the wiring and the
+junctions of its four switches, which the estimate leaves out, and that
+part was not separated.
 
 
 8. Hold
@@ -2359,6 +2400,17 @@ netlist of the extracted block takes about three minutes in each of its
 18 runs, about 54 of the 99 minutes, and that part does not shrink with
 fewer time points.
 
+The settling bench has since taken the five VSUB steps of Section 7.1,
+which lengthen its transient from 1.25 µs to 2 µs and add 44 % to its
+time points (3697 points before 1250 ns and 1621 after it at ss_cold in
+run VS1). Run T1 ran the tt deck of run VF1 beside a copy of it cut to
+1250 ns on the shared machine. The whole deck took 583 s of CPU time and
+peaked at 4.45 GB, and the cut one 507 s and 4.00 GB, so the VSUB steps
+add about 15 % to a settling run, or about 6 CPU minutes to the five
+settling runs of ``.ci/run``. Under ``signoff run`` the largest resident
+size of one simulation was 3.78 GB in run VF1, against 3.34 GB in run
+Y4, so ``make signoff-jobs`` now allows five simulations in its 20 GB.
+
 
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
 At tt and ss the transient stopped with a time step too small in the
@@ -2409,7 +2461,7 @@ fault was caught in run D and again in run Y3.
      - ``make check-matching`` (the centroid of group b4 off the core
        centre)
 
-Two probe patches in ``tests/probes/`` are run outside CI on a copy.
+Three probe patches in ``tests/probes/`` are run outside CI on a copy.
 Their results are listed below.
 
 .. list-table::
@@ -2437,6 +2489,20 @@ Their results are listed below.
        ``faults`` list, because a further extracted hold run does not
        fit the two-core CI time (Section 11), and it stays on the
        pending list for that reason.
+   * - ``vsub_regular_vt``
+     - the VSUB gate of the terminating slice drawn and netlisted as
+       ``nfet_01v8`` of 1 µm at L = 0.15 µm and ``pfet_01v8`` of 2 µm at
+       L = 0.5 µm
+     - The devices of the patch are those of c8ef73d, on which the
+       settling bench ran at tt, ss, ss_cold and ff (run VS1), at tt,
+       1.62 V, -40 °C (run VS2) and at ss, 1.62 V, 27 °C (run VS3).
+       The row ``settling`` catches it at ss_cold and at both
+       crossings, where three, three and two of the five VSUB steps
+       have not settled at the end of their 150 ns windows, so the
+       runs give no ``time_ns``. At ss_cold the terminating plate is
+       still 139 mV off VSUB 149 ns after the step to 0.5625 VDD. The
+       probe is not in the ``faults`` list, because a further extracted
+       settling run does not fit the two-core CI time (Section 11).
 
 
 13. Device voltage stress and the fast, hot crossing
@@ -2553,10 +2619,10 @@ release in groups, and neither was tried.
 
 In the step from 100000 to 010000 at VIN = 0 the plates held on VREFN
 dip below ground while the falling units discharge TOP. The plate of
-the terminating slice, held on VSUB by a weaker lvt NMOS, dipped to
--0.31 V at tt (2.109 V on its VIN PMOS, run SO4). With the VSUB NMOS
-sized as a VREFN switch it is no longer the worst case (run SO6), and
-the step was not read on its own.
+the terminating slice, held on VSUB by an lvt NMOS of 1 µm at
+L = 0.5 µm, dipped to -0.31 V at tt (2.109 V on its VIN PMOS, run SO4).
+With a VSUB NMOS as strong as a VREFN switch it is not the worst case
+(runs SO6 and VF1), and the step was not read on its own.
 
 In run Y3 the row ``stress_settling`` was held by the slow pull-down of
 DBL at tt, ss and ff, which stood 0.30 V (tt), 0.32 V (ss) and 0.23 V
@@ -2618,15 +2684,16 @@ Range, ``top_excess_mv``                    81.7 (82.8)     53.3 (53.2)         
 Range, ``stress_v``                         1.881 (1.944)   1.865 (1.913)                                   DB2
 ==========================  ==============  ==============  ==============  ==============  ==============  =========
 
-The whole specification was run again on these slices (run Y4, at
-e348b50). Its stress figures are 2.101 V (tt), 1.883 V (ss), 1.867 V
-(ss_cold) and 2.317 V (ff) in the range bench, every one on MREFN of
-unit 52 at the start of sampling, and 2.031 V, 1.862 V, 1.943 V and
-2.211 V in the settling bench, with 2.253 V at ff_hot. Both stress rows
-are met at ss and ss_cold and missed at tt and ff. The check lines of
-the second method moved to the window that ``stress.py`` reports at ff
-in run Y4 (28.3569 ns), and run RG2 repeats the range bench at ff with
-them.
+The whole specification was run again on the present block (run VF1,
+at 73f9165). Its stress figures are 2.103 V (tt), 1.885 V (ss),
+1.868 V (ss_cold) and 2.320 V (ff) in the range bench, every one on
+MREFN of unit 52 at the start of sampling, and 2.031 V, 1.862 V,
+1.943 V and 2.211 V in the settling bench, with 2.253 V at ff_hot. The
+VSUB steps of the settling bench hold none of these figures. Both
+stress rows are met at ss and ss_cold and missed at tt and ff. The
+check lines of the second method sit at the window that ``stress.py``
+reported at ff in run Y4 (28.3569 ns). In run VF1 that window starts at
+28.3564 ns, and both check lines agree with the figure within 0.2 mV.
 
 DBL no longer holds the worst figure at any corner run. The settling
 figure at tt, ff and ff_hot is now held by a reference switch of unit 26
@@ -2714,14 +2781,12 @@ L (µm)   Off current
 =======  ===========
 
 The VREFP switch is therefore drawn at L = 0.25 µm, two fingers of 2 µm
-as before. The VSUB PMOS of the terminating slice, a 2 µm
-``pfet_01v8_lvt`` at L = 0.75 µm that leaked 55.7 nA (run K1), held the
-terminating plate 234 µV below VIN, and it is now a regular-Vt
-``pfet_01v8`` of 2 µm at L = 0.5 µm. The VSUB gate carries VSUB = VREFN
-in every bench, so its NMOS conducts and the PMOS only matters near
-VREFP. With both changes ``tracking_hot`` is met (run X3), and the
-settling and tracking figures at ss and ss_cold moved by less than 0.4 ns
-(run X6). With these switches and the new slice logic together, the
+as before, and the settling and tracking figures at ss and ss_cold moved
+by less than 0.4 ns with it (run X6). The VSUB PMOS of the terminating
+slice must be an lvt device (Section 4.1). At 2 µm and L = 0.75 µm it
+leaked 55.7 nA (run K1) and held the terminating plate 234 µV below VIN,
+so it is drawn at L = 3 µm. With both switches ``tracking_hot`` is met
+(run VF1). With these switches and the new slice logic together, the
 excess of ``top_range`` rose from at most 0.46 mV (run R4, slices alone)
 to 41.0 mV at ss_cold and 18.8 mV at ff (runs X8 and X12), in the step
 to mid-code after the conversion at VIN = VDD, where TOP ends near
@@ -3192,4 +3257,65 @@ project's root after ``make``.
      - ``signoff sim signoff/cdac6.toml noise --corner tt,ss,ss_cold,ff
        -j 4 --out NB4``
      - work tree of 8e86d8e, committed as the step bound
+     - 2026-12-25
+   * - VS1
+     - ``signoff sim signoff/cdac6.toml settling --corner tt,ss,ss_cold,ff
+       -j 4 --out build/signoff/VS1``
+     - c8ef73d
+     - 2026-12-25
+   * - VS2
+     - ``signoff sim signoff/cdac6.toml settling --corner tt --at vdd=1.62
+       --at temp=-40 -j 1 --out build/signoff/VS2``
+     - c8ef73d
+     - 2026-12-25
+   * - VS3
+     - ``signoff sim signoff/cdac6.toml settling --corner ss --at vdd=1.62
+       --at temp=27 -j 1 --out build/signoff/VS3``
+     - c8ef73d
+     - 2026-12-25
+   * - VR1
+     - ``signoff sim signoff/cdac6.toml switch_ron --schematic --corner
+       ss_cold,tt,ss,ff,ff_hot -j 2 --out build/signoff/VR1``
+     - work tree of c8ef73d with the lvt VSUB gate, as committed in
+       73f9165
+     - 2026-12-25
+   * - VR2
+     - ``signoff sim signoff/cdac6.toml switch_ron --schematic --corner
+       tt,ss,ff --at temp=-40,27,125 --at vdd=1.62 -j 2 --out
+       build/signoff/VR2``
+     - the same work tree as VR1
+     - 2026-12-25
+   * - VU1
+     - ``signoff sim signoff/cdac6.toml switch_unit --schematic --corner
+       tt,ss,ss_cold,ff,ff_hot -j 3 --out build/signoff/VU1``
+     - the same work tree as VR1
+     - 2026-12-25
+   * - VF1
+     - ``signoff run signoff/cdac6.toml -j 5 --out build/signoff/VF1``
+     - 73f9165
+     - 2026-12-25
+   * - VF2
+     - ``signoff sim signoff/cdac6.toml settling --corner tt --at vdd=1.62
+       --at temp=-40 -j 1 --out build/signoff/VF2``
+     - 73f9165
+     - 2026-12-25
+   * - VF3
+     - ``signoff sim signoff/cdac6.toml settling --corner ss --at vdd=1.62
+       --at temp=27 -j 1 --out build/signoff/VF3``
+     - 73f9165
+     - 2026-12-25
+   * - VO3
+     - ``signoff sim signoff/cdac6.toml switch_order --schematic --corner
+       ss_cold,ff --at input=0.5 -j 2 --out build/signoff/VO3``
+     - ea9dd85
+     - 2026-12-25
+   * - VSC1
+     - ``signoff sim signoff/cdac6.toml settling --schematic --corner
+       ss_cold -j 1 --out build/signoff/VSC1``
+     - ea9dd85
+     - 2026-12-25
+   * - T1
+     - ``ngspice -b run.sp`` under ``/usr/bin/time -v`` on two copies of
+       the tt deck of run VF1, one of them cut to 1250 ns, both at once
+     - 73f9165
      - 2026-12-25

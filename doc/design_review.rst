@@ -518,7 +518,8 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        below ground, which gave 2.60 V from PG to the plate at ff
        (run X7). The slices are now make-before-break there as well
        (REN holds the reference device until the VIN gate is closed),
-       and the terminating plate is held on VSUB by a regular-Vt NMOS.
+       and the terminating plate is held on VSUB by an NMOS as strong
+       as a VREFN switch.
        The plates held at a rail while the others move are still pushed
        0.30 V (tt) and 0.34 V (ff) past it through their on-resistance
        (runs SO6 to SO9 and Y3, ``cdac6`` datasheet, Section 13.2). A
@@ -537,17 +538,17 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        block the tracking plates at ff_hot stood 1.77 mV off VIN,
        because the open VREFP switch (L = 0.15 µm) leaked 0.76 µA into
        them, so ``tracking_hot`` gave no figure. The VREFP switch moved to
-       L = 0.25 µm (28 pA for 2 µm at ff_hot in place of 381 nA) and the
-       VSUB PMOS to a regular-Vt device at L = 0.5 µm, and
-       ``tracking_hot`` is met (run X3).
+       L = 0.25 µm (28 pA for 2 µm at ff_hot in place of 381 nA), the
+       lvt VSUB PMOS is drawn at L = 3 µm, and ``tracking_hot`` is met
+       (run VF1).
        ``hold_droop_hot`` was missed on the extracted block with the
        earlier top switch (69.1 µV, run X6). With MSW at L = 0.25 µm in
        the top switch of attempt 10 it is met (36.0 µV, run Y3) and is off
        the pending list. On the schematic of the present block the CACE
        datasheet (``make datasheet`` at 8e86d8e) gives at most 45.9 µV
        over its hold points, at ff, 1.98 V and 125 °C.
-     - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3, X6
-       and Y3, and the CACE datasheet at 8e86d8e.
+     - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3, X6,
+       Y3 and VF1, and the CACE datasheet at 8e86d8e.
    * - W4
      - At ff and 125 °C the open gates of each slice leak into its plate
        through the reference switch that is on, a gain error near
@@ -588,6 +589,12 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        ngspice reading the extracted netlist in its 18 runs (``cdac6``
        datasheet, Section 11). The row ``miltile:ci_budget`` stays on
        the pending list.
+   * - W7
+     - VSUB steps into mid-supply settle in microseconds at ss_cold,
+       because both regular-Vt VSUB gate devices stop conducting there.
+     - serious
+     - Taken. lvt VSUB gate, PMOS at L = 3 µm.
+     - Settling row with five VSUB steps, runs VS1 and VF1.
 
 
 7. Open rows by part of the work

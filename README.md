@@ -24,19 +24,19 @@ The project needs the `signoff` command that is installed on the machine. It run
 
 The limits are the specification's. They are kept in `signoff/cdac6.limits.toml` and `signoff/strongarm.limits.toml`, which are unchanged copies of the locked files, and `signoff/cdac6.toml` and `signoff/strongarm.toml` include them.
 
-`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most six. One simulation of the extracted block peaked at 3.34 GB (run Y4 of `doc/cdac6.rst`), most of it ngspice's copies of the kit's models for each of the block's transistors, so six fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system. On a machine of two cores `signoff run` takes two at a time.
+`.ci/run` and `make signoff` give `signoff run` a bounded number of simulations at a time, because without `-j` it starts as many as the process has cores. `make signoff-jobs` prints the number: the cores that the process may use, but at most five. One simulation of the extracted block peaked at 3.78 GB (run VF1 of `doc/cdac6.rst`), most of it ngspice's copies of the kit's models for each of the block's transistors, so five fit in 20 GB and leave room on the 24 GB of the smallest machine for signoff itself and the system. On a machine of two cores `signoff run` takes two at a time.
 
 ## 3. Blocks
 
-The state of each cell is listed below, from `signoff run signoff/cdac6.toml -j 6` on commit e348b50 (run Y4 of `doc/cdac6.rst`).
+The state of each cell is listed below, from `signoff run signoff/cdac6.toml -j 5` on commit 73f9165 (run VF1 of `doc/cdac6.rst`).
 
 | Cell | State | drc | lvs | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
 | `cdac6_array` | 8 by 8 active core of 5 µm units inside one dummy ring, with its plate routes | pass | pass | 13 714 | 665.1 |
 | `cdac6_slice` | bottom-plate slice, make-before-break at both ends of sampling, a rising unit held on VREFN until the falling units' NMOS are on, DBL pulled down through a cascode | pass | pass, 46 devices | 816.4 | 148.3 |
-| `cdac6_slice_term` | terminating-unit slice | pass | pass | 295.1 | 50.6 |
+| `cdac6_slice_term` | terminating-unit slice, VIN and VSUB gates of lvt devices | pass | pass | 352.8 | 54.5 |
 | `cdac6_topswitch` | bootstrapped top-plate switch to VCM whose boot plate follows the lower of TOP and VCM | pass | pass | 767.6 | 83.5 |
-| `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 3 037 devices | 98 418 | 13 050 |
+| `cdac6` | whole block: array, 63 slices, terminating slice and top switch | pass | pass, 3 037 devices | 98 418 | 13 055 |
 
 The comparator's cells and the pair and mirror generators at their smallest and largest sizes are listed below, from `signoff run signoff/strongarm.toml -j 2` on the work tree that was committed with them. Their sizes are kept in `blocks/strongarm/sizes.toml`, which the layout generator and the schematic writer both read. The comparator itself is not built yet, so its rows stay open in `signoff/pending`.
 
@@ -52,7 +52,7 @@ The comparator's cells and the pair and mirror generators at their smallest and 
 | `mirror_big` | mirror, `nfet_01v8`, 16 and 32 fingers of 1 µm by 0.5 µm, diode | pass | pass | 264.9 | 49.8 |
 | `strongarm` | not started | | | | |
 
-The block's rows are listed below from run Y4, each the worst over the corners that the row names or the 40 samples. Run Y4 ended SIGNOFF OPEN, with the two stress rows open in `signoff/pending`.
+The block's rows are listed below from run VF1, each the worst over the corners that the row names or the 40 samples. Every row but the two stress rows is met, and those two stand open in `signoff/pending`.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
@@ -61,14 +61,14 @@ The block's rows are listed below from run Y4, each the worst over the corners t
 | inl | 0.0060 LSB6 (ff) | 0.1 | met |
 | inl_mc | 0.0146 LSB6 (tt, sample 39) | 0.1 | met |
 | top_parasitic | 3.66 % (ff) | 15 % | met |
-| settling | 6.23 ns (ss) | 100 ns | met |
+| settling | 34.7 ns (ss_cold), a VSUB step of the sub-DAC search | 100 ns | met |
 | tracking | 48.9 ns (ss) | 100 ns | met |
 | tracking_hot | 22.1 ns (ff_hot) | 100 ns | met |
-| hold_droop | 20.5 µV (ss) | 49 µV | met |
-| hold_droop_hot | 36.5 µV (ff_hot) | 49 µV | met |
-| top_range | 53.4 mV (ss_cold) | 100 mV | met |
+| hold_droop | 20.6 µV (ss) | 49 µV | met |
+| hold_droop_hot | 36.2 µV (ff_hot) | 49 µV | met |
+| top_range | 53.5 mV (ss_cold) | 100 mV | met |
 | ktc_noise | 37.5 µV (ss) | 50 µV | met |
-| stress_range | 2.317 V (ff); 2.101 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
+| stress_range | 2.320 V (ff); 2.103 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
 | stress_settling | 2.211 V (ff); 2.031 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
 | area | 98 418 µm² | 100 000 µm² | met |
 
