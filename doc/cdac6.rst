@@ -422,9 +422,10 @@ TGP    NOR2(SAMPLE, HOLD), gate of the VIN PMOS
 TGN    INV(TGP), gate of the VIN NMOS
 =====  ==================================================
 
-A reference device is enabled only when the other one is off, so VREFP
-and VREFN are never shorted. NG needs PG high, and PG can fall only after
-NG has been low for three gate delays.
+NG needs PG high, and PG can fall only after NG has been low for three
+gate delays. VREFP and VREFN are therefore never on together while D is
+steady through the fall of SAMPLE and every D level lasts longer than
+these three gate delays.
 
 In a SAR step a unit moving from VREFP to VREFN turns its PMOS off one
 gate delay after D and its NMOS on two gate delays later. A unit moving
@@ -442,7 +443,8 @@ falling units pulled TOP down and followed it below ground (design
 review, row W2). Section 4.5 gives the measured order.
 
 Both ends of sampling are make-before-break, so every plate is driven
-at every instant. When SAMPLE rises, the VIN gate closes on SAMPLE
+at every instant while D is steady through the fall of SAMPLE. When
+SAMPLE rises, the VIN gate closes on SAMPLE
 alone, and REN falls only once TGN is high. The VREFP device then turns
 off one gate delay after REN and the VREFN device two, so each reference
 device overlaps the closed VIN gate by two to four gate delays. In the
@@ -1597,6 +1599,12 @@ by a conversion that steps the code up to 111111, and the second event
 starts from there with the return to mid-code. After the second event
 the code steps from 100000 to 010000, the step that would take TOP
 furthest above VDD if the rising units switched first.
+
+In operation D must hold its first trial code (100000) from before
+SAMPLE_TOP rises until after SAMPLE falls, as it does in this bench.
+After power-up, SAMPLE_TOP must be low for one hold phase before the
+first sample, because the boot capacitor charges only while SAMPLE_TOP
+is low.
 
 The bench reads the lowest and highest TOP in three parts of each event:
 the step to mid-code, tracking, and the release of SAMPLE with the
