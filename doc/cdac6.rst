@@ -1702,30 +1702,34 @@ charge-sharing hand value within 0.6 mV at every corner of run RG1
 -394.02 mV at ss_cold).
 
 
-The CACE datasheet of the present block (``make datasheet`` at 8e86d8e,
-on the schematic) misses the row at 9 of its 27 points, at every point
-at -40 °C (108 mV to 171 mV) and at ss, 1.62 V and 27 °C (104 mV), each
+The CACE datasheet of the present block (``make datasheet`` at ea9dd85,
+on the schematic) misses the row at 10 of its 27 points, at every point
+at -40 °C (101 mV to 171 mV) and at ss, 1.62 V and 27 °C (103 mV), each
 in the step to mid-code after the conversion at VIN = VDD or in the
 first event. Run RX1 (``signoff sim signoff/cdac6.toml range --corner
-tt,ss --at temp=-40,27 -j 2`` at 8aeeb48) ran two of those points and
-their neighbours on the extracted block, which meets the row at all
-four.
+tt,ss --at temp=-40,27 -j 2`` at 8aeeb48, before the VSUB gate changed)
+ran two of those points and their neighbours on the extracted block,
+and run RX2 the point at ss, 1.98 V and -40 °C on the present block. The
+extracted block meets the row at all five, as listed below with the
+schematic figures of the datasheet.
 
-=======  ======  ================  ==================
-Corner   °C      Extracted (mV)    Schematic (mV)
-=======  ======  ================  ==================
-tt       -40     39.1              124
-tt       27      18.0              77.3
-ss       -40     53.4              171
-ss       27      23.4              104
-=======  ======  ================  ==================
+=======  ======  ======  ================  ==================  ======
+Corner   VDD     °C      Extracted (mV)    Schematic (mV)      Run
+=======  ======  ======  ================  ==================  ======
+tt       1.8     -40     39.1              124                 RX1
+tt       1.8     27      18.0              77.9                RX1
+ss       1.62    -40     53.4              171                 RX1
+ss       1.62    27      23.4              103                 RX1
+ss       1.98    -40     33.0              101                 RX2
+=======  ======  ======  ================  ==================  ======
 
 The extracted figures at tt, 27 °C and ss, -40 °C lie within 0.4 mV of
 those of the corners tt and ss_cold in run RG1 (18.4 mV and 53.5 mV),
-made before DBL was cascoded. The schematic gives two
-to four times the excess of the extracted block, and its cause was not
-analysed. The other cold points of the datasheet (1.98 V, and ff at
-1.62 V and 1.8 V) were not run on the extracted block.
+made before DBL was cascoded, and run VF1 gives 18.2 mV and 53.5 mV on
+the present block. The schematic gives two to four times the excess of
+the extracted block, and its cause was not analysed. The other cold
+points of the datasheet (tt at 1.62 V and 1.98 V, ss at 1.8 V and ff at
+every supply) were not run on the extracted block.
 
 9.4 End of sampling
 -------------------
@@ -2418,6 +2422,33 @@ add about 15 % to a settling run, or about 6 CPU minutes to the five
 settling runs of ``.ci/run``. Under ``signoff run`` the largest resident
 size of one simulation was 3.78 GB in run VF1, against 3.34 GB in run
 Y4, so ``make signoff-jobs`` now allows five simulations in its 20 GB.
+
+Run C11 is ``.ci/run`` on a clean clone of bf37e9c, the first with the
+VSUB steps, with an empty HOME under ``taskset -c 0,1``. The CACE
+datasheet ran two simulations on the other cores throughout. It ended
+SIGNOFF OPEN for both blocks with exit 0, after 1 h 45 min 16 s of wall
+time and 196.6 minutes of CPU time. ``make`` took 24 s, ``make test``
+(562 tests) 88 s and the cdac6 sign-off 6189 s. The times of its
+benches are listed below against run C7.
+
+=========  ====  ===============  ================  =====
+Bench      Runs  One run, C7 (s)  One run, C11 (s)  Ratio
+=========  ====  ===============  ================  =====
+noise      4     662 to 747       1244 to 1322      1.87
+settling   5     232 to 270       607 to 712        2.60
+hold       5     124 to 252       245 to 409        1.75
+range      4     176 to 194       309 to 329        1.73
+parasitic  4     24 to 35         40 to 69          1.97
+=========  ====  ===============  ================  =====
+
+The ratio is that of the bench's total time. The benches that the VSUB
+steps did not touch ran 1.83 times slower in all than in run C7, so the
+machine was slower than on the day of run C7, and the settling runs
+shared it with the CACE settling points. Scaled by 1.83, run C11 stands
+for about 58 minutes at the speed of run C7, and its settling bench for
+42 % more than in run C7, where run T1 gives 15 % for the VSUB steps
+alone. Neither figure is a measurement. On this machine the two-core run
+took 1 h 45 min, well beyond the 60 minutes of CI.
 
 
 Run N5, the first run of the filesource bench (7c370e0), gave no figure.
@@ -3326,4 +3357,18 @@ project's root after ``make``.
      - ``ngspice -b run.sp`` under ``/usr/bin/time -v`` on two copies of
        the tt deck of run VF1, one of them cut to 1250 ns, both at once
      - 73f9165
+     - 2026-12-25
+   * - C11
+     - ``taskset -c 0,1 .ci/run`` on a clean clone, empty HOME
+     - bf37e9c
+     - 2026-12-25
+   * - DS1
+     - ``make datasheet`` on a clean clone, two simulations at a time,
+       beside run C11
+     - ea9dd85
+     - 2026-12-25
+   * - RX2
+     - ``signoff sim signoff/cdac6.toml range --corner ss --at vdd=1.98
+       --at temp=-40 -j 1 --out build/signoff/RX2``
+     - ea9dd85
      - 2026-12-25

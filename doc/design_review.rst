@@ -545,10 +545,10 @@ covers it, with the runs named as in the ``cdac6`` datasheet.
        earlier top switch (69.1 µV, run X6). With MSW at L = 0.25 µm in
        the top switch of attempt 10 it is met (36.0 µV, run Y3) and is off
        the pending list. On the schematic of the present block the CACE
-       datasheet (``make datasheet`` at 8e86d8e) gives at most 45.9 µV
+       datasheet (``make datasheet`` at ea9dd85) gives at most 40.6 µV
        over its hold points, at ff, 1.98 V and 125 °C.
      - ``hold_droop_hot`` and ``tracking_hot`` at ff_hot. Runs X3, X6,
-       Y3 and VF1, and the CACE datasheet at 8e86d8e.
+       Y3 and VF1, and the CACE datasheet at ea9dd85.
    * - W4
      - At ff and 125 °C the open gates of each slice leak into its plate
        through the reference switch that is on, a gain error near

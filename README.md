@@ -12,7 +12,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, KL
 |---|---|
 | `make signoff` | builds every layout and schematic netlist under `build/`, runs `signoff run` on `signoff/<block>.toml` of every block that has one (`signoff/cdac6.toml` and `signoff/strongarm.toml`) and prints `signoff/pending` |
 | `make test` | runs the library tests with pytest |
-| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 62 minutes for 51 points with two simulations at a time (8e86d8e) |
+| `make datasheet` | installs CACE into `.venv`, runs the CACE datasheet of `cdac6` over supply, temperature and process corners on the schematic and rewrites `doc/cdac6_datasheet.rst`; outside CI, and it took 129 minutes for 51 points with two simulations at a time on a shared machine (ea9dd85) |
 
 `make` alone builds the layouts and netlists, and installs the Python dependencies (`klayout`, `numpy`, `pytest`, `pyyaml`) into `.venv`. `make map` rewrites the committed common-centroid map from its generator.
 
@@ -72,7 +72,7 @@ The block's rows are listed below from run VF1, each the worst over the corners 
 | stress_settling | 2.211 V (ff); 2.031 V at tt, met at ss and ss_cold | 1.98 V | missed, pending |
 | area | 98 418 µm² | 100 000 µm² | met |
 
-The own rule deck for matched arrays, tap rings, pairs and mirrors runs as `make check-matching`, with each block's commands in its fragment `blocks/<block>/block.mk`. For a pair or a mirror it reads each device's fingers from the GDS and fails where a finger centroid lies more than a tenth of the finger pitch off the cell's centroid, where finger counts, widths or lengths differ from the pattern, or where the tap ring is open or of the wrong type. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at 8e86d8e, the present block. On the schematic, `top_range` is missed at 9 of its 27 points, at every point at -40 °C (108 mV to 171 mV) and at ss, 1.62 V and 27 °C (104 mV), while the extracted block meets the row at tt and -40 °C (39.1 mV) and at ss, 1.62 V and 27 °C (23.4 mV) (run RX1 of `doc/cdac6.rst`, Section 9.3). The other cold points have not been run on the extracted block, and the crossings row of `signoff/pending` holds them. The hold droop on the schematic is at most 45.9 µV (ff, 1.98 V, 125 °C). The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
+The own rule deck for matched arrays, tap rings, pairs and mirrors runs as `make check-matching`, with each block's commands in its fragment `blocks/<block>/block.mk`. For a pair or a mirror it reads each device's fingers from the GDS and fails where a finger centroid lies more than a tenth of the finger pitch off the cell's centroid, where finger counts, widths or lengths differ from the pattern, or where the tap ring is open or of the wrong type. The datasheet of `cdac6` is `doc/cdac6.rst`, with the switch sizing runs in its Section 4 and the settling, hold, range and noise benches in Sections 7 to 10. Its CACE datasheet `cace/cdac6.yaml` covers the settling, range and hold benches over the whole supply, temperature and process range on the schematic, and `make datasheet` writes it out as `doc/cdac6_datasheet.rst`. The committed one was generated at ea9dd85, the present block. On the schematic, `top_range` is missed at 10 of its 27 points, at every point at -40 °C (101 mV to 171 mV) and at ss, 1.62 V and 27 °C (103 mV), while the extracted block meets the row at tt and -40 °C (39.1 mV) and at ss, 1.62 V and 27 °C (23.4 mV) (run RX1 of `doc/cdac6.rst`, Section 9.3, on the block before the VSUB gate changed) and at ss, 1.98 V and -40 °C (33.0 mV, run RX2, the present block). The other cold points have not been run on the extracted block, and the crossings row of `signoff/pending` holds them. The settling row is met at every point of the schematic, at most 24.0 ns (ss, 1.62 V, -40 °C), and the hold droop on the schematic is at most 40.6 µV (ff, 1.98 V, 125 °C). The review of the plan and the tests or runs that cover each finding are kept in `doc/design_review.rst`.
 
 ## 4. Packages
 
